@@ -1,0 +1,28 @@
+* ----------------------------------------------------------------------
+* vref_core.sp    Reference core: everything but the mux and buffer
+* ----------------------------------------------------------------------
+
+.subckt vref_core vdd vss vref vref_raw vptat settle test_mode_n lbuf lrep
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9
++ therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18
++ therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27
++ therm28 therm29 therm30
+
+xmirror  vdd vss gp vcas n1 h a vptat vref_raw pbias lbuf lrep test_mode_n vref_mirror
+xptat    vdd vss a vptat n1 therm0 therm1 therm2 therm3 therm4 therm5 therm6
++        therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
++        therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23
++        therm24 therm25 therm26 therm27 therm28 therm29 therm30 vref_ptat
+xctat    vref_raw vptat vss vref_ctat
+xlpf     vss vref_raw vref settle pbias vref_lpf
+xstartup vdd vss gp vcas n1 h vref_startup
+
+* ---------------------------------------------------------------------
+* Wire loads between blocks
+* ---------------------------------------------------------------------
+cw_core_vref_raw vref_raw vss 10f
+cw_core_vptat    vptat    vss 10f
+cw_core_gp       gp       vss 10f
+cw_core_vcas     vcas     vss 10f
+cw_core_n1       n1       vss 5f
+.ends vref_core

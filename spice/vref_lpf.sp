@@ -1,0 +1,88 @@
+* --------------------------------------------------------------------
+* vref_lpf.sp   pseudo-resistor filter with fast-settle switch
+* --------------------------------------------------------------------
+
+.subckt vref_lpf vss vref_raw vref settle pbias
+
+* --------------------------------------------------------------------
+* Pseudo-resistor and replica
+* --------------------------------------------------------------------
+* Fifteen units in series against thirty in the replica give 450 times a
+* unit's zero-VDS resistance, about 2.5 GOhm at 5 nA. All units sit in one
+* isolated p-well tied, with its deep n-well, to vref_raw, so no junction
+* of the stack leaks into vref.
+
+* replica
+xreplica1   pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ small gate area limits pbias coupling
+xreplica2   pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica3   pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica4   pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica5   pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica6   pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica7   pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica8   pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica9   pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica10  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica11  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica12  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica13  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica14  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica15  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica16  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica17  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica18  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica19  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica20  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica21  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica22  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica23  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica24  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica25  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica26  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica27  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica28  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica29  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+xreplica30  pbias    pbias  vref_raw vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xreplica1
+
+* stack
+xstack1     vref_raw pbias  stack1   vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.088 pd=1.42  ps=0.42  $ replica unit, so R tracks over process
+xstack2     stack1   pbias  stack2   vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack3     stack2   pbias  stack3   vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack4     stack3   pbias  stack4   vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack5     stack4   pbias  stack5   vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack6     stack5   pbias  stack6   vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack7     stack6   pbias  stack7   vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack8     stack7   pbias  stack8   vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack9     stack8   pbias  stack9   vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack10    stack9   pbias  stack10  vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack11    stack10  pbias  stack11  vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack12    stack11  pbias  stack12  vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack13    stack12  pbias  stack13  vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack14    stack13  pbias  stack14  vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.088 pd=0.42  ps=0.42  $ as xstack1, shared diffusion
+xstack15    stack14  pbias  vref     vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.088 as=0.122 pd=0.42  ps=1.42  $ as xstack1, contacted end on vref
+
+* --------------------------------------------------------------------
+* Settle switch and capacitor
+* --------------------------------------------------------------------
+* The switch stays in the substrate. In the p-well it would conduct better
+* at slow_cold but inject about 14% more charge at fast_hot.
+
+xsettle     vref_raw settle vref     vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, for charge injection
+
+xcap1       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 4.7 pF in all, for settle charge injection
+xcap2       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ as xcap1
+xcap3       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ as xcap1
+xcap4       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ as xcap1
+
+* --------------------------------------------------------------------
+* Parasitics
+* --------------------------------------------------------------------
+
+xdnw        vss      vref_raw sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=70  $ estimated well outline
+
+cw_vref     vref     vss      5f
+cw_vref_raw vref_raw vss      5f
+cw_pbias    pbias    vss      5f
+cw_settle   settle   vss      3f
+
+.ends vref_lpf

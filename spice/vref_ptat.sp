@@ -1,0 +1,130 @@
+* ----------------------------------------------------------------------
+* vref_ptat.sp    Body-tied PTAT stack with geometric trim fingers
+* ----------------------------------------------------------------------
+* The upper device (xu0 plus the switched fingers xu1 to xu31) and the
+* lower device xl sit in one isolated p-well inside deep n-well, and the
+* well is their common gate g, so each body is tied to its gate. Both run
+* in weak inversion, so
+*   vptat = n_eff UT ln(K),  K = (S_upper / S_lower) (I_lower / I_A),
+* with n_eff about 1.1 for nfet_01v8 with its body on its gate. The lower
+* device carries leg A, leg B, leg C and leg P (12 units), the upper one
+* leg A (1 unit).
+*
+* The body junctions are forward biased by g (0.35 V). With the kit's
+* jss and jsws they pass several percent of the channel current at 70 C,
+* far more than leg A could feed, so the follower xf drives g and the
+* upper device's current stays exactly leg A.
+*
+* Every finger is built of 0.5/2 um units so that all of them fall in
+* one model bin. A finger is m copies of the unit with mult equal to m:
+* nf on such narrow fingers makes ngspice pick a wide-device bin (Pclm
+* goes negative), and mult gives the finger the mismatch of its whole
+* area. Code c enables fingers 1 to c; the unit count grows by
+* about 12.4 % a code, which moves vref by about 0.5 % a code.
+
+.subckt vref_ptat vdd vss a vptat n1 therm0 therm1 therm2 therm3 therm4 therm5
++ therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
++ therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24
++ therm25 therm26 therm27 therm28 therm29 therm30
+
+* ---------------------------------------------------------------------
+* Lower device
+* ---------------------------------------------------------------------
+xl     vptat g vss g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=12 mult=12 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 12 units: S ratio 7.6 to the upper device at code 16
+
+* ---------------------------------------------------------------------
+* Upper device and trim fingers
+* ---------------------------------------------------------------------
+xu0    a g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=14 mult=14 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ base: 14 unit fingers (0.5/2), code 0
+xu1    d1 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2 units, 16 at code 1
+xu2    d2 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2 units, 18 at code 2
+xu3    d3 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2 units, 20 at code 3
+xu4    d4 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2 units, 22 at code 4
+xu5    d5 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 3 units, 25 at code 5
+xu6    d6 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 3 units, 28 at code 6
+xu7    d7 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 4 units, 32 at code 7
+xu8    d8 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 4 units, 36 at code 8
+xu9    d9 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 4 units, 40 at code 9
+xu10   d10 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 5 units, 45 at code 10
+xu11   d11 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=6 mult=6 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 6 units, 51 at code 11
+xu12   d12 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=6 mult=6 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 6 units, 57 at code 12
+xu13   d13 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 7 units, 64 at code 13
+xu14   d14 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 8 units, 72 at code 14
+xu15   d15 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=9 mult=9 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 9 units, 81 at code 15
+xu16   d16 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=10 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 10 units, 91 at code 16
+xu17   d17 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=11 mult=11 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 11 units, 102 at code 17
+xu18   d18 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=13 mult=13 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 13 units, 115 at code 18
+xu19   d19 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=14 mult=14 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 14 units, 129 at code 19
+xu20   d20 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 16 units, 145 at code 20
+xu21   d21 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=18 mult=18 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 18 units, 163 at code 21
+xu22   d22 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=20 mult=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 20 units, 183 at code 22
+xu23   d23 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=23 mult=23 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 23 units, 206 at code 23
+xu24   d24 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 25 units, 231 at code 24
+xu25   d25 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=29 mult=29 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 29 units, 260 at code 25
+xu26   d26 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 32 units, 292 at code 26
+xu27   d27 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=37 mult=37 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 37 units, 329 at code 27
+xu28   d28 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=40 mult=40 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 40 units, 369 at code 28
+xu29   d29 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=46 mult=46 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 46 units, 415 at code 29
+xu30   d30 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=52 mult=52 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 52 units, 467 at code 30
+xu31   d31 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=58 mult=58 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 58 units, 525 at code 31
+
+* ---------------------------------------------------------------------
+* Finger switches
+* ---------------------------------------------------------------------
+* Switches sit at the finger drains, where their small VDS does not
+* disturb vptat. An off finger's drain settles on vptat.
+xs1    a therm0 d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ carries nA only; L = 0.5 um for low off leakage
+xs2    a therm1 d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3    a therm2 d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs4    a therm3 d4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs5    a therm4 d5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs6    a therm5 d6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs7    a therm6 d7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs8    a therm7 d8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs9    a therm8 d9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs10   a therm9 d10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs11   a therm10 d11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs12   a therm11 d12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs13   a therm12 d13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs14   a therm13 d14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs15   a therm14 d15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs16   a therm15 d16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs17   a therm16 d17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs18   a therm17 d18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs19   a therm18 d19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs20   a therm19 d20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs21   a therm20 d21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs22   a therm21 d22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs23   a therm22 d23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs24   a therm23 d24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs25   a therm24 d25 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs26   a therm25 d26 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs27   a therm26 d27 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs28   a therm27 d28 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs29   a therm28 d29 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs30   a therm29 d30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs31   a therm30 d31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------
+* Gate drive
+* ---------------------------------------------------------------------
+xf     vdd a g vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ follower: supplies the body current of the well
+xsink  g n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ copy of m1: one unit keeps the follower on
+
+* ---------------------------------------------------------------------
+* Well junctions
+* ---------------------------------------------------------------------
+* The deep n-well is tied to vdd. The kit's pw2dn diode model conducts
+* nothing forward and pulled this node's operating point to a false
+* state, so the p-well to deep n-well junction is carried as its
+* capacitance: 1200 um^2 and 140 um at the kit's cj and cjsw, about
+* 0.4 pF at 1.4 V reverse. Its leakage (13 fA) is neglected.
+cw_pwell g vdd 0.4p
+
+* ---------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------
+cw_a     a     vss 5f
+cw_g     g     vss 5f
+cw_vptat vptat vss 5f
+.ends vref_ptat

@@ -64,10 +64,12 @@ xstack15    stack14  pbias  vref     vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0
 * --------------------------------------------------------------------
 * Settle switch and capacitor
 * --------------------------------------------------------------------
-* The switch stays in the substrate. In the p-well it would conduct better
-* at slow_cold but inject about 14% more charge at fast_hot.
+* The switch shares the stack's p-well (body on vref_raw). In the substrate
+* its threshold rises with vref_raw, and at slow_cold it barely conducted
+* above 0.78 V, which held the power-up settling at 203 us. The p-well
+* costs about 14% more charge injection at fast_hot (about 0.11 mV).
 
-xsettle     vref_raw settle vref     vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, for charge injection
+xsettle     vref_raw settle vref     vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, for charge injection
 
 xcap1       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 4.7 pF in all, for settle charge injection
 xcap2       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ as xcap1

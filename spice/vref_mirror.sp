@@ -15,7 +15,7 @@
 * triode stack m3, whose gate rides on the moderate-inversion diode m4.
 * The current then follows mu Cox UT^2, not a threshold.
 
-.subckt vref_mirror vdd vss gp vcas n1 h la lb lc lp lbuf lrep test_mode_n
+.subckt vref_mirror vdd vss gp vcas n1 la lb lc lp lbuf lrep test_mode_n
 
 * ---------------------------------------------------------------------
 * Reference leg R (diode)
@@ -60,14 +60,14 @@ xsrep  lrep test_mode_n yrep vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as
 * ---------------------------------------------------------------------
 xpk1   k1   k1   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ replica of a main
 xpk2   vcas vcas k1  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ replica of a cascode
-xnk    vcas n1   vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ copy of m1, one unit
+xnk    vcas n1   vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ copy of m1, one unit
 
 * ---------------------------------------------------------------------
 * Current setter
 * ---------------------------------------------------------------------
-xm1    n1   n1   vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ weak inversion at one unit
+xm1    n1   n1   vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ weak inversion at one unit
 xm2c   gp   h    x2c vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ cascode: without it the line sensitivity is 1.3 %/V
-xm2    x2c  n1   x3  vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 8x m1: VX = n UT ln 8, about 75 mV
+xm2    x2c  n1   x3  vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 8x m1: VX = n UT ln 8, about 75 mV
 xm3a   x3   h    x3a vss sky130_fd_pr__nfet_01v8 w=0.42 l=18.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode stack, 93 um in all: sets the current
 xm3b   x3a  h    x3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=18.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm3c   x3b  h    x3c vss sky130_fd_pr__nfet_01v8 w=0.42 l=18.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

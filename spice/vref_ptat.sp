@@ -109,7 +109,7 @@ xs31   a therm30 d31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 * Gate drive
 * ---------------------------------------------------------------------
 xf     vdd a g vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ follower: supplies the body current of the well
-xsink  g n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ copy of m1: one unit keeps the follower on
+xsink  g n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ copy of m1: one unit keeps the follower on
 
 * ---------------------------------------------------------------------
 * Well junctions

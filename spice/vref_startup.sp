@@ -1,30 +1,33 @@
 * ----------------------------------------------------------------------
-* vref_startup.sp    Stateless start-up for the self-biased mirror
+* vref_startup.sp    Stateless start-up sensing vref_raw
 * ----------------------------------------------------------------------
-* A copy of one mirror leg pulls s high against a weak fixed pull-down.
-* While the copy carries less than the pull-down, s stays low and the two
-* injectors drive n1 and h, which turns on m2 and so the mirror. Nothing
-* is stored, so the circuit re-arms after any supply dip. Once the core
-* runs, s sits at vdd and only the pull-down's leakage flows.
+* An inverter powered from the cascode bias line senses vref_raw. While
+* the core is off, vcas sits near vdd and vref_raw near vss, so t is high
+* and the injectors pull the mirror's gate line down and lift n1, whose
+* copy in the cascode bias then turns the cascodes on. Both are needed,
+* because a dead cascode bias blocks every leg however far the gate line
+* is pulled. Pulling vcas down directly instead starves this inverter,
+* which is supplied from vcas, and the injection stalls half-way. Once vref_raw is up,
+* t falls, and the pull-up is cut off twice over: vcas has dropped by two
+* mirror VSG to below vref_raw plus |VTH|. Nothing is stored, so the
+* circuit re-arms after any supply dip, and no static current flows.
 
-.subckt vref_startup vdd vss gp vcas n1 h
+.subckt vref_startup vdd vss gp vcas n1 vref_raw
 
 * ---------------------------------------------------------------------
 * Sense
 * ---------------------------------------------------------------------
-xsc    sc  gp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror unit copy
-xscc   s   vcas sc  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cascode: stacked, so its off leakage stays below the pull-down's
-xsr    s   vss  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fixed pull-down: off-state leakage only
+xpu1   pu   vref_raw vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stacked and long: off leakage stays well under 1 nA at ff 70 C
+xpu2   t    vref_raw pu   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd    t    vref_raw vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds t low once vref_raw passes about 0.5 V
 
 * ---------------------------------------------------------------------
 * Injectors
 * ---------------------------------------------------------------------
-* Stacked, L = 1 um: a minimum-length pfet_01v8 leaks nanoamperes at
-* ff and 70 C.
-xin1   in1 s   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xin2   n1  s   in1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xih1   ih1 s   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xih2   h   s   ih1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin1   gp   t    in1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stacked, L = 1 um: the gate line sees pA when off
+xin2   in1  t    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xiu1   iu1  t    n1   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ follower from vdd into n1, stacked
+xiu2   vdd  t    iu1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-cw_s   s   vss 2f
+cw_t   t    vss 2f
 .ends vref_startup

@@ -1,0 +1,66 @@
+* suwa-vref bias: leg current over temperature and from two initial states
+* ----------------------------------------------------------------------
+* bias.sp    Loop current: temperature ratio and uniqueness
+* ----------------------------------------------------------------------
+* Two identical copies of the core start from different states: copy A
+* with its mirror gate line at vdd (no current, so the start-up must act)
+* and copy B with it at 0.8 V (far above the design current). Both must
+* end at the same leg A current.
+
+.option gmin=1e-15
+vsup  vs  0 {vdd}
+rsup  vs  vdd 10
+
+* ---------------------------------------------------------------------
+* Core from its leaves, with an ammeter in leg A
+* ---------------------------------------------------------------------
+vila la a 0
+xmirror vdd 0 gp vcas n1 la vptat vref_raw pbias lbuf lrep vdd vref_mirror
+xptat vdd 0 a vptat n1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
+xctat vref_raw vptat 0 vref_ctat
+xlpf 0 vref_raw vref vdd pbias vref_lpf
+xstartup vdd 0 gp vcas n1 vref_raw vref_startup
+xload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_core_vref_raw vref_raw 0 10f
+cw_core_vptat    vptat    0 10f
+cw_core_gp       gp       0 10f
+cw_core_vcas     vcas     0 10f
+cw_core_n1       n1       0 5f
+
+* copy B
+vilb lab ab 0
+xmirrorb vdd 0 gpb vcasb n1b lab vptatb vref_rawb pbiasb lbufb lrepb vdd vref_mirror
+xptatb vdd 0 ab vptatb n1b vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
+xctatb vref_rawb vptatb 0 vref_ctat
+xlpfb 0 vref_rawb vrefb vdd pbiasb vref_lpf
+xstartupb vdd 0 gpb vcasb n1b vref_rawb vref_startup
+xloadb 0 vrefb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_coreb_vref_rawb vref_rawb 0 10f
+cw_coreb_vptatb    vptatb    0 10f
+cw_coreb_gp       gpb      0 10f
+cw_coreb_vcas     vcasb    0 10f
+cw_coreb_n1       n1b       0 5f
+
+.ic v(gp)={vdd} v(gpb)=0.8
+
+.control
+set num_threads=1
+
+* two transients from different states
+tran 0.2u 1m 0 1u
+meas tran ia_end avg i(vila) from=900u to=1m
+meas tran ib_end avg i(vilb) from=900u to=1m
+let end_gap_pct = abs(ia_end-ib_end)/ia_end*100
+echo "end_gap_pct = $&end_gap_pct"
+
+* leg A current at the corner, then over 0 to 70 C
+op
+let leg_a_na = i(vila)*1e9
+echo "leg_a_na = $&leg_a_na"
+dc temp 0 70 70
+let ratio_70_0 = i(vila)[1]/i(vila)[0]
+echo "ratio_70_0 = $&ratio_70_0"
+.endc
+.end

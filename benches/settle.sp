@@ -1,0 +1,65 @@
+* suwa-vref settle: power-up with fast-settle held, time to 1% of final
+* ----------------------------------------------------------------------
+* settle.sp    Power-up settling of VREF with fast_settle held
+* ----------------------------------------------------------------------
+* The supply rises at 1.8 V per ramp to the corner supply. The time
+* origin is the moment the source passes 1.6 V, taken from the source's
+* own parameters, because at slow_cold the pin behind 10 Ohm never quite
+* reaches 1.6 V.
+* The sign-off run sets the parameter ramp for each case.
+
+.include spice/vref_core.sp
+.option gmin=1e-15 reltol=1e-4
+
+* ---------------------------------------------------------------------
+* Supply ramp, core at code 16 with settle held
+* ---------------------------------------------------------------------
+vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd})
+rsup  vs  vdd 10
+xdut vdd 0 vref vref_raw vptat vdd vdd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_core
+xload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* source parameters as node voltages for the control script
+vpramp pramp 0 {ramp}
+vpvdd  pvdd  0 {vdd}
+
+.control
+set num_threads=1
+op
+let t_end = v(pramp)*v(pvdd)/1.8+400e-6
+tran 0.2u $&t_end 0 1u
+
+* time origin
+let ramp_s = v(pramp)[0]
+let vdd_v = v(pvdd)[0]
+let v_cross = 1.6
+if vdd_v < 1.6
+  let v_cross = vdd_v
+end
+let t0 = ramp_s*v_cross/1.8
+
+* last time outside the 1 % band around the final value
+let n = length(time)
+let vfin = v(vref)[n-1]
+let outside = abs(v(vref)-vfin) - 0.01*vfin
+let k = n-1
+while k > 0
+  if outside[k] > 0
+    break
+  end
+  let k = k-1
+end
+let t_in = time[k]
+if k < n-1
+  let t_in = time[k+1]
+end
+let settle_us = (t_in-t0)*1e6
+if settle_us < 0
+  let settle_us = 0
+end
+let final_mv = vfin*1000
+echo "settle_us = $&settle_us"
+echo "final_mv = $&final_mv"
+.endc
+.end

@@ -1,0 +1,115 @@
+* suwa-vref startup: core current after both ramps and after a supply dip
+* ----------------------------------------------------------------------
+* startup.sp    Start-up time, static current and dip restart
+* ----------------------------------------------------------------------
+* The supply rises at 1.8 V per ramp to the corner supply and stays there
+* for 300 us. It then dips to 0.6 V in 10 us, stays there 50 us, so that
+* the core is dead, and returns in 10 us. Times are counted from the
+* moment the source passes 1.6 V, from the source's own parameters. The
+* core current is the mirror block's supply current. The sign-off run
+* sets the parameter ramp for each case.
+
+.param ramp=10u
+.option gmin=1e-15
+
+* ---------------------------------------------------------------------
+* Supply with dip
+* ---------------------------------------------------------------------
+vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd} {ramp*vdd/1.8+300u} {vdd}
++ {ramp*vdd/1.8+310u} 0.6 {ramp*vdd/1.8+360u} 0.6 {ramp*vdd/1.8+370u} {vdd})
+rsup  vs  vdd 10
+
+* ---------------------------------------------------------------------
+* Core from its leaves, with ammeters on the mirror and start-up supplies
+* ---------------------------------------------------------------------
+vimir  vdd vddm 0
+visu   vdd vddsu 0
+xmirror vddm 0 gp vcas n1 a vptat vref_raw pbias lbuf lrep vdd vref_mirror
+xptat vdd 0 a vptat n1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
+xctat vref_raw vptat 0 vref_ctat
+xlpf 0 vref_raw vref vdd pbias vref_lpf
+xstartup vddsu 0 gp vcas n1 vref_raw vref_startup
+xload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_core_vref_raw vref_raw 0 10f
+cw_core_vptat    vptat    0 10f
+cw_core_gp       gp       0 10f
+cw_core_vcas     vcas     0 10f
+cw_core_n1       n1       0 5f
+
+* source parameters as node voltages for the control script
+vpramp pramp 0 {ramp}
+vpvdd  pvdd  0 {vdd}
+
+.control
+set num_threads=1
+op
+let t_top = v(pramp)*v(pvdd)/1.8
+let t_end = t_top+670e-6
+tran 0.2u $&t_end 0 1u
+
+let ramp_s = v(pramp)[0]
+let vdd_v = v(pvdd)[0]
+let t_top = ramp_s*vdd_v/1.8
+let v_cross = 1.6
+if vdd_v < 1.6
+  let v_cross = vdd_v
+end
+let i_core = i(vimir)
+let i_su = i(visu)
+
+* start-up: within 10 % of the current just before the dip
+let t0 = ramp_s*v_cross/1.8
+meas tran i_pre avg i_core from=$&t_top+250e-6 to=$&t_top+300e-6
+let outside = abs(i_core-i_pre)-0.1*i_pre
+let k = 0
+while time[k] < t_top+300e-6
+  let k = k+1
+end
+while k > 0
+  if outside[k] > 0
+    break
+  end
+  let k = k-1
+end
+let t_in = time[k+1]
+let start_us = (t_in-t0)*1e6
+if start_us < 0
+  let start_us = 0
+end
+echo "start_us = $&start_us"
+
+* start-up current once the core runs, and core current
+meas tran i_static avg i_su from=$&t_top+200e-6 to=$&t_top+300e-6
+let static_na = i_static*1e9
+let core_na = i_pre*1e9
+echo "static_na = $&static_na"
+echo "core_na = $&core_na"
+
+* dip: core current at the bottom, then restart
+meas tran i_dip avg i_core from=$&t_top+340e-6 to=$&t_top+360e-6
+let dip_core_na = i_dip*1e9
+echo "dip_core_na = $&dip_core_na"
+let t0_dip = t_top+360e-6+10e-6*(v_cross-0.6)/(vdd_v-0.6)
+let n = length(time)
+let i_fin = i_core[n-1]
+let outside = abs(i_core-i_fin)-0.1*i_fin
+let n = length(time)
+let k = n-1
+while k > 0
+  if outside[k] > 0
+    break
+  end
+  let k = k-1
+end
+let t_in = time[k]
+if k < n-1
+  let t_in = time[k+1]
+end
+let restart_us = (t_in-t0_dip)*1e6
+if restart_us < 0
+  let restart_us = 0
+end
+echo "restart_us = $&restart_us"
+.endc
+.end

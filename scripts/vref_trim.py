@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# vref_trim.py    Production trim procedure and temperature sweep
+# ----------------------------------------------------------------------
+"""Trim suwa-vref through its test buffer, then report the trimmed VREF.
+
+The procedure steps the trim code over all 32 values in one ngspice run,
+reading test_out (the buffer driving 10 pF, mux on vref_raw) at each
+code, and picks the code whose reading lies nearest the target. The same
+run reads the filtered VREF in normal mode at every code, so the figures
+come from one mismatch draw.
+
+Modes, run as a sign-off command bench from the project's root:
+  trim   figures trim_code, trim_error_pct, untrimmed_error_pct
+  tc     trims at 27 C, then sweeps 0 to 70 C at that code: tc_ppm
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+CODES = range(32)
+TARGET_FILE = "spice/vref_target.sp"
+
+
+class TrimError(Exception):
+    """A reading, a target or a simulation that cannot be used."""
+
+
+# ----------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------
+
+def read_target(path=TARGET_FILE):
+    """Return vref_target in volts from the project's one target file."""
+    with open(path) as handle:
+        text = handle.read()
+    match = re.search(r"^\s*\.param\s+vref_target\s*=\s*([-+0-9.eE]+)\s*$",
+                      text, re.MULTILINE)
+    if not match:
+        raise TrimError(f"no '.param vref_target = VALUE' line in {path}")
+    value = float(match.group(1))
+    if not 0.3 < value < 1.2:
+        raise TrimError(f"vref_target {value} V is outside 0.3 to 1.2 V")
+    return value
+
+
+def parse_readings(text, tag):
+    """Return {code: (value, ...)} from lines 'TAG code v1 v2 ...'.
+
+    Every code from 0 to 31 must appear exactly once with finite values.
+    """
+    readings = {}
+    pattern = re.compile(rf"^{tag}\s+(.*)$")
+    for line in text.splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        fields = match.group(1).split()
+        try:
+            code = int(fields[0])
+            values = tuple(float(field) for field in fields[1:])
+        except (ValueError, IndexError):
+            raise TrimError(f"unparsed reading line: {line.strip()!r}")
+        if not values or not all(math.isfinite(v) for v in values):
+            raise TrimError(f"non-finite reading: {line.strip()!r}")
+        if code in readings:
+            raise TrimError(f"code {code} read twice")
+        readings[code] = values
+    missing = [code for code in CODES if code not in readings]
+    if missing:
+        raise TrimError(f"no {tag} reading for codes {missing}")
+    extra = sorted(set(readings) - set(CODES))
+    if extra:
+        raise TrimError(f"{tag} readings for unknown codes {extra}")
+    return readings
+
+
+def pick_code(readings, target):
+    """Code whose reading is nearest the target; a tie goes to the lower code."""
+    if not readings:
+        raise TrimError("no readings to pick from")
+    return min(sorted(readings), key=lambda code: abs(readings[code] - target))
+
+
+def error_pct(value, target):
+    """Signed error of value against target, in percent."""
+    return (value - target) / target * 100.0
+
+
+def box_tc_ppm(temperatures, volts):
+    """Box-method temperature coefficient in ppm/C.
+
+    (Vmax - Vmin) / (Vmean * (Tmax - Tmin)) over the whole sweep.
+    """
+    if len(temperatures) != len(volts) or len(volts) < 2:
+        raise TrimError("a temperature sweep needs two or more paired points")
+    if not all(math.isfinite(x) for x in list(temperatures) + list(volts)):
+        raise TrimError("non-finite point in the temperature sweep")
+    span = max(temperatures) - min(temperatures)
+    if span <= 0:
+        raise TrimError("the temperature sweep spans no range")
+    mean = sum(volts) / len(volts)
+    if mean <= 0:
+        raise TrimError("the swept voltage is not positive")
+    return (max(volts) - min(volts)) / (mean * span) * 1e6
+
+
+def read_sweep(path, points=15):
+    """Temperatures and volts from ngspice's wrdata of one vector."""
+    temperatures, volts = [], []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise TrimError(f"unparsed sweep line: {line.strip()!r}")
+            temperatures.append(float(fields[0]))
+            volts.append(float(fields[1]))
+    if len(volts) != points:
+        raise TrimError(f"{len(volts)} sweep points instead of {points}")
+    return temperatures, volts
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+def therm_sources():
+    """Thermometer lines from the parameter code, at the supply rails."""
+    return "\n".join(f"vth{k} therm{k} 0 {{code > {k} ? vdd : 0}}"
+                     for k in range(31))
+
+
+def bench_circuit():
+    """Core, mux and buffer with the test path on, buffer into 10 pF.
+
+    mode = 1 is test mode reading vref_raw; mode = 0 is normal operation
+    (settle open, buffer and test legs off).
+    """
+    therm = " ".join(f"therm{k}" for k in range(31))
+    return f"""
+.param code=16 mode=1
+vsup   vs  0 {{vdd}}
+rsup   vs  vdd 10
+vsettle settle      0 {{mode*vdd}}
+vtm     test_mode   0 {{mode*vdd}}
+vtmn    test_mode_n 0 {{(1-mode)*vdd}}
+vselr   sel_raw     0 {{mode*vdd}}
+{therm_sources()}
+xcore  vdd 0 vref vref_raw vptat settle test_mode_n lbuf lrep {therm} vref_core
+xmux   0 vref_raw vptat lrep sel_raw 0 0 test_mode_n tmux vref_mux
+xbuf   vdd 0 tmux test_out lbuf test_mode test_mode_n vref_buffer
+xload  0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cload  test_out 0 10p
+"""
+
+
+def deck_head(header, netlist, title):
+    core = os.path.abspath("spice/vref_core.sp")
+    return (f"* {title}\n.include {header}\n.include {netlist}\n"
+            f".include {core}\n.option gmin=1e-15 reltol=1e-4\n")
+
+
+def trim_deck(header, netlist):
+    """Read test_out and VREF at all 32 codes, at 27 C."""
+    codes = " ".join(str(code) for code in CODES)
+    return deck_head(header, netlist, "suwa-vref trim readings") + bench_circuit() + f"""
+.control
+set num_threads=1
+option temp=27
+foreach code {codes}
+  alterparam code=$code
+  alterparam mode=1
+  reset
+  op
+  echo "testread $code $&v(test_out) $&v(vref_raw)"
+  alterparam mode=0
+  reset
+  op
+  echo "normread $code $&v(vref) $&v(vref_raw)"
+end
+.endc
+.end
+"""
+
+
+def sweep_deck(header, netlist, code):
+    """VREF in normal mode at one code, from 0 to 70 C."""
+    return deck_head(header, netlist, "suwa-vref temperature sweep") + bench_circuit() + f"""
+.control
+set num_threads=1
+alterparam code={code}
+alterparam mode=0
+reset
+dc temp 0 70 5
+wrdata sweep.txt v(vref)
+.endc
+.end
+"""
+
+
+def run_ngspice(deck, name, workdir):
+    path = os.path.join(workdir, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=workdir,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(workdir, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
+        raise TrimError(f"ngspice failed on {name}.sp, see {name}.log")
+    return log
+
+
+# ----------------------------------------------------------------------
+# Procedure
+# ----------------------------------------------------------------------
+
+def check_alive(readings):
+    """A dead core (a failed operating point) reads vref_raw near zero."""
+    dead = [code for code, values in readings.items() if values[-1] < 0.3]
+    if dead:
+        raise TrimError(f"vref_raw below 0.3 V at codes {dead}: core not running")
+
+
+def trim(header, netlist, workdir, target):
+    log = run_ngspice(trim_deck(header, netlist), "trim", workdir)
+    test = parse_readings(log, "testread")
+    normal = parse_readings(log, "normread")
+    check_alive(test)
+    check_alive(normal)
+    code = pick_code({c: v[0] for c, v in test.items()}, target)
+    return code, test, normal
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("trim", "tc"):
+        print("usage: vref_trim.py trim|tc", file=sys.stderr)
+        return 2
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        print(f"vref_trim.py: {missing} is not set", file=sys.stderr)
+        return 2
+    try:
+        target = read_target()
+        code, test, normal = trim(header, netlist, workdir, target)
+        print(f"trim_code = {code}")
+        if argv[1] == "trim":
+            print(f"trim_error_pct = {error_pct(normal[code][0], target):.4f}")
+            print(f"untrimmed_error_pct = {error_pct(normal[16][0], target):.4f}")
+            print(f"read_error_mv = {(test[code][0] - normal[code][0]) * 1e3:.4f}")
+        else:
+            run_ngspice(sweep_deck(header, netlist, code), "sweep", workdir)
+            temperatures, volts = read_sweep(os.path.join(workdir, "sweep.txt"))
+            print(f"tc_ppm = {box_tc_ppm(temperatures, volts):.3f}")
+            print(f"vref_27_mv = {normal[code][0] * 1e3:.3f}")
+    except (TrimError, OSError) as failure:
+        print(f"vref_trim.py: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

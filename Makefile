@@ -1,0 +1,36 @@
+# ----------------------------------------------------------------------
+# Makefile    Build, test and sign off suwa-vref
+# ----------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/vref.toml
+CORNER  ?= tt
+
+.PHONY: all logic test signoff sim clean
+
+all: logic
+
+# ---------------------------------------------------------------------
+# Test logic: RTL to a SPICE netlist of kit cells
+# ---------------------------------------------------------------------
+logic: build/logic/vref_logic.sp
+
+build/logic/vref_logic.sp: rtl/vref_testctl.sv rtl/vref_trimdec.sv rtl/vref_logic.sv \
+                           rtl/vref_logic.ys scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py
+
+# ---------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+# one bench at one corner, for example: make sim BENCH=line CORNER=tt
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

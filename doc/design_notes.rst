@@ -1,0 +1,143 @@
+==========================
+suwa-vref design notes
+==========================
+
+Each note records a design failure met while building the first cut at
+typical, with its cause and its fix. Figures are from schematic
+simulations with the kit's models (sky130A, combined library).
+
+1. Body-tied stack in moderate inversion
+========================================
+
+The plan's lower stack device was to run in moderate inversion (IC 1 to 3)
+and set the loop current. With its body tied to its gate, that puts the
+source junction about 0.45 to 0.55 V into forward bias. The kit's
+nfet_01v8 junction model (jss 2.75e-3 A/m^2, jsws 6e-10 A/m, njs 1.29)
+makes the body current of a 1 um long device 0.5 % of its channel current
+at 27 C and 5 to 7 % at 70 C, and 10 um long devices reached 20 to 48 %
+at 70 C. At nanoampere currents a moderate-inversion device is narrow and
+long, so its body current approaches its channel current, and the node
+that feeds the gate cannot supply it.
+
+Fix: both stack devices run in weak inversion (gate near 0.36 V at tt),
+where vptat = n_eff UT ln K still holds. A follower (xf in vref_ptat)
+drives the common gate and well, so the body currents never come out of
+leg A. The loop current is set by a separate all-substrate current setter
+in vref_mirror (note 2).
+
+2. Loops built only from body-tied devices
+==========================================
+
+Two first loops used a body-tied diode to drive the stack's gate. With
+the diode and the lower device of the same kind at the same gate
+voltage, the open-loop gain stayed between 1.3 and 2.0 from 0.1 to 20 nA
+a unit, so the current was set by nothing but second-order effects. A
+variant with a substrate diode was worse: its loop gain rose from 0.9 to
+9.7 with current, and the circuit ran away to 45 uA with the mirror in
+triode.
+
+Fix: the current setter m1 to m4 in vref_mirror uses substrate devices
+only. m1 and m2 (1 : 8) in weak inversion put VX = n UT ln 8 across the
+triode stack m3, whose gate is the moderate-inversion diode stack m4.
+The leg current then follows mu Cox UT^2. The leg A current rises by a
+factor of 1.17 from 0 to 70 C at tt (bias bench).
+
+3. Line sensitivity of the current setter
+=========================================
+
+The first current setter gave 1.34 %/V at the filtered output. m2's
+drain sat on the mirror's gate line, which follows vdd, and m2's output
+conductance moved VX and so the current.
+
+Fix: the cascode m2c (gate on the m4 diode) holds m2's drain. Line
+sensitivity fell to 0.03 %/V at tt.
+
+4. Multi-finger devices in the wrong model bin
+==============================================
+
+Fingers written as one instance with nf = 14 of 0.5 um each made ngspice
+pick the kit's wide-device bin and stop with "Pclm = -3.1 is not
+positive", after which the operating point went on with a broken device.
+
+Fix: a finger is m copies of the 0.5/2 um unit with mult equal to m, so
+that every finger falls in the narrow bin and carries the mismatch of its
+whole area. Multi-unit mirror legs use the same form.
+
+5. P-well to deep n-well diode model
+====================================
+
+Adding the kit's pw2dn diode between the stack's well and vdd moved the
+operating point to a false state (gate 0.73 V, follower off), although
+the diode alone leaks only 13 fA at 1 V reverse. The model conducts
+nothing in forward bias and prints "IKR too small".
+
+Fix: the junction is carried as its capacitance (0.4 pF for an estimated
+1200 um^2 well) and its leakage is neglected.
+
+6. Start-up that compared a leg copy with a leakage pull-down
+=============================================================
+
+The first start-up compared a mirror copy with an off-state pull-down.
+During a 1 ms supply ramp the copy's picoampere current beat the
+pull-down, the injector never acted, and the core crept up by itself in
+2.4 ms. A second version pulled the cascode bias down directly, which
+starved its own sense inverter (supplied from the cascode bias) and
+stalled at slow_cold with the injector gate at 0.41 V.
+
+Fix: an inverter supplied from the cascode bias senses vref_raw. While
+the core is off it pulls the mirror's gate line down and lifts n1
+through a follower, which turns the cascode bias on. Once vref_raw is up,
+the inverter's pull-up is cut off by two mirror VSG, so no static current
+flows.
+
+7. Fast-settle switch at slow_cold
+==================================
+
+Power-up settling took 203 us at slow_cold with a 10 us ramp. The settle
+switch sat in the substrate, where its threshold rose with vref_raw, and
+it barely conducted above 0.78 V.
+
+Fix: the switch shares the filter's p-well, whose body is vref_raw.
+Settling fell to 188 us. Charge injection at release rises by about 14 %
+at fast_hot.
+
+8. Start-up settling of the current setter
+==========================================
+
+The core current took 110 us at tt to come within 10 % of its final
+value, because the current setter's gate node n1 carried 1.4 pF (m2 was
+eight 4/4 um devices) and relaxed slowly from the start-up overshoot.
+
+Fix: m1, m2 and their copies are 1/4 um. A first try with 2/2 um devices
+doubled the leg current's rise from 0 to 70 C (a factor of 2.2), so the
+length stayed at 4 um. Start-up now takes 80 us at tt.
+
+9. Test logic counting on both clock edges
+==========================================
+
+In the first system run the key was never accepted. The kit's dfrtp
+flip-flops in the synthesised netlist toggled on the falling clock edge as
+well as on the rising one, so the bit counter ran twice as fast. With
+reltol at 1e-4 the same netlist counts only on rising edges, so the double
+count was an artefact of ngspice's step control at the default tolerance.
+
+Fix: the system bench runs at reltol = 1e-4 (3.5 CPU-minutes at tt). The
+idd and trim_range benches do not clock the logic and keep the default.
+
+10. Untrimmed spread over mismatch
+==================================
+
+The first 30-sample trim run gave an untrimmed VREF from 0.657 to
+0.822 V (sigma 35 mV, 4.6 %), against a trim span of about -8.9 % to
++8.2 %, so one sample stayed 6.4 % low after trim. A core-only run
+showed where it comes from: VGS of the CTAT device varied by 32 mV
+sigma and vptat by 4 mV, and the supply current ranged from 17 to
+300 nA. The current setter's VX (75 mV) is set by the ratio of two
+mirror units of 1/8 um (about 11 % current sigma each) and of m1 and m2,
+and the current follows VX with a high power in moderate inversion.
+
+Attempts so far: eight to 32 units in m2 (VX about 130 mV) cut the VREF
+range from 165 to 97 mV but raised the supply current to 495 nA; a
+longer triode stack (152 um) to bring the current back made a second,
+low-current equilibrium that the start-up takes for a running core.
+Both were reverted. The trim row stays open (signoff/pending).

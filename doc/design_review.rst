@@ -1,0 +1,135 @@
+==========================
+suwa-vref design review
+==========================
+
+1. Review result
+================
+
+The architecture was reviewed once before design work. The table below
+keeps each finding with its failing case, its severity, the fix and the
+test or run that now covers it. Figures in the last column come from the
+schematic benches of the first cut (``signoff sim signoff/vref.toml BENCH
+--corner CORNER``) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR1
+     - One body-tied pair with n_eff near 1.4 and a buildable size ratio of
+       30 gives about -600 ppm/C at tt.
+     - high
+     - K is a size ratio times a current ratio; the CTAT device may move
+       towards moderate inversion.
+     - line bench at tt prints the vptat and CTAT slopes and n_eff: RESULT_DR1.
+       tc bench at tt: RESULT_TC.
+   * - DR2
+     - With every loop device in weak inversion the loop fixes ratios but
+       not the current.
+     - high
+     - The current is set by a device in moderate inversion.
+     - bias bench: RESULT_DR2. The fix changed (section 2): the current
+       setter is the substrate stack m1 to m4, not the body-tied lower
+       device.
+   * - DR3
+     - A start-up that cuts its own sense path keeps state and can fail to
+       re-arm after a dip; minimum-length off devices leak nanoamperes.
+     - high
+     - A stateless start-up; off devices across the supply stacked with
+       L of 1 um or more.
+     - startup bench at both ramps and every corner, with the dip's
+       restart time (startup.restart_us): RESULT_DR3.
+   * - DR4
+     - Binary fingers give a span of only about +2.6 %.
+     - high
+     - Thermometer decoding to 31 geometric fingers on the upper device.
+     - trim_range bench: RESULT_DR4.
+   * - DR5
+     - A x8 buffer leg on the self-biased gate line kicks it at test entry.
+     - medium
+     - One unit leg switched at its drain; the x8 mirror sits in the
+       buffer.
+     - system bench counts a vref_raw move of 0.1 % or more at entry or
+       exit as an error: RESULT_DR5.
+   * - DR6
+     - A PMOS pair with an NMOS mirror load cannot follow inputs near 0.1 V.
+     - medium
+     - lvt first-stage load; inputs from 0.1 to 0.9 V.
+     - buffer bench, follower errors at 0.1 V and 0.9 V: RESULT_DR6.
+   * - DR7
+     - A long pfet_01v8 leaves no headroom for a cascode mirror at
+       slow_cold.
+     - medium
+     - pfet_01v8_lvt mirror, cascode and bias legs with at least 100 mV of
+       margin, stated in vref_mirror.sp.
+     - line bench at slow_cold: RESULT_DR7. The crossings run down to
+       1.5 V is not built yet.
+   * - DR8
+     - The system bench and the faults could take most of the CI time.
+     - medium
+     - 4-bit commands, reltol=1e-4 only where needed, faults on short
+       benches, a CPU table in the README.
+     - README's CPU table from the last full sign-off run.
+   * - DR9
+     - At slow_cold the pin never reaches 1.6 V, so a measure on that
+       crossing fails.
+     - medium
+     - The time origin comes from the source's parameters.
+     - settle and startup benches at slow_cold compute t0 from ramp and
+       vdd: RESULT_DR9.
+   * - DR10
+     - The current budget did not add up.
+     - low
+     - Table redone.
+     - idd bench at tt: RESULT_DR10.
+   * - DR11
+     - At fast_hot the filter alone gives about 47 dB at 10 kHz with
+       1 GOhm.
+     - low
+     - Pseudo-resistor of at least 1.5 GOhm at fast_hot.
+     - psrr bench prints the filter pole at every corner: RESULT_DR11.
+   * - DR12
+     - Estimates of the untrimmed shift at ss differ between reviewers.
+     - low
+     - CTAT device L of 2 um or more; the untrimmed VREF is reported at
+       each corner.
+     - line bench vref_mv at every corner: RESULT_DR12.
+
+2. Findings made during the first cut
+=====================================
+
+Two findings from the first cut changed the architecture. They have not
+had an independent review yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR13
+     - The plan's body-tied lower device in moderate inversion forward
+       biases its source junction by about 0.5 V. With the kit's junction
+       model its body current reaches 5 to 48 % of its channel current at
+       70 C (design notes, note 1), which the gate node cannot supply.
+       The review's "checked and cleared" estimate of about 1 % does not
+       hold for this kit.
+     - high
+     - The stack runs in weak inversion and a follower drives its gate and
+       well; a substrate current setter (m1 to m4) sets the loop current.
+     - bias bench (two initial states, 0 to 70 C ratio); line bench
+       (n_eff, slopes).
+   * - DR14
+     - A loop built only from body-tied devices has no defined current, and
+       a mixed one ran away to 45 uA (design notes, note 2).
+     - high
+     - As DR13.
+     - bias bench: both initial states end at the same current.

@@ -1,0 +1,2 @@
+* target
+.param vref_target = 0.7671

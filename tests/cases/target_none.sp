@@ -1,0 +1,2 @@
+* target
+.param other = 0.7671

@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------
+# test_vref_trim.py    Tests of the trim procedure's measurements
+# ----------------------------------------------------------------------
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+
+import vref_trim  # noqa: E402
+from vref_trim import TrimError  # noqa: E402
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def read(name):
+    with open(case(name)) as handle:
+        return handle.read()
+
+
+# ----------------------------------------------------------------------
+# Box temperature coefficient
+# ----------------------------------------------------------------------
+
+def test_box_tc_of_a_parabola():
+    # V = 0.770 + 1e-5 (T - 35)^2 from 0 to 70 C: a 12.25 mV box around
+    # a mean of 0.7746667 V, so 12.25e-3 / (0.7746667 * 70) = 225.904 ppm/C
+    temperatures, volts = vref_trim.read_sweep(case("sweep_parabola.txt"))
+    assert vref_trim.box_tc_ppm(temperatures, volts) == pytest.approx(225.904, abs=0.01)
+
+
+def test_box_tc_is_a_magnitude_for_both_slopes():
+    temperatures = [0.0, 35.0, 70.0]
+    rising = [0.760, 0.765, 0.770]
+    falling = list(reversed(rising))
+    expected = 0.010 / (0.765 * 70) * 1e6
+    assert vref_trim.box_tc_ppm(temperatures, rising) == pytest.approx(expected)
+    assert vref_trim.box_tc_ppm(temperatures, falling) == pytest.approx(expected)
+
+
+def test_box_tc_rejects_a_flat_temperature_axis():
+    with pytest.raises(TrimError):
+        vref_trim.box_tc_ppm([27.0, 27.0], [0.76, 0.77])
+
+
+def test_short_sweep_fails():
+    with pytest.raises(TrimError):
+        vref_trim.read_sweep(case("sweep_short.txt"))
+
+
+# ----------------------------------------------------------------------
+# Code choice
+# ----------------------------------------------------------------------
+
+def test_pick_code_nearest_the_target():
+    # 0.700 V + 4 mV a code: 0.7671 V lies 0.9 mV below code 17 and
+    # 3.1 mV above code 16
+    readings = vref_trim.parse_readings(read("readings_linear.txt"), "testread")
+    values = {code: value[0] for code, value in readings.items()}
+    assert vref_trim.pick_code(values, 0.7671) == 17
+    assert vref_trim.pick_code(values, 0.7649) == 16
+
+
+def test_pick_code_does_not_depend_on_order():
+    forward = {14: 0.7600, 15: 0.7650, 16: 0.7700}
+    backward = dict(reversed(list(forward.items())))
+    assert vref_trim.pick_code(forward, 0.7662) == 15
+    assert vref_trim.pick_code(backward, 0.7662) == 15
+    assert vref_trim.pick_code(forward, 0.7689) == 16
+    assert vref_trim.pick_code(backward, 0.7689) == 16
+
+
+def test_pick_code_tie_goes_to_the_lower_code():
+    assert vref_trim.pick_code({3: 0.750, 2: 0.740}, 0.745) == 2
+
+
+def test_error_sign_and_size():
+    assert vref_trim.error_pct(0.7748, 0.7671) == pytest.approx(1.00378, abs=1e-4)
+    assert vref_trim.error_pct(0.7594, 0.7671) == pytest.approx(-1.00378, abs=1e-4)
+
+
+# ----------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------
+
+def test_garbled_reading_fails():
+    with pytest.raises(TrimError):
+        vref_trim.parse_readings(read("readings_garbled.txt"), "testread")
+
+
+def test_missing_code_fails():
+    with pytest.raises(TrimError):
+        vref_trim.parse_readings(read("readings_missing.txt"), "testread")
+
+
+def test_repeated_code_fails():
+    text = read("readings_linear.txt") + "testread 5 0.72 0.72\n"
+    with pytest.raises(TrimError):
+        vref_trim.parse_readings(text, "testread")
+
+
+def test_dead_core_fails():
+    readings = {code: (0.76, 0.76) for code in range(32)}
+    readings[9] = (0.76, 0.02)
+    with pytest.raises(TrimError):
+        vref_trim.check_alive(readings)
+
+
+def test_target_is_read_and_a_missing_one_fails():
+    assert vref_trim.read_target(case("target_good.sp")) == pytest.approx(0.7671)
+    with pytest.raises(TrimError):
+        vref_trim.read_target(case("target_none.sp"))
+    with pytest.raises(OSError):
+        vref_trim.read_target(case("no_such_file.sp"))
+
+
+def test_project_target_is_readable():
+    path = os.path.join(HERE, "..", vref_trim.TARGET_FILE)
+    assert 0.4 < vref_trim.read_target(path) < 1.0
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert vref_trim.main(["vref_trim.py", "trim"]) == 2
+    assert vref_trim.main(["vref_trim.py", "nomode"]) == 2

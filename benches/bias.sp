@@ -55,12 +55,16 @@ meas tran ib_end avg i(vilb) from=900u to=1m
 let end_gap_pct = abs(ia_end-ib_end)/ia_end*100
 echo "end_gap_pct = $&end_gap_pct"
 
-* leg A current at the corner, then over 0 to 70 C
+* leg A current at the corner, then at 0 C and 70 C
 op
 let leg_a_na = i(vila)*1e9
 echo "leg_a_na = $&leg_a_na"
-dc temp 0 70 70
-let ratio_70_0 = i(vila)[1]/i(vila)[0]
+option temp=0
+op
+set i_cold = $&i(vila)
+option temp=70
+op
+let ratio_70_0 = i(vila)/$i_cold
 echo "ratio_70_0 = $&ratio_70_0"
 .endc
 .end

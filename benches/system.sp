@@ -12,12 +12,12 @@
 *   1100 to 1104 us   command 1000: leave test mode
 *   1350 to 1366 us   wrong key 16'h1234
 * Each reading is held against the core's own node. errors counts every
-* failed expectation. reltol is 1e-4 here: at the default the kit flip-flops
+* failed expectation. reltol is 1e-4 and trtol 1 here: looser, the kit flip-flops
 * toggled on both clock edges in simulation, an artefact of the step control.
 
 .include spice/vref_core.sp
 .include spice/vref_top.sp
-.option gmin=1e-15 reltol=1e-4
+.option gmin=1e-15 reltol=1e-4 trtol=1
 
 * ---------------------------------------------------------------------
 * Supply and pins

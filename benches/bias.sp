@@ -7,7 +7,7 @@
 * and copy B with it at 0.8 V (far above the design current). Both must
 * end at the same leg A current.
 
-.option gmin=1e-15
+.option gmin=1e-15 method=gear
 vsup  vs  0 {vdd}
 rsup  vs  vdd 10
 

@@ -8,7 +8,7 @@
 
 .include spice/vref_core.sp
 .include spice/vref_top.sp
-.option gmin=1e-15
+.option gmin=1e-15 method=gear
 
 * ---------------------------------------------------------------------
 * Supply and pins

@@ -38,9 +38,9 @@ let line_pct_per_v = abs(v_hi-v_lo)/0.38/$v_nom*100
 echo "line_pct_per_v = $&line_pct_per_v"
 
 * temperature sweep: compensation slopes
-* K is the stack's design ratio at code 16: 91/12 in size, 12/1 in
-* current (legs A, B, C and P against leg A).
-set k_stack = 91
+* K is the stack's design ratio at code 16: 91/12 in size, 11.5/1 in
+* current (legs A, B, C and half-unit P against leg A).
+set k_stack = 87.2
 dc temp 0 70 35
 let vgs_ctat = v(vref_raw)-v(vptat)
 let vptat_slope_uv_per_k = (v(vptat)[2]-v(vptat)[0])/70*1e6

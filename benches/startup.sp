@@ -6,11 +6,13 @@
 * for 300 us. It then dips to 0.6 V in 10 us, stays there 50 us, so that
 * the core is dead, and returns in 10 us. Times are counted from the
 * moment the source passes 1.6 V, from the source's own parameters. The
-* core current is the mirror block's supply current. The sign-off run
-* sets the parameter ramp for each case.
+* core current is leg A's current, read by an ammeter between the mirror
+* and the stack; the mirror's own supply current would also carry the
+* charging current of its wells during a slow ramp. The sign-off run sets
+* the parameter ramp for each case.
 
 .param ramp=10u
-.option gmin=1e-15
+.option gmin=1e-15 method=gear
 
 * ---------------------------------------------------------------------
 * Supply with dip
@@ -20,11 +22,11 @@ vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd} {ramp*vdd/1.8+300u} {vdd}
 rsup  vs  vdd 10
 
 * ---------------------------------------------------------------------
-* Core from its leaves, with ammeters on the mirror and start-up supplies
+* Core from its leaves, with ammeters in leg A and the start-up supply
 * ---------------------------------------------------------------------
-vimir  vdd vddm 0
 visu   vdd vddsu 0
-xmirror vddm 0 gp vcas n1 a vptat vref_raw pbias lbuf lrep vdd vref_mirror
+vila   la  a 0
+xmirror vdd 0 gp vcas n1 la vptat vref_raw pbias lbuf lrep vdd vref_mirror
 xptat vdd 0 a vptat n1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xctat vref_raw vptat 0 vref_ctat
@@ -55,17 +57,17 @@ let v_cross = 1.6
 if vdd_v < 1.6
   let v_cross = vdd_v
 end
-let i_core = i(vimir)
+let i_core = i(vila)
 let i_su = i(visu)
 
-* start-up: within 10 % of the current just before the dip
+* start-up: within 10 % of the current 10 us before the dip
 let t0 = ramp_s*v_cross/1.8
-meas tran i_pre avg i_core from=$&t_top+250e-6 to=$&t_top+300e-6
-let outside = abs(i_core-i_pre)-0.1*i_pre
 let k = 0
-while time[k] < t_top+300e-6
+while time[k] < t_top+290e-6
   let k = k+1
 end
+let i_pre = i_core[k]
+let outside = abs(i_core-i_pre)-0.1*i_pre
 while k > 0
   if outside[k] > 0
     break
@@ -82,14 +84,14 @@ echo "start_us = $&start_us"
 * start-up current once the core runs, and core current
 meas tran i_static avg i_su from=$&t_top+200e-6 to=$&t_top+300e-6
 let static_na = i_static*1e9
-let core_na = i_pre*1e9
+let leg_a_na = i_pre*1e9
 echo "static_na = $&static_na"
-echo "core_na = $&core_na"
+echo "leg_a_na = $&leg_a_na"
 
 * dip: core current at the bottom, then restart
 meas tran i_dip avg i_core from=$&t_top+340e-6 to=$&t_top+360e-6
-let dip_core_na = i_dip*1e9
-echo "dip_core_na = $&dip_core_na"
+let dip_leg_a_na = i_dip*1e9
+echo "dip_leg_a_na = $&dip_leg_a_na"
 let t0_dip = t_top+360e-6+10e-6*(v_cross-0.6)/(vdd_v-0.6)
 let n = length(time)
 let i_fin = i_core[n-1]

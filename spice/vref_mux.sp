@@ -17,15 +17,15 @@ xout_pulldown     out         test_mode_n vss         vss  sky130_fd_pr__nfet_01
 * CTAT replica
 * ------------------------------------------------------------------
 
-xctat_rep1        irep        irep        rep1        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=2.2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ nine CTAT units in series: one unit leg gives the CTAT device's current density
-xctat_rep2        rep1        irep        rep2        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=2.2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xctat_rep3        rep2        irep        rep3        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=2.2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xctat_rep4        rep3        irep        rep4        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=2.2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xctat_rep5        rep4        irep        rep5        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=2.2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xctat_rep6        rep5        irep        rep6        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=2.2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xctat_rep7        rep6        irep        rep7        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=2.2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xctat_rep8        rep7        irep        rep8        vss  sky130_fd_pr__nfet_01v8     w=0.42  l=2.2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xctat_rep9        rep8        irep        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42  l=2.2   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xctat_rep1        irep        irep        rep1        vss  sky130_fd_pr__nfet_01v8     w=0.8   l=2.2   nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18   $ nine CTAT devices in series: one unit leg gives about the CTAT device's current density
+xctat_rep2        rep1        irep        rep2        vss  sky130_fd_pr__nfet_01v8     w=0.8   l=2.2   nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
+xctat_rep3        rep2        irep        rep3        vss  sky130_fd_pr__nfet_01v8     w=0.8   l=2.2   nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
+xctat_rep4        rep3        irep        rep4        vss  sky130_fd_pr__nfet_01v8     w=0.8   l=2.2   nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
+xctat_rep5        rep4        irep        rep5        vss  sky130_fd_pr__nfet_01v8     w=0.8   l=2.2   nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
+xctat_rep6        rep5        irep        rep6        vss  sky130_fd_pr__nfet_01v8     w=0.8   l=2.2   nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
+xctat_rep7        rep6        irep        rep7        vss  sky130_fd_pr__nfet_01v8     w=0.8   l=2.2   nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
+xctat_rep8        rep7        irep        rep8        vss  sky130_fd_pr__nfet_01v8     w=0.8   l=2.2   nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
+xctat_rep9        rep8        irep        vss         vss  sky130_fd_pr__nfet_01v8     w=0.8   l=2.2   nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
 
 * ------------------------------------------------------------------
 * Wire loads

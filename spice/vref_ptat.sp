@@ -7,7 +7,7 @@
 * in weak inversion, so
 *   vptat = n_eff UT ln(K),  K = (S_upper / S_lower) (I_lower / I_A),
 * with n_eff about 1.1 for nfet_01v8 with its body on its gate. The lower
-* device carries leg A, leg B, leg C and leg P (12 units), the upper one
+* device carries leg A, leg B, leg C and leg P (11.5 units), the upper one
 * leg A (1 unit).
 *
 * The body junctions are forward biased by g (0.35 V). With the kit's

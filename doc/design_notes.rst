@@ -40,7 +40,7 @@ Fix: the current setter m1 to m4 in vref_mirror uses substrate devices
 only. m1 and m2 (1 : 8) in weak inversion put VX = n UT ln 8 across the
 triode stack m3, whose gate is the moderate-inversion diode stack m4.
 The leg current then follows mu Cox UT^2. The leg A current rises by a
-factor of 1.17 from 0 to 70 C at tt (bias bench).
+factor of 1.19 from 0 to 70 C at tt (bias bench).
 
 3. Line sensitivity of the current setter
 =========================================
@@ -110,7 +110,8 @@ eight 4/4 um devices) and relaxed slowly from the start-up overshoot.
 
 Fix: m1, m2 and their copies are 1/4 um. A first try with 2/2 um devices
 doubled the leg current's rise from 0 to 70 C (a factor of 2.2), so the
-length stayed at 4 um. Start-up now takes 80 us at tt.
+length stayed at 4 um. Start-up then took 80 us at tt (71 us after the
+changes of note 10).
 
 9. Test logic counting on both clock edges
 ==========================================
@@ -128,16 +129,43 @@ idd and trim_range benches do not clock the logic and keep the default.
 ==================================
 
 The first 30-sample trim run gave an untrimmed VREF from 0.657 to
-0.822 V (sigma 35 mV, 4.6 %), against a trim span of about -8.9 % to
-+8.2 %, so one sample stayed 6.4 % low after trim. A core-only run
-showed where it comes from: VGS of the CTAT device varied by 32 mV
-sigma and vptat by 4 mV, and the supply current ranged from 17 to
-300 nA. The current setter's VX (75 mV) is set by the ratio of two
-mirror units of 1/8 um (about 11 % current sigma each) and of m1 and m2,
-and the current follows VX with a high power in moderate inversion.
+0.822 V (sigma 35 mV, 4.6 %) against a trim span of about -8.9 % to
++8.2 %, so one sample stayed 6.4 % low after trim. A core-only run showed
+where it came from: VGS of the CTAT device varied by 32 mV sigma and
+vptat by 4 mV, and the supply current ranged from 17 to 300 nA. The
+current setter's VX (75 mV) is set by the ratio of two mirror legs and of
+m1 and m2, and the current follows VX to about the third power (one more
+unit in m2, +5.9 % in VX, raised the current by 17.5 %).
 
-Attempts so far: eight to 32 units in m2 (VX about 130 mV) cut the VREF
-range from 165 to 97 mV but raised the supply current to 495 nA; a
-longer triode stack (152 um) to bring the current back made a second,
-low-current equilibrium that the start-up takes for a running core.
-Both were reverted. The trim row stays open (signoff/pending).
+Attempts, in order:
+
+- m1, m2 and their copies at four times the area (2/8 um): no change in
+  the spread, so m1 and m2 were not the cause.
+- 32 units in m2 (VX near 130 mV): the VREF range fell from 165 to 97 mV,
+  but the supply current rose to 495 nA. A 152 um triode stack to bring
+  it back made a second, low-current equilibrium that the start-up takes
+  for a running core. Reverted.
+- every mirror unit at four times the area (2/16 um): VREF sigma 2.3 %,
+  but start-up took 169 us and settling 161 us at tt, from the gate
+  line's larger capacitance.
+
+Fix: only the legs that set VX (R and N) and m4's leg H use 2/16 um
+devices, which gives the same 2.3 % sigma (0.747 to 0.817 V over 30
+samples). The triode stack was shortened to 85 um to raise the unit
+current to about 13 nA, which brought start-up back to 71 us at tt. The
+supply current is now 218 nA at tt. The CTAT device was widened to
+0.8/2.2 um to restore the temperature balance at the higher current, and
+leg P was halved so that the filter replica keeps the current it was
+sized for.
+
+11. Current readings at the default integration method
+======================================================
+
+Leg A's current, read by a 0 V source in transient, settled at 13.3,
+16.5 or 17.6 nA for maximum steps of 2, 1 and 0.2 us, while every node
+voltage stayed the same to 0.1 mV. The trapezoidal rule left a ringing
+component in the source's current that did not average out.
+
+Fix: the benches that read currents in transient (startup, bias, idd) use
+method=gear, which gives 13.27 nA at every step size, equal to the
+operating point.

@@ -7,9 +7,9 @@ suwa-vref design review
 
 The architecture was reviewed once before design work. The table below
 keeps each finding with its failing case, its severity, the fix and the
-test or run that now covers it. Figures in the last column come from the
-schematic benches of the first cut (``signoff sim signoff/vref.toml BENCH
---corner CORNER``) unless the row says otherwise.
+test or run that now covers it. Figures in the last column come from the full
+sign-off run named in the README (``signoff run signoff/vref.toml``, schematic
+netlists).
 
 .. list-table::
    :header-rows: 1
@@ -26,14 +26,14 @@ schematic benches of the first cut (``signoff sim signoff/vref.toml BENCH
      - high
      - K is a size ratio times a current ratio; the CTAT device may move
        towards moderate inversion.
-     - line bench at tt prints the vptat and CTAT slopes and n_eff: RESULT_DR1.
-       tc bench at tt: RESULT_TC.
+     - line bench at tt prints the vptat and CTAT slopes and n_eff: vptat +495 uV/K, CTAT voltage -507 uV/K, n_eff 1.36 for the design K of 87.2 (91/12 in size times 11.5 in current).
+       tc bench at tt: 44.1 ppm/C after trim.
    * - DR2
      - With every loop device in weak inversion the loop fixes ratios but
        not the current.
      - high
      - The current is set by a device in moderate inversion.
-     - bias bench: RESULT_DR2. The fix changed (section 2): the current
+     - bias bench: leg A current ratio from 0 to 70 C of 1.19, 1.20 and 1.19 at tt, slow_cold and fast_hot; 13.27 nA at tt; both initial states end within 0.001 %. The fix changed (section 2): the current
        setter is the substrate stack m1 to m4, not the body-tied lower
        device.
    * - DR3
@@ -43,62 +43,63 @@ schematic benches of the first cut (``signoff sim signoff/vref.toml BENCH
      - A stateless start-up; off devices across the supply stacked with
        L of 1 um or more.
      - startup bench at both ramps and every corner, with the dip's
-       restart time (startup.restart_us): RESULT_DR3.
+       restart time (startup.restart_us): 72.1 and 0 us at tt, 78.0 and 0 us at slow_cold, 67.7 and 0 us at fast_hot; restart 97.2, 122.5 (open) and 73.3 us; static current under 0.001 nA.
    * - DR4
      - Binary fingers give a span of only about +2.6 %.
      - high
      - Thermometer decoding to 31 geometric fingers on the upper device.
-     - trim_range bench: RESULT_DR4.
+     - trim_range bench: span -9.05 % to +8.27 % at tt, steps 0.463 % to 0.648 %; +7.35 % at slow_cold is open.
    * - DR5
      - A x8 buffer leg on the self-biased gate line kicks it at test entry.
      - medium
      - One unit leg switched at its drain; the x8 mirror sits in the
        buffer.
      - system bench counts a vref_raw move of 0.1 % or more at entry or
-       exit as an error: RESULT_DR5.
+       exit as an error: moves of 0.001 % at tt and 0.0004 % at fast_hot; 0.32 % at slow_cold is open.
    * - DR6
      - A PMOS pair with an NMOS mirror load cannot follow inputs near 0.1 V.
      - medium
      - lvt first-stage load; inputs from 0.1 to 0.9 V.
-     - buffer bench, follower errors at 0.1 V and 0.9 V: RESULT_DR6.
+     - buffer bench, follower errors at 0.1 V and 0.9 V: 0.40 and 0.26 mV at tt, 0.45 mV at most over the three corners.
    * - DR7
      - A long pfet_01v8 leaves no headroom for a cascode mirror at
        slow_cold.
      - medium
      - pfet_01v8_lvt mirror, cascode and bias legs with at least 100 mV of
        margin, stated in vref_mirror.sp.
-     - line bench at slow_cold: RESULT_DR7. The crossings run down to
+     - line bench at slow_cold: 0.141 %/V at slow_cold; the whole-macro run works at 1.6 V. The crossings run down to
        1.5 V is not built yet.
    * - DR8
      - The system bench and the faults could take most of the CI time.
      - medium
      - 4-bit commands, reltol=1e-4 only where needed, faults on short
        benches, a CPU table in the README.
-     - README's CPU table from the last full sign-off run.
+     - README's CPU table from the last full sign-off run: the system bench took
+       13.9 CPU-minutes for three corners, the whole run 43 CPU-minutes.
    * - DR9
      - At slow_cold the pin never reaches 1.6 V, so a measure on that
        crossing fails.
      - medium
      - The time origin comes from the source's parameters.
      - settle and startup benches at slow_cold compute t0 from ramp and
-       vdd: RESULT_DR9.
+       vdd: settle 70.6 us and startup 78.0 us at slow_cold with a 10 us ramp.
    * - DR10
      - The current budget did not add up.
      - low
      - Table redone.
-     - idd bench at tt: RESULT_DR10.
+     - idd bench at tt: vptat +495 uV/K, CTAT voltage -507 uV/K, n_eff 1.36 for the design K of 87.2 (91/12 in size times 11.5 in current)0.
    * - DR11
      - At fast_hot the filter alone gives about 47 dB at 10 kHz with
        1 GOhm.
      - low
      - Pseudo-resistor of at least 1.5 GOhm at fast_hot.
-     - psrr bench prints the filter pole at every corner: RESULT_DR11.
+     - psrr bench prints the filter pole at every corner: vptat +495 uV/K, CTAT voltage -507 uV/K, n_eff 1.36 for the design K of 87.2 (91/12 in size times 11.5 in current)1.
    * - DR12
      - Estimates of the untrimmed shift at ss differ between reviewers.
      - low
      - CTAT device L of 2 um or more; the untrimmed VREF is reported at
        each corner.
-     - line bench vref_mv at every corner: RESULT_DR12.
+     - line bench vref_mv at every corner: vptat +495 uV/K, CTAT voltage -507 uV/K, n_eff 1.36 for the design K of 87.2 (91/12 in size times 11.5 in current)2.
 
 2. Findings made during the first cut
 =====================================

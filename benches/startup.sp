@@ -96,7 +96,6 @@ let t0_dip = t_top+360e-6+10e-6*(v_cross-0.6)/(vdd_v-0.6)
 let n = length(time)
 let i_fin = i_core[n-1]
 let outside = abs(i_core-i_fin)-0.1*i_fin
-let n = length(time)
 let k = n-1
 while k > 0
   if outside[k] > 0

@@ -7,10 +7,12 @@
 * copy in the cascode bias then turns the cascodes on. Both are needed,
 * because a dead cascode bias blocks every leg however far the gate line
 * is pulled. Pulling vcas down directly instead starves this inverter,
-* which is supplied from vcas, and the injection stalls half-way. Once vref_raw is up,
-* t falls, and the pull-up is cut off twice over: vcas has dropped by two
-* mirror VSG to below vref_raw plus |VTH|. Nothing is stored, so the
-* circuit re-arms after any supply dip, and no static current flows.
+* which is supplied from vcas, and the injection stalls half-way.
+*
+* Once vref_raw is up, t falls, and the pull-up is cut off twice over:
+* vcas has dropped by two mirror VSG to below vref_raw plus |VTH|.
+* Nothing is stored, so the circuit re-arms after any supply dip, and no
+* static current flows.
 
 .subckt vref_startup vdd vss gp vcas n1 vref_raw
 

@@ -67,7 +67,9 @@ netlists).
      - medium
      - pfet_01v8_lvt mirror, cascode and bias legs with at least 100 mV of
        margin, stated in vref_mirror.sp.
-     - line bench at slow_cold: 0.141 %/V at slow_cold; the whole-macro run works at 1.6 V. The crossings run down to
+     - line bench at slow_cold: 0.141 %/V at slow_cold; the whole-macro run works at 1.6 V. At code 31 and
+       slow_cold the leg C cascode keeps 89 mV of margin, short of the
+       100 mV aimed for (stated in vref_mirror.sp). The crossings run down to
        1.5 V is not built yet.
    * - DR8
      - The system bench and the faults could take most of the CI time.

@@ -5,10 +5,12 @@
 * pfet_01v8 has |VTH| of 1.06 to 1.10 V at ss and 0 C, which leaves no
 * room for a cascode at 1.6 V, so every mirror device is lvt.
 * Kit lvt |VTH| at ss, 0 C, L = 8 um is about 0.58 V; the unit runs at
-* VSG = 0.51 V (weak inversion, VDSsat about 4 UT = 95 mV). The cascode
-* bias replicates one main and one cascode in series, so every main sits
-* at VSD = VSG (0.51 V, 0.41 V above VDSsat) and the leg C cascode keeps
-* 0.24 V (0.14 V margin) with vref_raw at 0.86 V (code 31, slow_cold).
+* VSG = 0.59 V (VDSsat about 4 UT = 95 mV). The cascode bias replicates
+* one main and one cascode in series, so every main sits near VSD = VSG
+* (leg C: 0.56 V, 0.47 V above VDSsat). The leg C cascode keeps only
+* 0.19 V (89 mV of margin, short of the 100 mV aimed for) with vref_raw
+* at 0.85 V at code 31 and slow_cold, an operating point of this
+* schematic at 1.6 V.
 *
 * The loop current is set by m1 to m4, an all-substrate resistor-less
 * reference: m1 and m2 in weak inversion make VX = n UT ln 8 across the

@@ -16,7 +16,7 @@ rsup  vs  vdd 10
 * ---------------------------------------------------------------------
 vila la a 0
 xmirror vdd 0 gp vcas n1 la vptat vref_raw pbias lbuf lrep vdd vref_mirror
-xptat vdd 0 a vptat n1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
+xptat vdd 0 a vptat n1 a vref_raw vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xctat vref_raw vptat 0 vref_ctat
 xlpf 0 vref_raw vref vdd pbias vref_lpf
@@ -31,7 +31,7 @@ cw_core_n1       n1       0 5f
 * copy B
 vilb lab ab 0
 xmirrorb vdd 0 gpb vcasb n1b lab vptatb vref_rawb pbiasb lbufb lrepb vdd vref_mirror
-xptatb vdd 0 ab vptatb n1b vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
+xptatb vdd 0 ab vptatb n1b ab vref_rawb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xctatb vref_rawb vptatb 0 vref_ctat
 xlpfb 0 vref_rawb vrefb vdd pbiasb vref_lpf

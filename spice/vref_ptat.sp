@@ -19,10 +19,14 @@
 * one model bin. A finger is m copies of the unit with mult equal to m:
 * nf on such narrow fingers makes ngspice pick a wide-device bin (Pclm
 * goes negative), and mult gives the finger the mismatch of its whole
-* area. Code c enables fingers 1 to c; the unit count grows by
-* about 12.4 % a code, which moves vref by about 0.5 % a code.
+* area. Code c enables fingers 1 to c; the unit count grows by about
+* 12.4 % a code up to code 16 and 12.9 % a code above it, because the
+* span above code 16 shrinks with UT at 0 C.
+*
+* The follower's gate af is a port only so that a bench can break the
+* loop through a, the follower and g. The core ties it to a.
 
-.subckt vref_ptat vdd vss a vptat n1 therm0 therm1 therm2 therm3 therm4 therm5
+.subckt vref_ptat vdd vss a vptat n1 af well therm0 therm1 therm2 therm3 therm4 therm5
 + therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 + therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24
 + therm25 therm26 therm27 therm28 therm29 therm30
@@ -52,21 +56,21 @@ xu13   d13 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=7 mult=7 ad=0.145 
 xu14   d14 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 8 units, 72 at code 14
 xu15   d15 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=9 mult=9 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 9 units, 81 at code 15
 xu16   d16 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=10 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 10 units, 91 at code 16
-xu17   d17 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=11 mult=11 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 11 units, 102 at code 17
-xu18   d18 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=13 mult=13 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 13 units, 115 at code 18
-xu19   d19 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=14 mult=14 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 14 units, 129 at code 19
-xu20   d20 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 16 units, 145 at code 20
-xu21   d21 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=18 mult=18 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 18 units, 163 at code 21
-xu22   d22 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=20 mult=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 20 units, 183 at code 22
-xu23   d23 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=23 mult=23 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 23 units, 206 at code 23
-xu24   d24 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 25 units, 231 at code 24
-xu25   d25 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=29 mult=29 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 29 units, 260 at code 25
-xu26   d26 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 32 units, 292 at code 26
-xu27   d27 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=37 mult=37 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 37 units, 329 at code 27
-xu28   d28 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=40 mult=40 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 40 units, 369 at code 28
-xu29   d29 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=46 mult=46 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 46 units, 415 at code 29
-xu30   d30 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=52 mult=52 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 52 units, 467 at code 30
-xu31   d31 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=58 mult=58 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 58 units, 525 at code 31
+xu17   d17 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=12 mult=12 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 12 units, 103 at code 17
+xu18   d18 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=13 mult=13 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 13 units, 116 at code 18
+xu19   d19 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=15 mult=15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 15 units, 131 at code 19
+xu20   d20 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=17 mult=17 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 17 units, 148 at code 20
+xu21   d21 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=19 mult=19 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 19 units, 167 at code 21
+xu22   d22 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=21 mult=21 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 21 units, 188 at code 22
+xu23   d23 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 24 units, 212 at code 23
+xu24   d24 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=28 mult=28 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 28 units, 240 at code 24
+xu25   d25 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=30 mult=30 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 30 units, 270 at code 25
+xu26   d26 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=35 mult=35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 35 units, 305 at code 26
+xu27   d27 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=40 mult=40 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 40 units, 345 at code 27
+xu28   d28 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=44 mult=44 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 44 units, 389 at code 28
+xu29   d29 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=50 mult=50 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 50 units, 439 at code 29
+xu30   d30 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=56 mult=56 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 56 units, 495 at code 30
+xu31   d31 g vptat g sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 64 units, 559 at code 31
 
 * ---------------------------------------------------------------------
 * Finger switches
@@ -108,18 +112,19 @@ xs31   a therm30 d31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 * ---------------------------------------------------------------------
 * Gate drive
 * ---------------------------------------------------------------------
-xf     vdd a g vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ follower: supplies the body current of the well
+xf     vdd af g vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ follower: supplies the body current of the well
 xsink  g n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ copy of m1: one unit keeps the follower on
 
 * ---------------------------------------------------------------------
 * Well junctions
 * ---------------------------------------------------------------------
-* The deep n-well is tied to vdd. The kit's pw2dn diode model conducts
-* nothing forward and pulled this node's operating point to a false
-* state, so the p-well to deep n-well junction is carried as its
-* capacitance: 1200 um^2 and 140 um at the kit's cj and cjsw, about
-* 0.4 pF at 1.4 V reverse. Its leakage (13 fA) is neglected.
-cw_pwell g vdd 0.4p
+* The deep n-well goes to the port well, which the core ties to
+* vref_raw: on vdd its 0.4 pF drove g from the supply. The kit's pw2dn
+* diode model conducts nothing forward and pulled this node's operating
+* point to a false state, so the p-well to deep n-well junction is
+* carried as its capacitance: 1200 um^2 and 140 um at the kit's cj and
+* cjsw, about 0.4 pF at 0.4 V reverse. Its leakage (13 fA) is neglected.
+cw_pwell g well 0.4p
 
 * ---------------------------------------------------------------------
 * Wire loads

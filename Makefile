@@ -6,9 +6,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
 CORNER  ?= tt
 
-.PHONY: all logic test signoff sim clean
+.PHONY: all logic layout test signoff sim clean
 
-all: logic
+all: logic layout
 
 # ---------------------------------------------------------------------
 # Test logic: RTL to a SPICE netlist of kit cells
@@ -18,6 +18,16 @@ logic: build/logic/vref_logic.sp
 build/logic/vref_logic.sp: rtl/vref_testctl.sv rtl/vref_trimdec.sv rtl/vref_logic.sv \
                            rtl/vref_logic.ys scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py
+
+# ---------------------------------------------------------------------
+# Core layout: one Magic script draws every leaf and the core
+# ---------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vref_ctat.gds
+
+build/layout/vref_ctat.gds: layout/vref_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_core.tcl
 
 # ---------------------------------------------------------------------
 # Tests and sign-off

@@ -24,9 +24,11 @@ build/logic/vref_logic.sp: rtl/vref_testctl.sv rtl/vref_trimdec.sv rtl/vref_logi
 # ---------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/vref_ctat.gds
+LAYOUT  := vref_ctat vref_ptat
 
-build/layout/vref_ctat.gds: layout/vref_core.tcl
+layout: $(LAYOUT:%=build/layout/%.gds)
+
+$(LAYOUT:%=build/layout/%.gds) &: layout/vref_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_core.tcl
 
 # ---------------------------------------------------------------------

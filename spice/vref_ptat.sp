@@ -119,17 +119,10 @@ xsink  g n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58
 * Well junctions
 * ---------------------------------------------------------------------
 * The deep n-well goes to the port well, which the core ties to
-* vref_raw: on vdd its 0.4 pF drove g from the supply. The kit's pw2dn
-* diode model conducts nothing forward and pulled this node's operating
-* point to a false state, so the p-well to deep n-well junction is
-* carried as its capacitance: 1200 um^2 and 140 um at the kit's cj and
-* cjsw, about 0.4 pF at 0.4 V reverse. Its leakage (13 fA) is neglected.
-cw_pwell g well 0.4p
+* vref_raw: on vdd its 0.4 pF drove g from the supply. The p-well to
+* deep n-well junction is left to the extracted layout, which carries
+* it as a capacitance (0.44 pF). The kit's pw2dn diode model conducts
+* nothing forward and pulled this node's operating point to a false
+* state, so it is not used. Its leakage (13 fA) is neglected.
 
-* ---------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------
-cw_a     a     vss 5f
-cw_g     g     vss 5f
-cw_vptat vptat vss 5f
 .ends vref_ptat

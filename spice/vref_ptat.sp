@@ -116,6 +116,15 @@ xf     vdd af g vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58
 xsink  g n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ copy of m1: one unit keeps the follower on
 
 * ---------------------------------------------------------------------
+* Loop compensation
+* ---------------------------------------------------------------------
+* The loop through a, the follower and g has its second pole near 30 kHz,
+* which left no phase margin at code 31. The capacitor across the
+* follower takes the loop's crossing down to 10 to 20 kHz.
+xcomp1 a g sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ 1.5 pF each: 54 deg or more at codes 0 and 31
+xcomp2 a g sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* ---------------------------------------------------------------------
 * Well junctions
 * ---------------------------------------------------------------------
 * The deep n-well goes to the port well, which the core ties to

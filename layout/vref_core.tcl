@@ -186,6 +186,7 @@ device vref_dev_unit sky130_fd_pr__nfet_01v8 {w 0.5 l 2 guard 0 topc 1 botc 0 vi
 device vref_dev_switch sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 guard 0 topc 1 botc 0}
 device vref_dev_follow sky130_fd_pr__nfet_01v8 {w 1 l 1 guard 0 topc 1 botc 0 viagate 50}
 device vref_dev_sink sky130_fd_pr__nfet_01v8 {w 1 l 4 guard 0 topc 1 botc 0 viagate 50}
+device vref_dev_comp sky130_fd_pr__cap_mim_m3_1 {w 27 l 27}
 
 load vref_ptat -silent
 
@@ -197,8 +198,8 @@ set dnw    [list -4.6 -3.4 [expr {$xlast + 4.6}] [expr {$ylast + 3.3}]]
 set xg     -1.9
 set xvp    [expr {$xlast + 1.9}]
 set pitch  0.65
-set ytop   [expr {[lindex $dnw 3] + 1.5}]
-set ybot   [expr {[lindex $dnw 1] - 1.5}]
+set ytop   [expr {[lindex $dnw 3] + 2.5}]
+set ybot   [expr {[lindex $dnw 1] - 2.5}]
 set xbus   [expr {[lindex $dnw 2] + 1.5}]
 set nets   {a}
 for {set k 1} {$k <= 31} {incr k} {lappend nets d$k}
@@ -284,6 +285,20 @@ for {set c 0} {$c < $ncol} {incr c} {
         via via2 $x [track $net $side]
         dict lappend exits $net,$side $x
     }
+}
+
+# compensation capacitors over the array, point mirrors of each other;
+# bottom plates drop to the g lines, top plates rise to a's top track
+set xmid [expr {$xlast / 2.0}]
+set ymid [expr {$ylast / 2.0 + 0.1}]
+foreach {xcap orient sign} [list [expr {$xmid - 16}] 0 1 [expr {$xmid + 16}] 180 -1] {
+    place vref_dev_comp $xcap $ymid $orient
+    for {set r 0} {$r < $rows} {incr r} {
+        via via2 [expr {$xcap + $sign * 14.1}] [expr {$r * $py + 0.37}]
+    }
+    vwire m4 $xcap [expr {$ymid + 13}] [track a top] 1.0
+    via via3 $xcap [track a top]
+    dict lappend exits a,top $xcap
 }
 
 # channel tracks and bus lines

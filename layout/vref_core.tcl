@@ -359,4 +359,111 @@ pin well  m1 $xwell $ywell
 
 finish vref_ptat
 
+# =====================================================================
+# vref_lpf
+# =====================================================================
+# The stack, its replica and the settle switch share one p-well in deep
+# n-well, both on vref_raw. The four capacitors stand in two columns
+# whose top plates face each other across a gap; the vref strap runs up
+# that gap in m4, and an m2 plane on vss lies under the whole block.
+
+device vref_dev_stack sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 nf 15 guard 0 topc 1 botc 0}
+device vref_dev_replica sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 nf 30 guard 0 topc 1 botc 0}
+device vref_dev_settle sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 0 topc 1 botc 0}
+device vref_dev_filter sky130_fd_pr__cap_mim_m3_1 {w 24 l 24 nx 1 ny 2}
+
+load vref_lpf -silent
+
+# stack row: contact j of an nf-finger device centred on x
+proc contact {x nf j} {
+    return [expr {$x - $nf * 0.395 + $j * 0.79}]
+}
+set xstack -4.0
+set yrep   -2.2
+place vref_dev_stack $xstack 0
+set xvref  [contact $xstack 15 15]
+set xsw    [expr {$xvref + 1.4}]
+place vref_dev_settle $xsw 0
+rect m1 [expr {$xsw - 0.145}] 0.215 [expr {$xsw + 0.145}] 0.6
+hwire m1 0.33 [expr {[contact $xstack 15 0] + 0.165}] [expr {[contact $xstack 15 15] - 0.165}] 0.23
+rect m1 $xvref -0.27 [expr {$xsw - 0.22}] -0.04
+foreach x [list [contact $xstack 15 0] [expr {$xsw + 0.22}]] {
+    rect m1 [expr {$x - 0.115}] -0.9 [expr {$x + 0.115}] -0.3
+}
+hwire m1 -0.9 [contact $xstack 15 0] 12.8 0.23
+
+# replica row: drains up to the gate line, sources down to vref_raw
+place vref_dev_replica 0 $yrep
+hwire m1 [expr {$yrep + 0.33}] [contact 0 30 0] [contact 0 30 30] 0.23
+for {set j 0} {$j <= 30} {incr j} {
+    set x [contact 0 30 $j]
+    if {$j % 2 == 0} {
+        rect m1 [expr {$x - 0.115}] [expr {$yrep + 0.0}] [expr {$x + 0.115}] [expr {$yrep + 0.3}]
+    } else {
+        rect m1 [expr {$x - 0.115}] [expr {$yrep - 0.9}] [expr {$x + 0.115}] [expr {$yrep - 0.3}]
+    }
+}
+hwire m1 [expr {$yrep - 0.9}] [contact 0 30 1] 12.8 0.23
+vwire m1 12.8 [expr {$yrep - 0.9}] -0.9 0.3
+
+# pbias joins both gate lines on the left
+hwire m1 0.33 -12.6 [contact $xstack 15 0] 0.23
+hwire m1 [expr {$yrep + 0.33}] -12.6 [contact 0 30 0] 0.23
+vwire m1 -12.6 [expr {$yrep + 0.33}] 0.33 0.3
+
+# p-well and deep n-well on vref_raw
+set ring {-13.6 -4.0 14.0 1.3}
+set dnw  {-15.6 -6.0 16.0 3.3}
+at {*}$ring
+sky130::subconn_guard_draw
+at {*}$dnw
+sky130::deep_nwell_draw
+at {*}$dnw
+box grow c -1.03um
+paint pwell
+hwire m1 -2.0 12.8 16.03 0.3
+via mcon 14.0 -2.0
+via mcon 16.03 -2.0
+
+# vref up to the capacitors' top plates
+set xtap [expr {$xvref + 0.5}]
+via via1 $xtap -0.155
+via via2 $xtap -0.155
+via via3 $xtap -0.155
+rect m3 [expr {$xtap - 0.3}] -0.405 [expr {$xtap + 0.3}] 0.095
+set ycap 31.0
+hwire m4 -0.155 0 $xtap 0.4
+vwire m4 0 -0.155 [expr {$ycap + 12.8}] 1.0
+set xcap 14.43
+place vref_dev_filter -$xcap $ycap 180
+place vref_dev_filter $xcap $ycap
+foreach y {-12.8 12.8} {
+    rect m4 -2.4 [expr {$ycap + $y - 3}] 2.4 [expr {$ycap + $y + 3}]
+    foreach side {-1 1} {
+        foreach dy {-9 -3 3 9} {
+            via via2 [expr {$side * ($xcap + 11.9)}] [expr {$ycap + $y + $dy}]
+        }
+    }
+}
+
+# vss shield under the capacitors and substrate ring
+set outer {-29.5 -8.0 29.5 58.5}
+at {*}$outer
+sky130::subconn_guard_draw
+rect m2 -29.5 5.5 29.5 56.5
+foreach x {-29.5 29.5} {
+    foreach y {12 31 50} {
+        via mcon $x $y
+        via via1 $x $y
+    }
+}
+
+pin vref_raw m1 15.0 -2.0
+pin pbias    m1 -12.6 -1.0
+pin settle   m1 $xsw 0.33
+pin vref     m1 [expr {$xvref + 0.3}] -0.155
+pin vss      m2 20.0 31.0
+
+finish vref_lpf
+
 quit -noprompt

@@ -76,15 +76,4 @@ xcap2       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ as xcap1
 xcap3       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ as xcap1
 xcap4       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ as xcap1
 
-* --------------------------------------------------------------------
-* Parasitics
-* --------------------------------------------------------------------
-
-xdnw        vss      vref_raw sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=70  $ estimated well outline
-
-cw_vref     vref     vss      5f
-cw_vref_raw vref_raw vss      5f
-cw_pbias    pbias    vss      5f
-cw_settle   settle   vss      3f
-
 .ends vref_lpf

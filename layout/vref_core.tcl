@@ -63,6 +63,208 @@ proc finish {cell} {
     gds write $build/$cell.gds
 }
 
+# ---------------------------------------------------------------------
+# Rows of standing devices joined through channels
+# ---------------------------------------------------------------------
+# A column is {type w l top bottom tie}: the device is turned so that
+# its channel runs up, one diffusion end on top and one below. Each end
+# drops an m1 stub to its net's m2 track in the channel above or below,
+# gates meet on an m2 line through the row, and a net found in more
+# than one place also gets an m3 spine left of the rows. tie puts the
+# gate on the top or bottom end, or on both for a dummy. A column of
+# type gap only takes up room. A row {tap NET} is a substrate or well
+# tap strip on that rail.
+
+proc mosunit {type w l} {
+    set name vref_dev_[string map {sky130_fd_pr__ ""} $type]_[string map {. p} ${w}_$l]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        set viagate [expr {$l >= 2 ? 50 : 100}]
+        device $name $type [list w $w l $l guard 0 topc 1 botc 0 viagate $viagate]
+    }
+    return $name
+}
+
+proc rows {cell rows gates ports rails} {
+    foreach row $rows {
+        if {[lindex $row 0] eq "tap"} continue
+        foreach col $row {
+            lassign $col type w l
+            if {$type ne "gap"} {mosunit $type $w $l}
+        }
+    }
+    load $cell -silent
+
+    # x of every column, height of every row
+    set places [dict create]
+    set above  [dict create]
+    set below  [dict create]
+    set half   {}
+    set k 0
+    foreach row $rows {
+        set x 0.0
+        set h 0.0
+        if {[lindex $row 0] eq "tap"} {
+            lappend half 0.3
+            incr k
+            continue
+        }
+        foreach col $row {
+            lassign $col type w l top bottom tie
+            set pitch [expr {$w + 1.0}]
+            if {$type ne "gap"} {
+                set h [expr {max($h, $l / 2.0 + 0.29)}]
+                if {$top ne ""} {dict set below $k $top 1}
+                if {$bottom ne ""} {dict set above [expr {$k + 1}] $bottom 1}
+            }
+            set x [expr {$x + $pitch}]
+        }
+        lappend half $h
+        incr k
+    }
+    # a channel's tracks: nets of the row above only, shared, row below only
+    set chans {}
+    for {set k 0} {$k <= [llength $rows]} {incr k} {
+        set up   [expr {[dict exists $above $k] ? [dict keys [dict get $above $k]] : {}}]
+        set down [expr {[dict exists $below $k] ? [dict keys [dict get $below $k]] : {}}]
+        set order {}
+        foreach net [lsort $up] {if {$net ni $down} {lappend order $net}}
+        foreach net [lsort $up] {if {$net in $down} {lappend order $net}}
+        foreach net [lsort $down] {if {$net ni $up} {lappend order $net}}
+        lappend chans $order
+    }
+    set xmax 0.0
+    foreach row $rows {
+        if {[lindex $row 0] eq "tap"} continue
+        set x 0.0
+        foreach col $row {set x [expr {$x + [lindex $col 1] + 1.0}]}
+        set xmax [expr {max($xmax, $x)}]
+    }
+
+    # nets seen in more than one channel or gate line climb to a spine
+    set seen [dict create]
+    foreach chan $chans {foreach net $chan {dict incr seen $net}}
+    foreach net $gates {if {$net ne ""} {dict incr seen $net}}
+    foreach row $rows {if {[lindex $row 0] eq "tap"} {dict incr seen [lindex $row 1] 2}}
+    set spines {}
+    dict for {net count} $seen {if {$count > 1 || $net in $rails} {lappend spines $net}}
+    set spines [lsort $spines]
+
+    # vertical positions
+    set y 0.0
+    set tracks [dict create]
+    set centres {}
+    for {set k 0} {$k <= [llength $rows]} {incr k} {
+        set i 0
+        foreach net [lindex $chans $k] {
+            dict set tracks $k,$net [expr {$y - 0.7 - 0.6 * $i}]
+            incr i
+        }
+        set y [expr {$y - 0.8 - 0.6 * max($i, 1)}]
+        if {$k < [llength $rows]} {
+            set y [expr {$y - [lindex $half $k]}]
+            lappend centres $y
+            set y [expr {$y - [lindex $half $k]}]
+        }
+    }
+    set ybottom $y
+
+    # devices, stubs and gates
+    set reach [dict create]
+    set taps {}
+    set k 0
+    foreach row $rows yc $centres gate $gates {
+        set x 0.0
+        if {[lindex $row 0] eq "tap"} {
+            lappend taps [lindex $row 1] $yc
+            incr k
+            continue
+        }
+        foreach col $row {
+            lassign $col type w l top bottom tie
+            set xc [expr {$x + ($w + 1.0) / 2.0}]
+            set x [expr {$x + $w + 1.0}]
+            if {$type eq "gap"} continue
+            place [mosunit $type $w $l] $xc $yc 90
+            set xd [expr {$xc + ([string match *pfet* $type] ? -0.18 : -0.155)}]
+            set xg [expr {$xc + $w / 2.0 + ([string match *pfet* $type] ? 0.14 : 0.12)}]
+            set yt [expr {$yc + $l / 2.0 + 0.145}]
+            set yb [expr {$yc - $l / 2.0 - 0.145}]
+            foreach net [list $top $bottom] yend [list $yt $yb] chan [list $k [expr {$k + 1}]] {
+                if {$net eq ""} continue
+                set yt2 [dict get $tracks $chan,$net]
+                vwire m1 $xd $yend $yt2 0.23
+                via via1 $xd $yt2
+                dict lappend reach $chan,$net $xd
+            }
+            foreach end {top bottom} yend [list $yt $yb] {
+                if {$tie ne $end && $tie ne "all"} continue
+                rect m1 $xd [expr {$yend - 0.115}] [expr {$xg + 0.115}] [expr {$yend + 0.115}]
+                vwire m1 $xg $yc $yend 0.23
+            }
+            if {$tie eq ""} {
+                via via1 $xg $yc
+                dict lappend reach gate$k $xg
+            }
+        }
+        incr k
+    }
+
+    # tracks, gate lines and spines
+    set xspine [dict create]
+    set i 0
+    foreach net $spines {
+        dict set xspine $net [expr {-1.0 - 0.7 * $i}]
+        incr i
+    }
+    set ys [dict create]
+    dict for {key xs} $reach {
+        if {[string match gate* $key]} {
+            set k [string range $key 4 end]
+            set net [lindex $gates $k]
+            set y [lindex $centres $k]
+        } else {
+            lassign [split $key ,] k net
+            set y [dict get $tracks $key]
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        if {[dict exists $xspine $net]} {
+            set x1 [dict get $xspine $net]
+            via via2 $x1 $y
+            dict lappend ys $net $y
+        }
+        hwire m2 $y $x1 $x2 0.26
+        dict set label $net [list m2 [expr {$x2 - 0.2}] $y]
+    }
+
+    # tap strips
+    foreach {net y} $taps {
+        set tap [expr {$net eq "vdd" ? {nsc nsd} : {psc psd}}]
+        at 0.2 [expr {$y - 0.085}] [expr {$xmax - 0.2}] [expr {$y + 0.085}]
+        paint [lindex $tap 0]
+        box grow n 0.08um
+        box grow s 0.08um
+        paint li
+        box grow c 0.12um
+        paint [lindex $tap 1]
+        at 0.4 [expr {$y - 0.085}] [expr {$xmax - 0.4}] [expr {$y + 0.085}]
+        sky130::mcon_draw
+        for {set x 1.0} {$x < $xmax - 0.5} {set x [expr {$x + 4.0}]} {via via1 $x $y}
+        hwire m2 $y [dict get $xspine $net] [expr {$xmax - 0.6}] 0.26
+        via via2 [dict get $xspine $net] $y
+        dict lappend ys $net $y
+    }
+    dict for {net yl} $ys {
+        set x [dict get $xspine $net]
+        vwire m3 $x [tcl::mathfunc::min {*}$yl] [tcl::mathfunc::max {*}$yl] 0.3
+        dict set label $net [list m3 $x [lindex $yl 0]]
+    }
+    foreach port $ports {
+        pin $port {*}[dict get $label $port]
+    }
+    return [list $xmax $ybottom $centres $half]
+}
+
 # =====================================================================
 # vref_ctat
 # =====================================================================
@@ -465,5 +667,85 @@ pin vref     m1 [expr {$xvref + 0.3}] -0.155
 pin vss      m2 20.0 31.0
 
 finish vref_lpf
+
+# =====================================================================
+# vref_mirror
+# =====================================================================
+# Main devices stand in one row and their cascodes in the row below,
+# unit by unit. Legs R, N and H are 1/16 um fingers and share a row
+# mirrored about its centre, as do C, B and the single legs, with leg A
+# in the middle. m1, m2 and the cascode bias copy form one mirrored row
+# of 1/4 um units. Every row ends in dummies.
+
+set lvt sky130_fd_pr__pfet_01v8_lvt
+set pmos sky130_fd_pr__pfet_01v8
+set nmos sky130_fd_pr__nfet_01v8
+proc leg {type l top bottom {tie ""}} {
+    return [list $type 1 $l $top $bottom $tie]
+}
+set gap {gap 1 0}
+
+set main {}
+set cascode {}
+set switch {}
+foreach unit {D C B C buf C k C A C D C rep C B C D} {
+    switch $unit {
+        D {
+            lappend main [leg $lvt 8 vdd "" all]
+            lappend cascode [leg $lvt 2 vdd "" all]
+            lappend switch $gap
+        }
+        k {
+            lappend main [leg $lvt 8 vdd k1 bottom]
+            lappend cascode [leg $lvt 2 k1 vcas]
+            lappend switch $gap
+        }
+        buf - rep {
+            lappend main [leg $lvt 8 vdd x$unit]
+            lappend cascode [leg $lvt 2 x$unit y$unit]
+            lappend switch [leg $pmos 1 y$unit l$unit]
+        }
+        default {
+            set leg [string tolower $unit]
+            lappend main [leg $lvt 8 vdd x$leg]
+            lappend cascode [leg $lvt 2 x$leg l$leg]
+            lappend switch $gap
+        }
+    }
+}
+set long {}
+set longcas {}
+foreach unit {D H R N H P H N R H D} {
+    if {$unit eq "D"} {
+        lappend long [leg $lvt 16 vdd "" all]
+        lappend longcas [leg $lvt 4 vdd "" all]
+        continue
+    }
+    set leg [string tolower $unit]
+    set out [dict get {r gp n n1 h h p lp} $leg]
+    lappend long [leg $lvt 16 vdd x$leg]
+    lappend longcas [leg $lvt 4 x$leg $out]
+}
+set setter {}
+foreach unit {D m2 m2 m2 m2 m1 nk m2 m2 m2 m2 D} {
+    lappend setter [leg $nmos 4 {*}[dict get {D {vss "" all} m2 {x2c x3} m1 {n1 vss} nk {vcas vss}} $unit]]
+}
+set stacks {}
+foreach {top bottom} {x3 x3a x3b x3a x3b x3c x3d x3c x3d vss} {
+    lappend stacks [list $nmos 0.42 17 $top $bottom ""]
+}
+foreach {top bottom} {h x4a x4b x4a x4b x4c x4d x4c x4d vss} {
+    lappend stacks [list $nmos 0.42 14 $top $bottom ""]
+}
+lappend stacks [list $nmos 8 1 gp x2c ""]
+
+set rail  {tap vdd}
+set sub   {tap vss}
+lassign [rows vref_mirror [list $rail $main $cascode $switch $rail $long $longcas $rail $sub $setter $sub $stacks $sub] \
+    {{} gp vcas test_mode_n {} gp vcas {} {} n1 {} h {}} \
+    {vdd vss gp vcas n1 la lb lc lp lbuf lrep test_mode_n} {vdd vss}] xmax ybottom centres
+rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 7] - 0.5}]
+
+finish vref_mirror
 
 quit -noprompt

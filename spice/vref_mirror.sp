@@ -86,11 +86,4 @@ xm4c   x4b  h    x4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 nf=1 ad=0.1218 as=0
 xm4d   x4c  h    x4d vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm4e   x4d  h    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------
-cw_gp   gp   vss 5f
-cw_vcas vcas vss 5f
-cw_n1   n1   vss 3f
-cw_h    h    vss 3f
 .ends vref_mirror

@@ -408,7 +408,7 @@ for {set k 1} {$k <= 31} {incr k} {lappend nets d$k}
 lappend nets vss
 proc bus {net} {
     global nets xbus
-    return [expr {$xbus + 0.5 * [lsearch $nets $net]}]
+    return [expr {$xbus + 1.4 * [lsearch $nets $net]}]
 }
 proc track {net side} {
     global nets ytop ybot pitch
@@ -416,7 +416,8 @@ proc track {net side} {
     return [expr {$side eq "top" ? $ytop + $i * $pitch : $ybot - $i * $pitch}]
 }
 set yband  [expr {$ybot - 32 * $pitch - 1.6}]
-set yrail  [expr {$yband - 8.0}]
+set yrail  [expr {$yband - 2.0}]
+set yedge  [expr {$yrail - 1.5}]
 
 # units, gate and vptat row lines
 for {set c 0} {$c < $ncol} {incr c} {
@@ -512,34 +513,32 @@ foreach net $nets {
         hwire m3 [track $net $side] [tcl::mathfunc::min {*}$xs] [bus $net] 0.3
         via via2 [bus $net] [track $net $side]
     }
-    set k [lsearch $nets $net]
     if {$net eq "a"} {
-        set ylow [expr {$yband - 6.0 - 0.9}]
+        set ylow [expr {$yband - 0.9}]
     } elseif {$net eq "vss"} {
         set ylow $yrail
     } else {
-        set ylow [expr {$yband - 2.0 * ($k % 4) - 0.155}]
+        set ylow [expr {$yband - 0.155}]
     }
-    vwire m2 [bus $net] [track $net top] $ylow 0.28
+    vwire m2 [bus $net] [track $net top] $ylow 0.2
 }
 
-# finger switches in four bands under the bus
+# finger switches in one row under the bus; each gate leaves on m3
 for {set k 1} {$k <= 31} {incr k} {
     set x [expr {[bus d$k] + 0.395}]
-    set y [expr {$yband - 2.0 * ($k % 4)}]
-    place vref_dev_switch $x $y
-    via via1 [bus d$k] [expr {$y - 0.155}]
-    rect m1 [expr {$x + 0.28}] [expr {$y - 0.9}] [expr {$x + 0.51}] [expr {$y - 0.3}]
-    pin therm[expr {$k - 1}] m1 $x [expr {$y + 0.33}]
+    place vref_dev_switch $x $yband
+    via via1 [bus d$k] [expr {$yband - 0.155}]
+    rect m1 [expr {$x + 0.28}] [expr {$yband - 0.9}] [expr {$x + 0.51}] [expr {$yband - 0.3}]
+    via via1 $x [expr {$yband + 0.33}]
+    via via2 $x [expr {$yband + 0.33}]
+    vwire m3 $x [expr {$yband + 0.33}] $yedge 0.3
+    pin therm[expr {$k - 1}] m3 $x $yedge
 }
-for {set b 0} {$b < 4} {incr b} {
-    set y [expr {$yband - 2.0 * $b - 0.9}]
-    hwire m1 $y [expr {[bus a] - 0.2}] [expr {[bus d31] + 1.0}] 0.23
-    via via1 [bus a] $y
-}
+hwire m1 [expr {$yband - 0.9}] [expr {[bus a] - 0.2}] [expr {[bus d31] + 1.0}] 0.23
+via via1 [bus a] [expr {$yband - 0.9}]
 
 # follower and sink share their g diffusion under the g strap
-set ydev [expr {$yband - 2.0}]
+set ydev $yband
 place vref_dev_follow [expr {$xg - 0.645}] $ydev
 place vref_dev_sink [expr {$xg + 2.145}] $ydev
 vwire m1 $xg [expr {$ydev - 0.155}] [expr {$ylast + 0.37}] 0.3
@@ -551,13 +550,32 @@ sky130::subconn_draw
 sky130::mcon_draw
 via via1 [bus vss] $yrail
 
-pin vdd   m1 [expr {$xg - 1.29}] [expr {$ydev - 0.155}]
-pin af    m1 [expr {$xg - 0.645}] [expr {$ydev + 0.62}]
-pin n1    m1 [expr {$xg + 2.145}] [expr {$ydev + 0.62}]
-pin vss   m1 [expr {$xg}] $yrail
-pin a     m1 [expr {[bus a] + 0.3}] [expr {$yband - 0.9}]
-pin vptat m1 $xvp 0
-pin well  m1 $xwell $ywell
+# every other port leaves on m3 at the bottom edge
+proc drop {net x y {from m1}} {
+    global yedge
+    if {$from eq "m1"} {via via1 $x $y}
+    via via2 $x $y
+    vwire m3 $x $y $yedge 0.3
+    pin $net m3 $x $yedge
+}
+drop vdd  [expr {$xg - 1.29}] [expr {$ydev - 0.155}]
+drop af   [expr {$xg - 0.645}] [expr {$ydev + 0.62}]
+drop n1   [expr {$xg + 2.145}] [expr {$ydev + 0.62}]
+drop vss  [bus vss] $yrail m2
+drop a    [bus a] [expr {$yband - 0.9}] m2
+drop well $xwell $ywell
+
+# vptat crosses the bottom channel on m4
+via via1 $xvp -0.155
+via via2 $xvp -0.155
+via via3 $xvp -0.155
+rect m3 [expr {$xvp - 0.3}] -0.405 [expr {$xvp + 0.3}] 0.095
+set ydrop [expr {[track vss bottom] - 1.0}]
+vwire m4 $xvp -0.155 $ydrop 0.4
+via via3 $xvp $ydrop
+rect m3 [expr {$xvp - 0.3}] [expr {$ydrop - 0.3}] [expr {$xvp + 0.3}] [expr {$ydrop + 0.3}]
+vwire m3 $xvp $ydrop $yedge 0.3
+pin vptat m3 $xvp $yedge
 
 finish vref_ptat
 

@@ -43,6 +43,12 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
+# a port's m3 end at a cell edge, for the core's wiring
+proc stub {cell net x y} {
+    global stubs
+    dict set stubs $cell $net [list $x $y]
+}
+
 # one device cell from the kit's generator, centred on its gate
 proc device {name type params} {
     load $name -silent
@@ -259,8 +265,22 @@ proc rows {cell rows gates ports rails} {
         vwire m3 $x [tcl::mathfunc::min {*}$yl] [tcl::mathfunc::max {*}$yl] 0.3
         dict set label $net [list m3 $x [lindex $yl 0]]
     }
+    # ports rise on m3 to the top edge, spines straight up, the rest
+    # from the right-hand end of their m2
+    set xr [expr {$xmax + 1.0}]
     foreach port $ports {
-        pin $port {*}[dict get $label $port]
+        lassign [dict get $label $port] layer x y
+        if {$layer eq "m3"} {
+            vwire m3 $x $y 0.6 0.3
+        } else {
+            hwire m2 $y $x $xr 0.26
+            via via2 $xr $y
+            vwire m3 $xr $y 0.6 0.3
+            set x $xr
+            set xr [expr {$xr + 0.7}]
+        }
+        pin $port m3 $x 0.6
+        stub $cell $port $x 0.6
     }
     return [list $xmax $ybottom $centres $half]
 }
@@ -288,6 +308,14 @@ rect m1 -0.3 -1.145 0.3 -0.915
 pin vref_raw m1 -1.245 0
 pin vptat    m1  1.245 0
 pin vss      m1  0 -1.03
+
+# ports rise on m3 to the top edge
+foreach {net x y} {vref_raw -1.245 0 vptat 1.245 0 vss 0 -1.03} {
+    via via1 $x $y
+    via via2 $x $y
+    vwire m3 $x $y 1.6 0.3
+    stub vref_ctat $net $x 1.6
+}
 
 finish vref_ctat
 
@@ -533,6 +561,7 @@ for {set k 1} {$k <= 31} {incr k} {
     via via2 $x [expr {$yband + 0.33}]
     vwire m3 $x [expr {$yband + 0.33}] $yedge 0.3
     pin therm[expr {$k - 1}] m3 $x $yedge
+    stub vref_ptat therm[expr {$k - 1}] $x $yedge
 }
 hwire m1 [expr {$yband - 0.9}] [expr {[bus a] - 0.2}] [expr {[bus d31] + 1.0}] 0.23
 via via1 [bus a] [expr {$yband - 0.9}]
@@ -557,6 +586,7 @@ proc drop {net x y {from m1}} {
     via via2 $x $y
     vwire m3 $x $y $yedge 0.3
     pin $net m3 $x $yedge
+    stub vref_ptat $net $x $yedge
 }
 drop vdd  [expr {$xg - 1.29}] [expr {$ydev - 0.155}]
 drop af   [expr {$xg - 0.645}] [expr {$ydev + 0.62}]
@@ -576,6 +606,7 @@ via via3 $xvp $ydrop
 rect m3 [expr {$xvp - 0.3}] [expr {$ydrop - 0.3}] [expr {$xvp + 0.3}] [expr {$ydrop + 0.3}]
 vwire m3 $xvp $ydrop $yedge 0.3
 pin vptat m3 $xvp $yedge
+stub vref_ptat vptat $xvp $yedge
 
 finish vref_ptat
 
@@ -683,6 +714,18 @@ pin pbias    m1 -12.6 -1.0
 pin settle   m1 $xsw 0.33
 pin vref     m1 [expr {$xvref + 0.3}] -0.155
 pin vss      m2 20.0 31.0
+
+# ports drop on m3 below the outer ring
+set yedge -9.0
+via mcon -20.0 -8.0
+foreach {net x y} [list vref_raw 15.0 -2.0 pbias -12.6 -0.8 settle $xsw 0.45 vss -20.0 -8.0] {
+    via via1 $x $y
+    via via2 $x $y
+}
+foreach {net x y} [list vref_raw 15.0 -2.0 pbias -12.6 -0.8 settle $xsw 0.45 vss -20.0 -8.0 vref $xtap -0.155] {
+    vwire m3 $x $y $yedge 0.3
+    stub vref_lpf $net $x $yedge
+}
 
 finish vref_lpf
 

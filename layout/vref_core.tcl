@@ -809,4 +809,23 @@ rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[
 
 finish vref_mirror
 
+# =====================================================================
+# vref_startup
+# =====================================================================
+
+set sense {}
+foreach {top bottom} {vcas pu t pu} {
+    lappend sense [list $pmos 0.42 2 $top $bottom ""]
+}
+set pulldown [list [list $nmos 0.42 8 t vss ""]]
+set inject {}
+foreach {top bottom} {gp in1 vss in1 n1 iu1 vdd iu1} {
+    lappend inject [list $nmos 0.42 1 $top $bottom ""]
+}
+lassign [rows vref_startup [list $rail $sense $sub $pulldown $inject $sub] \
+    {{} vref_raw {} vref_raw t {}} {vdd vss gp vcas n1 vref_raw} {vdd vss}] xmax ybottom centres
+rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 1] - 1.5}]
+
+finish vref_startup
+
 quit -noprompt

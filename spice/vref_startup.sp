@@ -31,5 +31,4 @@ xin2   in1  t    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0
 xiu1   iu1  t    n1   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ follower from vdd into n1, stacked
 xiu2   vdd  t    iu1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-cw_t   t    vss 2f
 .ends vref_startup

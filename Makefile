@@ -24,7 +24,7 @@ build/logic/vref_logic.sp: rtl/vref_testctl.sv rtl/vref_trimdec.sv rtl/vref_logi
 # ---------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT  := vref_ctat vref_ptat vref_lpf vref_mirror
+LAYOUT  := vref_ctat vref_ptat vref_lpf vref_mirror vref_startup vref_core
 
 layout: $(LAYOUT:%=build/layout/%.gds)
 

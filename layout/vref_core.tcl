@@ -588,7 +588,8 @@ proc drop {net x y {from m1}} {
     pin $net m3 $x $yedge
     stub vref_ptat $net $x $yedge
 }
-drop vdd  [expr {$xg - 1.29}] [expr {$ydev - 0.155}]
+rect m1 [expr {$xg - 2.0}] [expr {$ydev - 0.27}] [expr {$xg - 1.29}] [expr {$ydev - 0.04}]
+drop vdd  [expr {$xg - 1.8}] [expr {$ydev - 0.155}]
 drop af   [expr {$xg - 0.645}] [expr {$ydev + 0.62}]
 drop n1   [expr {$xg + 2.145}] [expr {$ydev + 0.62}]
 drop vss  [bus vss] $yrail m2
@@ -827,5 +828,62 @@ lassign [rows vref_startup [list $rail $sense $sub $pulldown $inject $sub] \
 rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 1] - 1.5}]
 
 finish vref_startup
+
+# =====================================================================
+# vref_core
+# =====================================================================
+# The stack lies on top with its ports along its lower edge; the other
+# leaves stand in a row below with their ports along their upper edges.
+# Nets between leaves run on m4 tracks in the channel between, and every
+# port end rises or drops to its track on m3.
+
+# leaf port to core net, where the names differ
+set rename {
+    vref_mirror {la a lb vptat lc vref_raw lp pbias}
+    vref_ptat   {af a well vref_raw}
+}
+set routed {vdd vss a n1 vptat vref_raw gp vcas pbias}
+
+load vref_core -silent
+set yedge [lindex [dict get $stubs vref_ptat vss] 1]
+set ychan [expr {$yedge - 1.0}]
+set ylow  [expr {$ychan - 0.8 * [llength $routed] - 0.4}]
+set leaves [list \
+    vref_ptat    0   0                     0 \
+    vref_startup 8   [expr {$ylow - 0.6}]  0 \
+    vref_mirror  30  [expr {$ylow - 0.6}]  0 \
+    vref_ctat    80  [expr {$ylow - 1.6}]  0 \
+    vref_lpf     120 [expr {$ylow - 9.0}]  180]
+
+set ends [dict create]
+foreach {leaf x0 y0 orient} $leaves {
+    place $leaf $x0 $y0 $orient
+    set sign [expr {$orient == 180 ? -1 : 1}]
+    dict for {port at} [dict get $stubs $leaf] {
+        lassign $at x y
+        set net $port
+        if {[dict exists $rename $leaf $port]} {set net [dict get $rename $leaf $port]}
+        set x [expr {$x0 + $sign * $x}]
+        set y [expr {$y0 + $sign * $y}]
+        if {$net in $routed} {
+            set track [expr {$ychan - 0.8 * [lsearch $routed $net]}]
+            vwire m3 $x $y $track 0.3
+            via via3 $x $track
+            dict lappend ends $net $x
+        } else {
+            rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+            pin $net m3 $x $y
+        }
+    }
+}
+dict for {net xs} $ends {
+    set track [expr {$ychan - 0.8 * [lsearch $routed $net]}]
+    hwire m4 $track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.4
+    if {$net in {vdd vss vref_raw vptat}} {
+        pin $net m4 [tcl::mathfunc::min {*}$xs] $track
+    }
+}
+
+finish vref_core
 
 quit -noprompt

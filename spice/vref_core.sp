@@ -17,12 +17,4 @@ xctat    vref_raw vptat vss vref_ctat
 xlpf     vss vref_raw vref settle pbias vref_lpf
 xstartup vdd vss gp vcas n1 vref_raw vref_startup
 
-* ---------------------------------------------------------------------
-* Wire loads between blocks
-* ---------------------------------------------------------------------
-cw_core_vref_raw vref_raw vss 10f
-cw_core_vptat    vptat    vss 10f
-cw_core_gp       gp       vss 10f
-cw_core_vcas     vcas     vss 10f
-cw_core_n1       n1       vss 5f
 .ends vref_core

@@ -100,72 +100,112 @@ proc rows {cell rows gates ports rails} {
     }
     load $cell -silent
 
-    # x of every column, height of every row
-    set places [dict create]
-    set above  [dict create]
-    set below  [dict create]
-    set half   {}
+    # columns, their ends in each channel, row heights
+    set above [dict create]
+    set below [dict create]
+    set reach [dict create]
+    set half  {}
+    set xmax  0.0
     set k 0
     foreach row $rows {
         set x 0.0
-        set h 0.0
-        if {[lindex $row 0] eq "tap"} {
-            lappend half 0.3
-            incr k
-            continue
-        }
-        foreach col $row {
-            lassign $col type w l top bottom tie
-            set pitch [expr {$w + 1.0}]
-            if {$type ne "gap"} {
+        set h 0.3
+        if {[lindex $row 0] ne "tap"} {
+            foreach col $row {
+                lassign $col type w l top bottom tie
+                set xc [expr {$x + ($w + 1.0) / 2.0}]
+                set x [expr {$x + $w + 1.0}]
+                if {$type eq "gap"} continue
                 set h [expr {max($h, $l / 2.0 + 0.29)}]
-                if {$top ne ""} {dict set below $k $top 1}
-                if {$bottom ne ""} {dict set above [expr {$k + 1}] $bottom 1}
+                set xd [expr {$xc + ([string match *pfet* $type] ? -0.18 : -0.155)}]
+                if {$top ne ""} {
+                    dict set below $k $top 1
+                    dict lappend reach $k,$top $xd
+                }
+                if {$bottom ne ""} {
+                    dict set above [expr {$k + 1}] $bottom 1
+                    dict lappend reach [expr {$k + 1}],$bottom $xd
+                }
+                if {$tie eq ""} {
+                    dict lappend reach gate$k [expr {$xc + $w / 2.0 + 0.13}]
+                }
             }
-            set x [expr {$x + $pitch}]
         }
+        set xmax [expr {max($xmax, $x)}]
         lappend half $h
         incr k
-    }
-    # a channel's tracks: nets of the row above only, shared, row below only
-    set chans {}
-    for {set k 0} {$k <= [llength $rows]} {incr k} {
-        set up   [expr {[dict exists $above $k] ? [dict keys [dict get $above $k]] : {}}]
-        set down [expr {[dict exists $below $k] ? [dict keys [dict get $below $k]] : {}}]
-        set order {}
-        foreach net [lsort $up] {if {$net ni $down} {lappend order $net}}
-        foreach net [lsort $up] {if {$net in $down} {lappend order $net}}
-        foreach net [lsort $down] {if {$net ni $up} {lappend order $net}}
-        lappend chans $order
-    }
-    set xmax 0.0
-    foreach row $rows {
-        if {[lindex $row 0] eq "tap"} continue
-        set x 0.0
-        foreach col $row {set x [expr {$x + [lindex $col 1] + 1.0}]}
-        set xmax [expr {max($xmax, $x)}]
     }
 
     # nets seen in more than one channel or gate line climb to a spine
     set seen [dict create]
-    foreach chan $chans {foreach net $chan {dict incr seen $net}}
-    foreach net $gates {if {$net ne ""} {dict incr seen $net}}
+    dict for {key xs} $reach {
+        set net [expr {[string match gate* $key] ? [lindex $gates [string range $key 4 end]] : [lindex [split $key ,] 1]}]
+        dict incr seen $net
+    }
     foreach row $rows {if {[lindex $row 0] eq "tap"} {dict incr seen [lindex $row 1] 2}}
     set spines {}
     dict for {net count} $seen {if {$count > 1 || $net in $rails} {lappend spines $net}}
-    set spines [lsort $spines]
+    set xspine [dict create]
+    set i 0
+    foreach net [lsort $spines] {
+        dict set xspine $net [expr {-1.0 - 0.7 * $i}]
+        incr i
+    }
+
+    # span of every track: from the spine or to the port's riser
+    set xriser [dict create]
+    set i 0
+    foreach port $ports {
+        if {![dict exists $xspine $port]} {
+            dict set xriser $port [expr {$xmax + 1.0 + 0.7 * $i}]
+            incr i
+        }
+    }
+    set span [dict create]
+    dict for {key xs} $reach {
+        set net [expr {[string match gate* $key] ? [lindex $gates [string range $key 4 end]] : [lindex [split $key ,] 1]}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        if {[dict exists $xspine $net]} {set x1 [dict get $xspine $net]}
+        if {[dict exists $xriser $net]} {set x2 [dict get $xriser $net]}
+        dict set span $key [list $x1 $x2]
+    }
+
+    # tracks of a channel in three groups, nets of the row above only,
+    # shared, row below only, so that stubs from above and below never
+    # meet; within a group nets whose spans part share a track
+    set rowof [dict create]
+    set count {}
+    for {set k 0} {$k <= [llength $rows]} {incr k} {
+        set up   [expr {[dict exists $above $k] ? [dict keys [dict get $above $k]] : {}}]
+        set down [expr {[dict exists $below $k] ? [dict keys [dict get $below $k]] : {}}]
+        set base 0
+        foreach group [list [lmap n $up {expr {$n in $down ? [continue] : $n}}] \
+                            [lmap n $up {expr {$n in $down ? $n : [continue]}}] \
+                            [lmap n $down {expr {$n in $up ? [continue] : $n}}]] {
+            set ends {}
+            foreach net [lsort -real -index 1 [lmap n $group {list $n {*}[dict get $span $k,$n]}]] {
+                lassign $net name x1 x2
+                set t 0
+                while {$t < [llength $ends] && [lindex $ends $t] > $x1 - 0.6} {incr t}
+                if {$t == [llength $ends]} {lappend ends $x2} else {lset ends $t $x2}
+                dict set rowof $k,$name [expr {$base + $t}]
+            }
+            incr base [llength $ends]
+        }
+        lappend count $base
+    }
 
     # vertical positions
     set y 0.0
     set tracks [dict create]
     set centres {}
     for {set k 0} {$k <= [llength $rows]} {incr k} {
-        set i 0
-        foreach net [lindex $chans $k] {
-            dict set tracks $k,$net [expr {$y - 0.7 - 0.6 * $i}]
-            incr i
+        set top $y
+        set y [expr {$y - 0.8 - 0.6 * max([lindex $count $k], 1)}]
+        dict for {key t} $rowof {
+            if {[lindex [split $key ,] 0] == $k} {dict set tracks $key [expr {$top - 0.7 - 0.6 * $t}]}
         }
-        set y [expr {$y - 0.8 - 0.6 * max($i, 1)}]
         if {$k < [llength $rows]} {
             set y [expr {$y - [lindex $half $k]}]
             lappend centres $y
@@ -175,10 +215,9 @@ proc rows {cell rows gates ports rails} {
     set ybottom $y
 
     # devices, stubs and gates
-    set reach [dict create]
     set taps {}
     set k 0
-    foreach row $rows yc $centres gate $gates {
+    foreach row $rows yc $centres {
         set x 0.0
         if {[lindex $row 0] eq "tap"} {
             lappend taps [lindex $row 1] $yc
@@ -197,50 +236,41 @@ proc rows {cell rows gates ports rails} {
             set yb [expr {$yc - $l / 2.0 - 0.145}]
             foreach net [list $top $bottom] yend [list $yt $yb] chan [list $k [expr {$k + 1}]] {
                 if {$net eq ""} continue
-                set yt2 [dict get $tracks $chan,$net]
-                vwire m1 $xd $yend $yt2 0.23
-                via via1 $xd $yt2
-                dict lappend reach $chan,$net $xd
+                set ytrack [dict get $tracks $chan,$net]
+                vwire m1 $xd $yend $ytrack 0.23
+                via via1 $xd $ytrack
             }
             foreach end {top bottom} yend [list $yt $yb] {
                 if {$tie ne $end && $tie ne "all"} continue
                 rect m1 $xd [expr {$yend - 0.115}] [expr {$xg + 0.115}] [expr {$yend + 0.115}]
                 vwire m1 $xg $yc $yend 0.23
             }
-            if {$tie eq ""} {
-                via via1 $xg $yc
-                dict lappend reach gate$k $xg
-            }
+            if {$tie eq ""} {via via1 $xg $yc}
         }
         incr k
     }
 
-    # tracks, gate lines and spines
-    set xspine [dict create]
-    set i 0
-    foreach net $spines {
-        dict set xspine $net [expr {-1.0 - 0.7 * $i}]
-        incr i
-    }
+    # tracks and gate lines
     set ys [dict create]
-    dict for {key xs} $reach {
+    dict for {key xs} $span {
+        lassign $xs x1 x2
         if {[string match gate* $key]} {
             set k [string range $key 4 end]
             set net [lindex $gates $k]
             set y [lindex $centres $k]
         } else {
-            lassign [split $key ,] k net
+            set net [lindex [split $key ,] 1]
             set y [dict get $tracks $key]
         }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        hwire m2 $y $x1 $x2 0.26
         if {[dict exists $xspine $net]} {
-            set x1 [dict get $xspine $net]
             via via2 $x1 $y
             dict lappend ys $net $y
         }
-        hwire m2 $y $x1 $x2 0.26
-        dict set label $net [list m2 [expr {$x2 - 0.2}] $y]
+        if {[dict exists $xriser $net]} {
+            via via2 $x2 $y
+            dict set ys $net [list $y 0.6]
+        }
     }
 
     # tap strips
@@ -260,25 +290,15 @@ proc rows {cell rows gates ports rails} {
         via via2 [dict get $xspine $net] $y
         dict lappend ys $net $y
     }
+
+    # spines, and every port rises on m3 to the top edge
+    foreach net [dict keys $xspine] {dict lappend ys $net 0.6}
     dict for {net yl} $ys {
-        set x [dict get $xspine $net]
+        set x [expr {[dict exists $xspine $net] ? [dict get $xspine $net] : [dict get $xriser $net]}]
         vwire m3 $x [tcl::mathfunc::min {*}$yl] [tcl::mathfunc::max {*}$yl] 0.3
-        dict set label $net [list m3 $x [lindex $yl 0]]
     }
-    # ports rise on m3 to the top edge, spines straight up, the rest
-    # from the right-hand end of their m2
-    set xr [expr {$xmax + 1.0}]
     foreach port $ports {
-        lassign [dict get $label $port] layer x y
-        if {$layer eq "m3"} {
-            vwire m3 $x $y 0.6 0.3
-        } else {
-            hwire m2 $y $x $xr 0.26
-            via via2 $xr $y
-            vwire m3 $xr $y 0.6 0.3
-            set x $xr
-            set xr [expr {$xr + 0.7}]
-        }
+        set x [expr {[dict exists $xspine $port] ? [dict get $xspine $port] : [dict get $xriser $port]}]
         pin $port m3 $x 0.6
         stub $cell $port $x 0.6
     }

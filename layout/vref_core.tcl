@@ -79,7 +79,7 @@ proc finish {cell} {
 # than one place also gets an m3 spine left of the rows. tie puts the
 # gate on the top or bottom end, or on both for a dummy. A column of
 # type gap only takes up room. A row {tap NET} is a substrate or well
-# tap strip on that rail.
+# tap strip on that net, an n tap for vdd unless {tap NET n|p} says.
 
 proc mosunit {type w l} {
     set name vref_dev_[string map {sky130_fd_pr__ ""} $type]_[string map {. p} ${w}_$l]
@@ -220,7 +220,9 @@ proc rows {cell rows gates ports rails} {
     foreach row $rows yc $centres {
         set x 0.0
         if {[lindex $row 0] eq "tap"} {
-            lappend taps [lindex $row 1] $yc
+            lassign $row - net kind
+            if {$kind eq ""} {set kind [expr {$net eq "vdd" ? "n" : "p"}]}
+            lappend taps $net $kind $yc
             incr k
             continue
         }
@@ -274,8 +276,8 @@ proc rows {cell rows gates ports rails} {
     }
 
     # tap strips
-    foreach {net y} $taps {
-        set tap [expr {$net eq "vdd" ? {nsc nsd} : {psc psd}}]
+    foreach {net kind y} $taps {
+        set tap [expr {$kind eq "n" ? {nsc nsd} : {psc psd}}]
         at 0.2 [expr {$y - 0.085}] [expr {$xmax - 0.2}] [expr {$y + 0.085}]
         paint [lindex $tap 0]
         box grow n 0.08um

@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
 CORNER  ?= tt
 
-.PHONY: all logic test signoff sim clean
+.PHONY: all logic test signoff sim crossings clean
 
 all: logic
 
@@ -31,6 +31,20 @@ signoff: all
 # one bench at one corner, for example: make sim BENCH=line CORNER=tt
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------------
+# Crossings of the ranges, outside CI: each block's shortest bench
+# ---------------------------------------------------------------------
+CROSSINGS_BENCHES := bias loop line psrr startup settle buffer trim_range
+CROSSINGS_CORNERS := ss_cold_1v6,ff_hot_1v6,ss_hot_passives_low,ff_cold_passives_high,ss_cold_1v5
+CROSSINGS_OUT     := build/signoff/crossings
+
+crossings: all
+	-signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) \
+	    --corner $(CROSSINGS_CORNERS) -j 4 --out $(CROSSINGS_OUT) \
+	    > build/crossings.log 2>&1
+	$(PYTHON) scripts/crossings_doc.py $(CROSSINGS_OUT)/spec \
+	    $$(git rev-parse --short HEAD) doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
 CORNER  ?= tt
 
-.PHONY: all logic test signoff sim crossings clean
+.PHONY: all logic test signoff sim crossings mismatch clean
 
 all: logic
 
@@ -45,6 +45,13 @@ crossings: all
 	    > build/crossings.log 2>&1
 	$(PYTHON) scripts/crossings_doc.py $(CROSSINGS_OUT)/spec \
 	    $$(git rev-parse --short HEAD) doc/crossings.rst
+
+# ---------------------------------------------------------------------
+# Mismatch records outside CI: TC after trim over 30 samples at tt
+# ---------------------------------------------------------------------
+mismatch: all
+	signoff sim benches/mismatch.toml tc --corner tt --samples 30 -j 4 \
+	    --out build/signoff/mismatch
 
 clean:
 	rm -rf build

@@ -72,8 +72,9 @@ proc finish {cell} {
 # ---------------------------------------------------------------------
 # Rows of standing devices joined through channels
 # ---------------------------------------------------------------------
-# A column is {type w l top bottom tie}: the device is turned so that
-# its channel runs up, one diffusion end on top and one below. Each end
+# A column is {type w l top bottom tie ?pitch?}: the device is turned
+# so that its channel runs up, one diffusion end on top and one below,
+# and it takes w + 1 um of the row unless pitch says. Each end
 # drops an m1 stub to its net's m2 track in the channel above or below,
 # gates meet on an m2 line through the row, and a net found in more
 # than one place also gets an m3 spine left of the rows. tie puts the
@@ -112,9 +113,10 @@ proc rows {cell rows gates ports rails} {
         set h 0.3
         if {[lindex $row 0] ne "tap"} {
             foreach col $row {
-                lassign $col type w l top bottom tie
-                set xc [expr {$x + ($w + 1.0) / 2.0}]
-                set x [expr {$x + $w + 1.0}]
+                lassign $col type w l top bottom tie pitch
+                if {$pitch eq ""} {set pitch [expr {$w + 1.0}]}
+                set xc [expr {$x + $pitch / 2.0}]
+                set x [expr {$x + $pitch}]
                 if {$type eq "gap"} continue
                 set h [expr {max($h, $l / 2.0 + 0.29)}]
                 set xd [expr {$xc + ([string match *pfet* $type] ? -0.18 : -0.155)}]
@@ -227,9 +229,10 @@ proc rows {cell rows gates ports rails} {
             continue
         }
         foreach col $row {
-            lassign $col type w l top bottom tie
-            set xc [expr {$x + ($w + 1.0) / 2.0}]
-            set x [expr {$x + $w + 1.0}]
+            lassign $col type w l top bottom tie pitch
+            if {$pitch eq ""} {set pitch [expr {$w + 1.0}]}
+            set xc [expr {$x + $pitch / 2.0}]
+            set x [expr {$x + $pitch}]
             if {$type eq "gap"} continue
             place [mosunit $type $w $l] $xc $yc 90
             set xd [expr {$xc + ([string match *pfet* $type] ? -0.18 : -0.155)}]

@@ -78,7 +78,8 @@ proc finish {cell} {
 # drops an m1 stub to its net's m2 track in the channel above or below,
 # gates meet on an m2 line through the row, and a net found in more
 # than one place also gets an m3 spine left of the rows. tie puts the
-# gate on the top or bottom end, or on both for a dummy. A column of
+# gate on the top or bottom end, or on both for a dummy, and ^NET takes
+# the gate up to NET's track in the channel above. A column of
 # type gap only takes up room. A row {tap NET} is a substrate or well
 # tap strip on that net, an n tap for vdd unless {tap NET n|p} says.
 
@@ -130,6 +131,10 @@ proc rows {cell rows gates ports rails} {
                 }
                 if {$tie eq ""} {
                     dict lappend reach gate$k [expr {$xc + $w / 2.0 + 0.13}]
+                } elseif {[string index $tie 0] eq "^"} {
+                    set net [string range $tie 1 end]
+                    dict set below $k $net 1
+                    dict lappend reach $k,$net [expr {$xc + $w / 2.0 + 0.13}]
                 }
             }
         }
@@ -251,6 +256,11 @@ proc rows {cell rows gates ports rails} {
                 vwire m1 $xg $yc $yend 0.23
             }
             if {$tie eq ""} {via via1 $xg $yc}
+            if {[string index $tie 0] eq "^"} {
+                set ytrack [dict get $tracks $k,[string range $tie 1 end]]
+                vwire m1 $xg $yc $ytrack 0.23
+                via via1 $xg $ytrack
+            }
         }
         incr k
     }

@@ -19,8 +19,8 @@ xmirror vdd 0 gp vcas n1 la vptat vref_raw pbias lbuf lrep vdd vref_mirror
 xptat vdd 0 a vptat n1 a vref_raw vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xctat vref_raw vptat 0 vref_ctat
-xlpf 0 vref_raw vref vdd pbias vref_lpf
-xstartup vdd 0 gp vcas n1 vref_raw vref_startup
+xlpf 0 vref_raw vref vdd pbias hold vref_lpf
+xstartup vdd 0 gp vcas n1 hold vref_startup
 xload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_core_vref_raw vref_raw 0 10f
 cw_core_vptat    vptat    0 10f
@@ -34,8 +34,8 @@ xmirrorb vdd 0 gpb vcasb n1b lab vptatb vref_rawb pbiasb lbufb lrepb vdd vref_mi
 xptatb vdd 0 ab vptatb n1b ab vref_rawb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xctatb vref_rawb vptatb 0 vref_ctat
-xlpfb 0 vref_rawb vrefb vdd pbiasb vref_lpf
-xstartupb vdd 0 gpb vcasb n1b vref_rawb vref_startup
+xlpfb 0 vref_rawb vrefb vdd pbiasb holdb vref_lpf
+xstartupb vdd 0 gpb vcasb n1b holdb vref_startup
 xloadb 0 vrefb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_coreb_vref_rawb vref_rawb 0 10f
 cw_coreb_vptatb    vptatb    0 10f

@@ -12,9 +12,10 @@
 .option gmin=1e-15 reltol=1e-4
 
 * ---------------------------------------------------------------------
-* Supply ramp, core at code 16 with settle held
+* Supply with brown-out, core at code 16 with settle held
 * ---------------------------------------------------------------------
-vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd})
+vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd} {ramp*vdd/1.8+400u} {vdd}
++ {ramp*vdd/1.8+410u} 0 {ramp*vdd/1.8+610u} 0 {2*ramp*vdd/1.8+610u} {vdd})
 rsup  vs  vdd 10
 xdut vdd 0 vref vref_raw vptat vdd vdd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_core
@@ -27,20 +28,40 @@ vpvdd  pvdd  0 {vdd}
 .control
 set num_threads=1
 op
-let t_end = v(pramp)*v(pvdd)/1.8+400e-6
+let t_end = 2*v(pramp)*v(pvdd)/1.8+1010e-6
 tran 0.2u $&t_end 0 1u
 
-* time origin
+* time origins
 let ramp_s = v(pramp)[0]
 let vdd_v = v(pvdd)[0]
 let v_cross = 1.6
 if vdd_v < 1.6
   let v_cross = vdd_v
 end
+let t_top = ramp_s*vdd_v/1.8
 let t0 = ramp_s*v_cross/1.8
-
-* last time outside the 1 % band around the final value
+let t0_brown = t_top+610e-6+ramp_s*v_cross/1.8
 let n = length(time)
+
+* cold power-up: last time outside 1 % of the value before the brown-out
+let k = 0
+while time[k] < t_top+400e-6
+  let k = k+1
+end
+let vpre = v(vref)[k]
+let outside = abs(v(vref)-vpre) - 0.01*vpre
+while k > 0
+  if outside[k] > 0
+    break
+  end
+  let k = k-1
+end
+let settle_cold_us = (time[k+1]-t0)*1e6
+if settle_cold_us < 0
+  let settle_cold_us = 0
+end
+
+* brown-out: last time outside 1 % of the final value
 let vfin = v(vref)[n-1]
 let outside = abs(v(vref)-vfin) - 0.01*vfin
 let k = n-1
@@ -54,12 +75,20 @@ let t_in = time[k]
 if k < n-1
   let t_in = time[k+1]
 end
-let settle_us = (t_in-t0)*1e6
-if settle_us < 0
-  let settle_us = 0
+let settle_brown_us = (t_in-t0_brown)*1e6
+if settle_brown_us < 0
+  let settle_brown_us = 0
+end
+
+* row figure: the worse of the two
+let settle_us = settle_cold_us
+if settle_brown_us > settle_us
+  let settle_us = settle_brown_us
 end
 let final_mv = vfin*1000
-echo "settle_us = $&settle_us"
+echo "settle_cold_us = $&settle_cold_us"
+echo "settle_brown_us = $&settle_brown_us"
 echo "final_mv = $&final_mv"
+echo "settle_us = $&settle_us"
 .endc
 .end

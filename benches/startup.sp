@@ -1,24 +1,29 @@
-* suwa-vref startup: core current after both ramps and after a supply dip
+* suwa-vref startup: core current after both ramps, a dip and a brown-out
 * ----------------------------------------------------------------------
-* startup.sp    Start-up time, static current and dip restart
+* startup.sp    Start-up time, static current, dip and brown-out restart
 * ----------------------------------------------------------------------
 * The supply rises at 1.8 V per ramp to the corner supply and stays there
-* for 300 us. It then dips to 0.6 V in 10 us, stays there 50 us, so that
-* the core is dead, and returns in 10 us. Times are counted from the
-* moment the source passes 1.6 V, from the source's own parameters. The
-* core current is leg A's current, read by an ammeter between the mirror
-* and the stack; the mirror's own supply current would also carry the
-* charging current of its wells during a slow ramp. The sign-off run sets
-* the parameter ramp for each case.
+* for 700 us, so that the start-up's filter hold has released. It then
+* dips to 0.6 V in 10 us, stays there 50 us, so that the core is dead,
+* and returns in 10 us. 250 us later it falls to 0 V in
+* 10 us, stays there 200 us while the filter capacitor keeps its charge,
+* and rises again at 1.8 V per ramp. fast_settle is held throughout.
+* Times are counted from the moment the source passes 1.6 V, from the
+* source's own parameters. The core current is leg A's current, read by
+* an ammeter between the mirror and the stack; the mirror's own supply
+* current would also carry the charging current of its wells during a
+* slow ramp. The sign-off run sets the parameter ramp for each case.
 
 .param ramp=10u
 .option gmin=1e-15 method=gear
 
 * ---------------------------------------------------------------------
-* Supply with dip
+* Supply with dip and brown-out
 * ---------------------------------------------------------------------
-vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd} {ramp*vdd/1.8+300u} {vdd}
-+ {ramp*vdd/1.8+310u} 0.6 {ramp*vdd/1.8+360u} 0.6 {ramp*vdd/1.8+370u} {vdd})
+vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd} {ramp*vdd/1.8+700u} {vdd}
++ {ramp*vdd/1.8+710u} 0.6 {ramp*vdd/1.8+760u} 0.6 {ramp*vdd/1.8+770u} {vdd}
++ {ramp*vdd/1.8+1020u} {vdd} {ramp*vdd/1.8+1030u} 0 {ramp*vdd/1.8+1230u} 0
++ {2*ramp*vdd/1.8+1230u} {vdd})
 rsup  vs  vdd 10
 
 * ---------------------------------------------------------------------
@@ -30,8 +35,8 @@ xmirror vdd 0 gp vcas n1 la vptat vref_raw pbias lbuf lrep vdd vref_mirror
 xptat vdd 0 a vptat n1 a vref_raw vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xctat vref_raw vptat 0 vref_ctat
-xlpf 0 vref_raw vref vdd pbias vref_lpf
-xstartup vddsu 0 gp vcas n1 vref_raw vref_startup
+xlpf 0 vref_raw vref vdd pbias hold vref_lpf
+xstartup vddsu 0 gp vcas n1 hold vref_startup
 xload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_core_vref_raw vref_raw 0 10f
 cw_core_vptat    vptat    0 10f
@@ -47,7 +52,7 @@ vpvdd  pvdd  0 {vdd}
 set num_threads=1
 op
 let t_top = v(pramp)*v(pvdd)/1.8
-let t_end = t_top+670e-6
+let t_end = 2*t_top+1530e-6
 tran 0.2u $&t_end 0 1u
 
 let ramp_s = v(pramp)[0]
@@ -59,11 +64,12 @@ if vdd_v < 1.6
 end
 let i_core = i(vila)
 let i_su = i(visu)
+let n = length(time)
 
-* start-up: within 10 % of the current 10 us before the dip
+* cold start: within 10 % of the current 10 us before the dip
 let t0 = ramp_s*v_cross/1.8
 let k = 0
-while time[k] < t_top+290e-6
+while time[k] < t_top+690e-6
   let k = k+1
 end
 let i_pre = i_core[k]
@@ -75,25 +81,48 @@ while k > 0
   let k = k-1
 end
 let t_in = time[k+1]
-let start_us = (t_in-t0)*1e6
-if start_us < 0
-  let start_us = 0
+let start_cold_us = (t_in-t0)*1e6
+if start_cold_us < 0
+  let start_cold_us = 0
 end
-echo "start_us = $&start_us"
 
-* start-up current once the core runs, and core current
-meas tran i_static avg i_su from=$&t_top+200e-6 to=$&t_top+300e-6
+* start-up current during its filter hold, and once the hold has
+* released; core current
+meas tran i_hold avg i_su from=$&t_top+200e-6 to=$&t_top+300e-6
+meas tran i_static avg i_su from=$&t_top+600e-6 to=$&t_top+700e-6
+let hold_na = i_hold*1e9
 let static_na = i_static*1e9
 let leg_a_na = i_pre*1e9
+echo "hold_na = $&hold_na"
 echo "static_na = $&static_na"
 echo "leg_a_na = $&leg_a_na"
 
-* dip: core current at the bottom, then restart
-meas tran i_dip avg i_core from=$&t_top+340e-6 to=$&t_top+360e-6
+* dip: core current at the bottom, then restart to the current before
+* the brown-out
+meas tran i_dip avg i_core from=$&t_top+740e-6 to=$&t_top+760e-6
 let dip_leg_a_na = i_dip*1e9
 echo "dip_leg_a_na = $&dip_leg_a_na"
-let t0_dip = t_top+360e-6+10e-6*(v_cross-0.6)/(vdd_v-0.6)
-let n = length(time)
+let t0_dip = t_top+760e-6+10e-6*(v_cross-0.6)/(vdd_v-0.6)
+let k = 0
+while time[k] < t_top+1010e-6
+  let k = k+1
+end
+let i_fin = i_core[k]
+let outside = abs(i_core-i_fin)-0.1*i_fin
+while k > 0
+  if outside[k] > 0
+    break
+  end
+  let k = k-1
+end
+let restart_us = (time[k+1]-t0_dip)*1e6
+if restart_us < 0
+  let restart_us = 0
+end
+echo "restart_us = $&restart_us"
+
+* brown-out: within 10 % of the final current
+let t0_brown = t_top+1230e-6+ramp_s*v_cross/1.8
 let i_fin = i_core[n-1]
 let outside = abs(i_core-i_fin)-0.1*i_fin
 let k = n-1
@@ -107,10 +136,20 @@ let t_in = time[k]
 if k < n-1
   let t_in = time[k+1]
 end
-let restart_us = (t_in-t0_dip)*1e6
-if restart_us < 0
-  let restart_us = 0
+let start_brown_us = (t_in-t0_brown)*1e6
+if start_brown_us < 0
+  let start_brown_us = 0
 end
-echo "restart_us = $&restart_us"
+let brown_leg_a_na = i_fin*1e9
+
+* row figure: the worse of the cold start and the brown-out
+let start_us = start_cold_us
+if start_brown_us > start_us
+  let start_us = start_brown_us
+end
+echo "start_cold_us = $&start_cold_us"
+echo "start_brown_us = $&start_brown_us"
+echo "brown_leg_a_na = $&brown_leg_a_na"
+echo "start_us = $&start_us"
 .endc
 .end

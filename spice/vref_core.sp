@@ -14,8 +14,8 @@ xptat    vdd vss a vptat n1 a vref_raw therm0 therm1 therm2 therm3 therm4 therm5
 +        therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23
 +        therm24 therm25 therm26 therm27 therm28 therm29 therm30 vref_ptat
 xctat    vref_raw vptat vss vref_ctat
-xlpf     vss vref_raw vref settle pbias vref_lpf
-xstartup vdd vss gp vcas n1 vref_raw vref_startup
+xlpf     vss vref_raw vref settle pbias hold vref_lpf
+xstartup vdd vss gp vcas n1 hold vref_startup
 
 * ---------------------------------------------------------------------
 * Wire loads between blocks
@@ -25,4 +25,5 @@ cw_core_vptat    vptat    vss 10f
 cw_core_gp       gp       vss 10f
 cw_core_vcas     vcas     vss 10f
 cw_core_n1       n1       vss 5f
+cw_core_hold     hold     vss 5f
 .ends vref_core

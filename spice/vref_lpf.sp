@@ -2,7 +2,7 @@
 * vref_lpf.sp   pseudo-resistor filter with fast-settle switch
 * --------------------------------------------------------------------
 
-.subckt vref_lpf vss vref_raw vref settle pbias
+.subckt vref_lpf vss vref_raw vref settle pbias hold
 
 * --------------------------------------------------------------------
 * Pseudo-resistor and replica
@@ -70,6 +70,7 @@ xstack15    stack14  pbias  vref     vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0
 * costs about 14% more charge injection at fast_hot (about 0.11 mV).
 
 xsettle     vref_raw settle vref     vref_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, for charge injection
+xhold       vref_raw hold   vref     vref_raw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.088 pd=1.42 ps=0.42  $ start-up hold: lvt, so that it conducts on a supply near 1 V; shares the vref diffusion with xsettle
 
 xcap1       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 4.7 pF in all, for settle charge injection
 xcap2       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ as xcap1
@@ -86,5 +87,6 @@ cw_vref     vref     vss      5f
 cw_vref_raw vref_raw vss      5f
 cw_pbias    pbias    vss      5f
 cw_settle   settle   vss      3f
+cw_hold     hold     vss      3f
 
 .ends vref_lpf

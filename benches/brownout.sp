@@ -1,0 +1,106 @@
+* suwa-vref brownout: VREF settling with fast_settle low, cold and after a brown-out
+* ----------------------------------------------------------------------
+* brownout.sp    Settling of VREF without fast_settle
+* ----------------------------------------------------------------------
+* The supply rises at 1.8 V per ramp to the corner supply and stays there
+* for 400 us. It then falls to 0 V in 10 us, stays there 200 us while the
+* filter capacitor keeps its charge, and rises again at 1.8 V per ramp.
+* fast_settle stays low, so only the start-up's own hold switch can bring
+* vref to vref_raw. Times are counted from the moment the source passes
+* 1.6 V, from the source's own parameters. The sign-off run sets the
+* parameter ramp for each case.
+
+.include spice/vref_core.sp
+.option gmin=1e-15 reltol=1e-4
+
+* ---------------------------------------------------------------------
+* Supply with brown-out, core at code 16 with fast_settle low
+* ---------------------------------------------------------------------
+vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd} {ramp*vdd/1.8+400u} {vdd}
++ {ramp*vdd/1.8+410u} 0 {ramp*vdd/1.8+610u} 0 {2*ramp*vdd/1.8+610u} {vdd})
+rsup  vs  vdd 10
+rfs   0   settle 1k
+xdut vdd 0 vref vref_raw vptat settle vdd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_core
+xload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* source parameters as node voltages for the control script
+vpramp pramp 0 {ramp}
+vpvdd  pvdd  0 {vdd}
+
+.control
+set num_threads=1
+op
+let t_end = 2*v(pramp)*v(pvdd)/1.8+1010e-6
+tran 0.2u $&t_end 0 1u
+
+* time origins
+let ramp_s = v(pramp)[0]
+let vdd_v = v(pvdd)[0]
+let v_cross = 1.6
+if vdd_v < 1.6
+  let v_cross = vdd_v
+end
+let t_top = ramp_s*vdd_v/1.8
+let t0 = ramp_s*v_cross/1.8
+let t0_brown = t_top+610e-6+ramp_s*v_cross/1.8
+let n = length(time)
+
+* cold power-up: last time outside 1 % of vref_raw before the brown-out,
+* the value that vref would reach through the pseudo-resistor
+let k = 0
+while time[k] < t_top+400e-6
+  let k = k+1
+end
+let vpre = v(vref_raw)[k]
+let outside = abs(v(vref)-vpre) - 0.01*vpre
+while k > 0
+  if outside[k] > 0
+    break
+  end
+  let k = k-1
+end
+let settle_cold_us = (time[k+1]-t0)*1e6
+if settle_cold_us < 0
+  let settle_cold_us = 0
+end
+
+* brown-out: last time outside 1 % of the final vref_raw
+let vfin = v(vref_raw)[n-1]
+let outside = abs(v(vref)-vfin) - 0.01*vfin
+let k = n-1
+while k > 0
+  if outside[k] > 0
+    break
+  end
+  let k = k-1
+end
+let t_in = time[k]
+if k < n-1
+  let t_in = time[k+1]
+end
+let settle_brown_us = (t_in-t0_brown)*1e6
+if settle_brown_us < 0
+  let settle_brown_us = 0
+end
+
+* row figure: the worse of the two
+let settle_us = settle_cold_us
+if settle_brown_us > settle_us
+  let settle_us = settle_brown_us
+end
+let k = 0
+while time[k] < t_top+400e-6
+  let k = k+1
+end
+let cold_mv = v(vref)[k]*1000
+let final_mv = v(vref)[n-1]*1000
+let raw_mv = vfin*1000
+echo "settle_cold_us = $&settle_cold_us"
+echo "settle_brown_us = $&settle_brown_us"
+echo "cold_mv = $&cold_mv"
+echo "final_mv = $&final_mv"
+echo "raw_mv = $&raw_mv"
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -95,13 +95,17 @@ netlists).
        1 GOhm.
      - low
      - Pseudo-resistor of at least 1.5 GOhm at fast_hot.
-     - psrr bench prints the filter pole at every corner: vptat +495 uV/K, CTAT voltage -507 uV/K, n_eff 1.36 for the design K of 87.2 (91/12 in size times 11.5 in current)1.
+     - psrr bench prints the filter pole at code 16 at every corner:
+       16.9 Hz at tt, 12.4 Hz at slow_cold and 22.9 Hz at fast_hot, and
+       the rejection at 10 kHz is 81.6 dB or more at every corner.
    * - DR12
      - Estimates of the untrimmed shift at ss differ between reviewers.
      - low
      - CTAT device L of 2 um or more; the untrimmed VREF is reported at
        each corner.
-     - line bench vref_mv at every corner: vptat +495 uV/K, CTAT voltage -507 uV/K, n_eff 1.36 for the design K of 87.2 (91/12 in size times 11.5 in current)2.
+     - line bench vref_mv at code 16: 772.5 mV at tt, 791.6 mV at
+       slow_cold (+2.5 %) and 755.2 mV at fast_hot (-2.2 %), inside the
+       +-3.5 % that 150 ppm/C allows after a 27 C trim.
 
 2. Findings made during the first cut
 =====================================

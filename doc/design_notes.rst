@@ -3,7 +3,8 @@ suwa-vref design notes
 ==========================
 
 Each note records a design failure met while building the first cut at
-typical, with its cause and its fix. Figures are from schematic
+typical (notes 1 to 11) and while closing the corners (notes 12 on), with
+its cause and its fix. Figures are from schematic
 simulations with the kit's models (sky130A, combined library).
 
 1. Body-tied stack in moderate inversion
@@ -169,3 +170,68 @@ component in the source's current that did not average out.
 Fix: the benches that read currents in transient (startup, bias, idd) use
 method=gear, which gives 13.27 nA at every step size, equal to the
 operating point.
+
+12. Follower loop at code 31
+============================
+
+The psrr bench, once it read codes 0, 16 and 31, gave 37.7 dB at 126 kHz
+at code 31 and fast_hot, with the PTAT well's deep n-well moved from vdd
+to vref_raw. The loop bench (broken at the follower gate) showed why: the
+loop through node a, the follower and g had a phase margin of -0.2 deg at
+fast_hot and -19 deg at slow_cold at code 31, and 15 to 18 deg at code 0.
+Its second pole sits near 30 kHz, so the loop's crossing near 130 kHz had
+no margin. A larger follower bias made it worse, and 4 pF from a to vss
+still left 20 deg.
+
+Fix: two 1.5 pF MIM capacitors from a to g (xcomp1 and xcomp2 in
+vref_ptat) take the crossing down to 10 to 22 kHz, with 56 deg or more
+at codes 0 and 31 at every corner. The least rejection rose to 80.6 dB,
+and the slow_cold move of vref_raw at test entry (0.32 %) fell to
+0.001 %, since the loop no longer rings when the test legs switch.
+
+13. Start-up sensing vref_raw after a brown-out
+===============================================
+
+The first-cut start-up sensed vref_raw. After a brown-out the filter
+capacitor held vref near 0.79 V, the closed settle switch lifted vref_raw,
+and the start-up took the dead core for a running one.
+
+Fix: the start-up senses the loop current through xsen, a copy of m1.
+The attempts on the way each failed as follows.
+
+- A pull-up gated by vcas alone leaked 1.6 nA at fast_hot, where vcas
+  sits at 1.42 V with the core running. It is now gated by n1 as well,
+  through six stacked 0.42/20 um lvt devices behind a 4 um follower.
+- A pull-up gated by node a never fired on a 10 us ramp at slow_cold,
+  because a floated to 0.55 V with the core dead. Dropped.
+- After a dip or a brown-out the loop could creep at 1 to 4 % of its
+  current, below what any supply-referenced gate could tell from a
+  running core at both slow_cold and fast_hot. A capacitor (xkick) now
+  couples every supply rise into the enable node.
+- xkick first had its gate on vdd, where it sat in accumulation and
+  coupled nothing. Its gate is now on t.
+- PMOS injectors driven from the first buffer could not pull gp below one
+  threshold at low supply on a 1 ms ramp, so the start-up released at
+  about 5 % of the current and the core crept for 170 to 400 us. NMOS
+  injectors behind a second buffer replaced them.
+- nfet_01v8 at 0.42/20 um failed the operating point at ss (singular
+  matrix). Such lengths are built from 10 um devices in series.
+
+14. Filter hold after injection
+===============================
+
+The start-up closes a switch (xhold in vref_lpf) across the
+pseudo-resistor while it injects and for a hold after, so that vref
+cannot keep an overshoot of vref_raw.
+
+- A hold timed from the start of injection used its count during the
+  overshoot and left vref at 0.80 to 0.90 V. The count now starts when
+  injection ends, and a fixed-length hold that then released too early on
+  1 ms ramps was replaced by a release threshold that tracks vdd.
+- A PMOS hold switch with an active-low gate conducted during the 0 V
+  brown-out, because its gate fell with the supply, and drained vref to
+  0.3 V. The switch is an nfet_01v8_lvt.
+- The hold draws 1.9 nA at tt and 2.8 nA at fast_hot from the start-up's
+  supply for about 300 us after a 10 us ramp, so the startup bench reads
+  the static current from 600 to 700 us after the ramp, once the hold has
+  ended, and prints the current during the hold as hold_na.

@@ -320,6 +320,17 @@ proc rows {cell rows gates ports rails} {
     return [list $xmax $ybottom $centres $half]
 }
 
+# series devices folded up and down between their junctions
+proc chain {type w l nodes} {
+    set columns {}
+    for {set i 0} {$i < [llength $nodes] - 1} {incr i} {
+        set pair [lrange $nodes $i [expr {$i + 1}]]
+        if {$i % 2} {set pair [lreverse $pair]}
+        lappend columns [list $type $w $l {*}$pair ""]
+    }
+    return $columns
+}
+
 # =====================================================================
 # vref_ctat
 # =====================================================================
@@ -657,6 +668,7 @@ finish vref_ptat
 device vref_dev_stack sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 nf 15 guard 0 topc 1 botc 0}
 device vref_dev_replica sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 nf 30 guard 0 topc 1 botc 0}
 device vref_dev_settle sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 0 topc 1 botc 0}
+device vref_dev_hold sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.15 guard 0 topc 1 botc 0}
 device vref_dev_filter sky130_fd_pr__cap_mim_m3_1 {w 24 l 24 nx 1 ny 2}
 
 load vref_lpf -silent
@@ -672,6 +684,15 @@ set xvref  [contact $xstack 15 15]
 set xsw    [expr {$xvref + 1.4}]
 place vref_dev_settle $xsw 0
 rect m1 [expr {$xsw - 0.145}] 0.215 [expr {$xsw + 0.145}] 0.6
+
+# hold switch: vref_raw bridged from the settle switch, vref back on m2
+set xhold [expr {$xsw + 1.2}]
+place vref_dev_hold $xhold 0
+rect m1 [expr {$xhold - 0.145}] 0.215 [expr {$xhold + 0.145}] 0.6
+rect m1 [expr {$xsw + 0.22}] -0.27 [expr {$xhold - 0.22}] -0.04
+rect m1 [expr {$xhold - 0.335}] -0.9 [expr {$xhold - 0.105}] -0.3
+via via1 [expr {$xhold + 0.22}] -0.155
+hwire m2 -0.155 [expr {$xvref + 0.5}] [expr {$xhold + 0.22}] 0.26
 hwire m1 0.33 [expr {[contact $xstack 15 0] + 0.165}] [expr {[contact $xstack 15 15] - 0.165}] 0.23
 rect m1 $xvref -0.27 [expr {$xsw - 0.22}] -0.04
 foreach x [list [contact $xstack 15 0] [expr {$xsw + 0.22}]] {
@@ -748,17 +769,18 @@ foreach x {-29.5 29.5} {
 pin vref_raw m1 15.0 -2.0
 pin pbias    m1 -12.6 -1.0
 pin settle   m1 $xsw 0.33
+pin hold     m1 $xhold 0.33
 pin vref     m1 [expr {$xvref + 0.3}] -0.155
 pin vss      m2 20.0 31.0
 
 # ports drop on m3 below the outer ring
 set yedge -9.0
 via mcon -20.0 -8.0
-foreach {net x y} [list vref_raw 15.0 -2.0 pbias -12.6 -0.8 settle $xsw 0.45 vss -20.0 -8.0] {
+foreach {net x y} [list vref_raw 15.0 -2.0 pbias -12.6 -0.8 settle $xsw 0.45 hold $xhold 0.45 vss -20.0 -8.0] {
     via via1 $x $y
     via via2 $x $y
 }
-foreach {net x y} [list vref_raw 15.0 -2.0 pbias -12.6 -0.8 settle $xsw 0.45 vss -20.0 -8.0 vref $xtap -0.155] {
+foreach {net x y} [list vref_raw 15.0 -2.0 pbias -12.6 -0.8 settle $xsw 0.45 hold $xhold 0.45 vss -20.0 -8.0 vref $xtap -0.155] {
     vwire m3 $x $y $yedge 0.3
     stub vref_lpf $net $x $yedge
 }
@@ -848,19 +870,42 @@ finish vref_mirror
 # =====================================================================
 # vref_startup
 # =====================================================================
+# Devices stand in rows by well; a gate that is not the row's own goes
+# up to its net's track in the channel above.
 
-set sense {}
-foreach {top bottom} {vcas pu t pu} {
-    lappend sense [list $pmos 0.42 2 $top $bottom ""]
+set pmos sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set nmos sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+proc dev {type w l top bottom {gate ""}} {
+    return [list $type $w $l $top $bottom [expr {$gate eq "" ? "" : "^$gate"}]]
 }
-set pulldown [list [list $nmos 0.42 8 t vss ""]]
-set inject {}
-foreach {top bottom} {gp in1 vss in1 n1 iu1 vdd iu1} {
-    lappend inject [list $nmos 0.42 1 $top $bottom ""]
+
+set logic [list \
+    [dev $pmos 6 4 vdd vdd t] \
+    [dev $pmos 0.42 1 vdd ip t]   [dev $pmos 0.42 1 tb ip t] \
+    [dev $pmos 0.42 1 vdd jp tb]  [dev $pmos 0.42 1 ti jp tb] \
+    [dev $pmos 0.42 1 vdd dp0 ti] \
+    [dev $plvt 0.42 1 vdd hp hd]  [dev $plvt 0.42 1 hold hp hd]]
+set pull [chain $plvt 0.42 20 {y yu1 yu2 yu3 yu4 yu5 t}]
+set delay {}
+foreach column [chain $plvt 0.42 16 {dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 hd}] {
+    lappend delay [lreplace $column 5 5 ^gp]
 }
-lassign [rows vref_startup [list $rail $sense $sub $pulldown $inject $sub] \
-    {{} vref_raw {} vref_raw t {}} {vdd vss gp vcas n1 vref_raw} {vdd vss}] xmax ybottom centres
-rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 1] - 1.5}]
+set drive [list \
+    [dev $nmos 0.42 4 vdd y vcas]  [dev $nmos 0.42 8 t vss n1] \
+    [dev $nlvt 0.42 1 tb in t]     [dev $nlvt 0.42 1 vss in t] \
+    [dev $nmos 0.42 1 ti jn tb]    [dev $nmos 0.42 1 vss jn tb] \
+    [dev $nmos 0.42 1 gp ig ti]    [dev $nmos 0.42 1 vss ig ti] \
+    [dev $nmos 0.42 1 vcas ic ti]  [dev $nmos 0.42 1 vss ic ti] \
+    [dev $nmos 0.42 1 hd dn ti]    [dev $nmos 0.42 1 vss dn ti] \
+    [dev $nmos 4 4 vss vss hd] \
+    [dev $nmos 0.42 1 hold hn1 hd] [list $nmos 0.42 1 hn2 hn1 bottom] \
+    [dev $nmos 0.42 10 hn2 hn3 n1] [dev $nmos 0.42 10 vss hn3 n1]]
+
+lassign [rows vref_startup [list $rail $logic $pull $rail $delay $rail $sub $drive $sub] \
+    {{} {} n1 {} {} {} {} {} {}} {vdd vss gp vcas n1 hold} {vdd vss}] xmax ybottom centres
+rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 5] - 0.5}]
 
 finish vref_startup
 
@@ -877,7 +922,7 @@ set rename {
     vref_mirror {la a lb vptat lc vref_raw lp pbias}
     vref_ptat   {af a well vref_raw}
 }
-set routed {vdd vss a n1 vptat vref_raw gp vcas pbias}
+set routed {vdd vss a n1 vptat vref_raw gp vcas pbias hold}
 
 load vref_core -silent
 set yedge [lindex [dict get $stubs vref_ptat vss] 1]
@@ -885,10 +930,10 @@ set ychan [expr {$yedge - 1.0}]
 set ylow  [expr {$ychan - 0.8 * [llength $routed] - 0.4}]
 set leaves [list \
     vref_ptat    0   0                     0 \
-    vref_startup 8   [expr {$ylow - 0.6}]  0 \
-    vref_mirror  30  [expr {$ylow - 0.6}]  0 \
-    vref_ctat    80  [expr {$ylow - 1.6}]  0 \
-    vref_lpf     120 [expr {$ylow - 9.0}]  180]
+    vref_startup 12  [expr {$ylow - 0.6}]  0 \
+    vref_mirror  48  [expr {$ylow - 0.6}]  0 \
+    vref_ctat    93  [expr {$ylow - 1.6}]  0 \
+    vref_lpf     128 [expr {$ylow - 9.0}]  180]
 
 set ends [dict create]
 foreach {leaf x0 y0 orient} $leaves {
@@ -908,6 +953,17 @@ foreach {leaf x0 y0 orient} $leaves {
         } else {
             rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
             pin $net m3 $x $y
+        }
+    }
+}
+# port ends of different nets must stand apart in the channel
+dict for {net xs} $ends {
+    dict for {other others} $ends {
+        if {$other eq $net} continue
+        foreach x $xs {
+            foreach x2 $others {
+                if {abs($x - $x2) < 0.65} {error "core: $net and $other meet at x = $x"}
+            }
         }
     }
 }

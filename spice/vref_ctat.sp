@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * vref_ctat.sp    Diode-connected CTAT device on vptat
 * ----------------------------------------------------------------------
-* Leg C and the filter's replica current (8.5 units, about 110 nA) put
+* Leg C and the filter's replica current (8.5 units, about 100 nA) put
 * this device near the onset of moderate inversion. Its L sets the slope
 * of VGS against temperature, and 0.8/2.2 um balances the stack's vptat slope
 * at tt, so the box TC is left to curvature. Its body stays on vss, so its

@@ -9,21 +9,26 @@
 * its VSG exceeds a weak-inversion cascode's by about 0.26 V and every
 * main sits at VSD = 0.26 V instead of one VSG. That leaves room both
 * for leg C's cascode and for leg R's cascode, whose VSD is the main's
-* VSG less its VSD. Leg P has no cascode, because pbias sits one replica
-* VGS above vref_raw.
+* VSG less its VSD. pbias sits one replica VGS above vref_raw, so leg P
+* has a narrow cascode that takes half of what is left.
+*
+* Leg P keeps a cascode because, without one, a dead core with gp pulled
+* low still feeds pbias and the replica lifts vref_raw, so a start-up
+* that senses vref_raw never fires (seen at slow_cold with a 1 ms ramp).
 *
 * Headroom at slow_cold, code 31, 1.6 V, from an operating point of this
-* schematic (vref_raw 0.846 V, pbias 1.230 V, h 0.871 V). The margin is
-* VSD less the larger of the model's VDSsat and 4 UT (94 mV).
+* schematic (vref_raw 0.846 V, pbias 1.229 V, h 0.871 V). The margin is
+* VSD less the model's VDSsat. Leg P is the tightest, at 88 mV (cascode)
+* and 95 mV (main) above 4 UT (94 mV).
 *
-*   Leg   Main VSD   Margin   Cascode VSD   Margin
-*   R     0.261 V    0.167    0.319 V       0.225
-*   N     0.264 V    0.170    0.811 V       0.717
-*   H     0.262 V    0.168    0.467 V       0.373
-*   A     0.261 V    0.167    0.346 V       0.252
-*   B     0.270 V    0.176    1.134 V       1.040
-*   C     0.263 V    0.169    0.491 V       0.397
-*   P     0.370 V    0.276    none
+*   Leg   Main VSD   VDSsat   Margin   Cascode VSD   VDSsat   Margin
+*   R     0.261 V    0.057    0.204    0.319 V       0.042    0.277
+*   N     0.264 V    0.057    0.207    0.811 V       0.041    0.770
+*   H     0.262 V    0.057    0.205    0.467 V       0.042    0.425
+*   A     0.261 V    0.066    0.195    0.346 V       0.046    0.300
+*   B     0.270 V    0.066    0.204    1.134 V       0.044    1.090
+*   C     0.263 V    0.066    0.197    0.491 V       0.045    0.446
+*   P     0.189 V    0.066    0.123    0.182 V       0.067    0.115
 *
 * The loop current is set by m1 to m4, an all-substrate resistor-less
 * reference: m1 and m2 in weak inversion make VX = n UT ln 8 across the
@@ -59,7 +64,8 @@ xpb    xb    gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 m=2 mult=2
 xcb    lb    vcas  xb    vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc    xc    gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg C: eight units, charges the filter at power-up
 xcc    lc    vcas  xc    vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpp    lp    gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg P: half a unit, no cascode, because pbias sits one replica VGS above vref_raw
+xpp    xp    gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg P: half a unit
+xcp    lp    vcas  xp    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak cascode: splits the 0.37 V below pbias between itself and xpp
 
 * ---------------------------------------------------------------------
 * Test legs, switched at the drain

@@ -37,7 +37,7 @@
 * W/L of m3 over m4, a solution exists only for k r above 1, and near
 * that bound the current follows k and r steeply: at k = 2 and r = 0.82
 * the supply current spread from 138 to 324 nA over 30 mismatch samples.
-* k = 3 and r = 0.79 keep clear of it. Leg R's offset moves every other
+* k = 3 and r = 0.77 keep clear of it. Leg R's offset moves every other
 * leg against the setter, so it counts most; legs R, N and H share one
 * 2.5/20 um device, because a leg R stacked from two halves to gain area
 * raised the leg A ratio from 0 to 70 C to 1.26 at slow_cold. The other
@@ -52,7 +52,7 @@ xpr    xr    gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 nf=1 ad=0.72
 xcr    gp    vcas  xr    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode at 4x W/L, small VSG
 xpn    xn    gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one unit into m1, drawn as leg R
 xcn    n1    vcas  xn    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xph    xh    gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 nf=1 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ three units into m4, drawn as leg R: k r = 2.4 keeps clear of the bound at 1
+xph    xh    gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 nf=1 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ three units into m4, drawn as leg R: k r = 2.3 keeps clear of the bound at 1
 xch    h     vcas  xh    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------------

@@ -791,79 +791,80 @@ finish vref_lpf
 # vref_mirror
 # =====================================================================
 # Main devices stand in one row and their cascodes in the row below,
-# unit by unit. Legs R, N and H are 1/16 um fingers and share a row
-# mirrored about its centre, as do C, B and the single legs, with leg A
-# in the middle. m1, m2 and the cascode bias copy form one mirrored row
-# of 1/4 um units. Every row ends in dummies.
+# finger by finger, each row mirrored about its centre and closed by
+# dummies. The 1/8 um row holds C, B and the single legs with leg A in
+# the middle; the long row holds legs R, N, H and P. m1, m2 and the
+# cascode bias copy form one mirrored row.
 
 set lvt sky130_fd_pr__pfet_01v8_lvt
 set pmos sky130_fd_pr__pfet_01v8
 set nmos sky130_fd_pr__nfet_01v8
-proc leg {type l top bottom {tie ""}} {
-    return [list $type 1 $l $top $bottom $tie]
+proc leg {type l top bottom {tie ""} {w 1} {pitch ""}} {
+    return [list $type $w $l $top $bottom $tie $pitch]
 }
 set gap {gap 1 0}
 
 set main {}
 set cascode {}
 set switch {}
-foreach unit {D C B C buf C k C A C D C rep C B C D} {
+foreach unit {D C B C buf C D C A C D C rep C B C D} {
+    set leg [string tolower $unit]
     switch $unit {
         D {
             lappend main [leg $lvt 8 vdd "" all]
             lappend cascode [leg $lvt 2 vdd "" all]
             lappend switch $gap
         }
-        k {
-            lappend main [leg $lvt 8 vdd k1 bottom]
-            lappend cascode [leg $lvt 2 k1 vcas]
-            lappend switch $gap
-        }
         buf - rep {
-            lappend main [leg $lvt 8 vdd x$unit]
-            lappend cascode [leg $lvt 2 x$unit y$unit]
-            lappend switch [leg $pmos 1 y$unit l$unit]
+            lappend main [leg $lvt 8 vdd x$leg]
+            lappend cascode [leg $lvt 2 x$leg y$leg]
+            lappend switch [leg $pmos 1 y$leg l$leg]
         }
         default {
-            set leg [string tolower $unit]
             lappend main [leg $lvt 8 vdd x$leg]
             lappend cascode [leg $lvt 2 x$leg l$leg]
             lappend switch $gap
         }
     }
 }
+
+# R, N and H are 2.5/20 um devices drawn as 1.25 um fingers
 set long {}
 set longcas {}
-foreach unit {D H R N H P H N R H D} {
-    if {$unit eq "D"} {
-        lappend long [leg $lvt 16 vdd "" all]
-        lappend longcas [leg $lvt 4 vdd "" all]
-        continue
-    }
+foreach unit {D H R N H H P H H N R H D} {
     set leg [string tolower $unit]
-    set out [dict get {r gp n n1 h h p lp} $leg]
-    lappend long [leg $lvt 16 vdd x$leg]
-    lappend longcas [leg $lvt 4 x$leg $out]
+    switch $unit {
+        D {
+            lappend long [leg $lvt 20 vdd "" all 1.25]
+            lappend longcas [leg $lvt 4 vdd "" all 1 2.25]
+        }
+        P {
+            lappend long [leg $lvt 16 vdd xp "" 1 2.25]
+            lappend longcas [leg $lvt 6 xp lp "" 0.42 2.25]
+        }
+        default {
+            lappend long [leg $lvt 20 vdd x$leg "" 1.25]
+            lappend longcas [leg $lvt 4 x$leg [dict get {r gp n n1 h h} $leg] "" 1 2.25]
+        }
+    }
 }
+set bias [concat [list [leg $lvt 20 vdd "" all]] [chain $lvt 0.42 20 {vdd k0 k1 vcas}] [list [leg $lvt 20 vdd "" all]]]
+
 set setter {}
 foreach unit {D m2 m2 m2 m2 m1 nk m2 m2 m2 m2 D} {
-    lappend setter [leg $nmos 4 {*}[dict get {D {vss "" all} m2 {x2c x3} m1 {n1 vss} nk {vcas vss}} $unit]]
+    lappend setter [list $nmos 1.5 12 {*}[dict get {D {vss "" all} m2 {x2c x3 ""} m1 {n1 vss ""} nk {vcas vss ""}} $unit]]
 }
-set stacks {}
-foreach {top bottom} {x3 x3a x3b x3a x3b x3c x3d x3c x3d vss} {
-    lappend stacks [list $nmos 0.42 17 $top $bottom ""]
-}
-foreach {top bottom} {h x4a x4b x4a x4b x4c x4d x4c x4d vss} {
-    lappend stacks [list $nmos 0.42 14 $top $bottom ""]
-}
-lappend stacks [list $nmos 8 1 gp x2c ""]
+
+set stacks [concat [chain $nmos 0.42 18 {x3 x3a x3b x3c x3d x3e x3f x3g x3h x3i x3j vss}] \
+                   [chain $nmos 0.42 17 {h x4a x4b x4c x4d x4e x4f x4g x4h vss}] \
+                   [list [list $nmos 8 1 gp x2c ""]]]
 
 set rail  {tap vdd}
 set sub   {tap vss}
-lassign [rows vref_mirror [list $rail $main $cascode $switch $rail $long $longcas $rail $sub $setter $sub $stacks $sub] \
-    {{} gp vcas test_mode_n {} gp vcas {} {} n1 {} h {}} \
+lassign [rows vref_mirror [list $rail $main $cascode $switch $rail $long $rail $longcas $rail $bias $rail $sub $setter $sub $stacks $sub] \
+    {{} gp vcas test_mode_n {} gp {} vcas {} vcas {} {} n1 {} h {}} \
     {vdd vss gp vcas n1 la lb lc lp lbuf lrep test_mode_n} {vdd vss}] xmax ybottom centres
-rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 7] - 0.5}]
+rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 10] - 0.5}]
 
 finish vref_mirror
 
@@ -931,13 +932,20 @@ set ylow  [expr {$ychan - 0.8 * [llength $routed] - 0.4}]
 set leaves [list \
     vref_ptat    0   0                     0 \
     vref_startup 12  [expr {$ylow - 0.6}]  0 \
-    vref_mirror  48  [expr {$ylow - 0.6}]  0 \
-    vref_ctat    93  [expr {$ylow - 1.6}]  0 \
-    vref_lpf     128 [expr {$ylow - 9.0}]  180]
+    vref_mirror  52  [expr {$ylow - 0.6}]  0 \
+    vref_ctat    99  [expr {$ylow - 1.6}]  0 \
+    vref_lpf     133 [expr {$ylow - 9.0}]  180]
 
 set ends [dict create]
+set boxes {}
 foreach {leaf x0 y0 orient} $leaves {
-    place $leaf $x0 $y0 $orient
+    select cell [place $leaf $x0 $y0 $orient]
+    lassign [box values] x1 y1 x2 y2
+    foreach other $boxes {
+        lassign $other name a1 b1 a2 b2
+        if {$x1 < $a2 && $a1 < $x2 && $y1 < $b2 && $b1 < $y2} {error "core: $leaf overlaps $name"}
+    }
+    lappend boxes [list $leaf $x1 $y1 $x2 $y2]
     set sign [expr {$orient == 180 ? -1 : 1}]
     dict for {port at} [dict get $stubs $leaf] {
         lassign $at x y

@@ -874,9 +874,7 @@ finish vref_mirror
 # Devices stand in rows by well; a gate that is not the row's own goes
 # up to its net's track in the channel above.
 
-set pmos sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
-set nmos sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 proc dev {type w l top bottom {gate ""}} {
     return [list $type $w $l $top $bottom [expr {$gate eq "" ? "" : "^$gate"}]]

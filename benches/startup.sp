@@ -3,7 +3,8 @@
 * startup.sp    Start-up time, static current, dip and brown-out restart
 * ----------------------------------------------------------------------
 * The supply rises at 1.8 V per ramp to the corner supply and stays there
-* for 700 us, so that the start-up's filter hold has released. It then
+* for 1 ms, so that the start-up's filter hold (up to 700 us) has released
+* before the static current is read from 900 to 1000 us. It then
 * dips to 0.6 V in 10 us, stays there 50 us, so that the core is dead,
 * and returns in 10 us. 250 us later it falls to 0 V in
 * 10 us, stays there 200 us while the filter capacitor keeps its charge,
@@ -20,10 +21,10 @@
 * ---------------------------------------------------------------------
 * Supply with dip and brown-out
 * ---------------------------------------------------------------------
-vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd} {ramp*vdd/1.8+700u} {vdd}
-+ {ramp*vdd/1.8+710u} 0.6 {ramp*vdd/1.8+760u} 0.6 {ramp*vdd/1.8+770u} {vdd}
-+ {ramp*vdd/1.8+1020u} {vdd} {ramp*vdd/1.8+1030u} 0 {ramp*vdd/1.8+1230u} 0
-+ {2*ramp*vdd/1.8+1230u} {vdd})
+vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd} {ramp*vdd/1.8+1000u} {vdd}
++ {ramp*vdd/1.8+1010u} 0.6 {ramp*vdd/1.8+1060u} 0.6 {ramp*vdd/1.8+1070u} {vdd}
++ {ramp*vdd/1.8+1320u} {vdd} {ramp*vdd/1.8+1330u} 0 {ramp*vdd/1.8+1530u} 0
++ {2*ramp*vdd/1.8+1530u} {vdd})
 rsup  vs  vdd 10
 
 * ---------------------------------------------------------------------
@@ -52,7 +53,7 @@ vpvdd  pvdd  0 {vdd}
 set num_threads=1
 op
 let t_top = v(pramp)*v(pvdd)/1.8
-let t_end = 2*t_top+1530e-6
+let t_end = 2*t_top+1830e-6
 tran 0.2u $&t_end 0 1u
 
 let ramp_s = v(pramp)[0]
@@ -69,7 +70,7 @@ let n = length(time)
 * cold start: within 10 % of the current 10 us before the dip
 let t0 = ramp_s*v_cross/1.8
 let k = 0
-while time[k] < t_top+690e-6
+while time[k] < t_top+990e-6
   let k = k+1
 end
 let i_pre = i_core[k]
@@ -89,7 +90,17 @@ end
 * start-up current during its filter hold, and once the hold has
 * released; core current
 meas tran i_hold avg i_su from=$&t_top+200e-6 to=$&t_top+300e-6
-meas tran i_static avg i_su from=$&t_top+600e-6 to=$&t_top+700e-6
+meas tran i_static avg i_su from=$&t_top+900e-6 to=$&t_top+1000e-6
+let k = 0
+let t_hold_off = 0
+while time[k] < t_top+1000e-6
+  if v(hold)[k] > 0.5*vdd_v
+    let t_hold_off = time[k]
+  end
+  let k = k+1
+end
+let hold_us = (t_hold_off-t_top)*1e6
+echo "hold_us = $&hold_us"
 let hold_na = i_hold*1e9
 let static_na = i_static*1e9
 let leg_a_na = i_pre*1e9
@@ -99,12 +110,12 @@ echo "leg_a_na = $&leg_a_na"
 
 * dip: core current at the bottom, then restart to the current before
 * the brown-out
-meas tran i_dip avg i_core from=$&t_top+740e-6 to=$&t_top+760e-6
+meas tran i_dip avg i_core from=$&t_top+1040e-6 to=$&t_top+1060e-6
 let dip_leg_a_na = i_dip*1e9
 echo "dip_leg_a_na = $&dip_leg_a_na"
-let t0_dip = t_top+760e-6+10e-6*(v_cross-0.6)/(vdd_v-0.6)
+let t0_dip = t_top+1060e-6+10e-6*(v_cross-0.6)/(vdd_v-0.6)
 let k = 0
-while time[k] < t_top+1010e-6
+while time[k] < t_top+1310e-6
   let k = k+1
 end
 let i_fin = i_core[k]
@@ -122,7 +133,7 @@ end
 echo "restart_us = $&restart_us"
 
 * brown-out: within 10 % of the final current
-let t0_brown = t_top+1230e-6+ramp_s*v_cross/1.8
+let t0_brown = t_top+1530e-6+ramp_s*v_cross/1.8
 let i_fin = i_core[n-1]
 let outside = abs(i_core-i_fin)-0.1*i_fin
 let k = n-1

@@ -885,7 +885,7 @@ set logic [list \
     [dev $pmos 0.42 1 vdd ip t]   [dev $pmos 0.42 1 tb ip t] \
     [dev $pmos 0.42 1 vdd jp tb]  [dev $pmos 0.42 1 ti jp tb] \
     [dev $pmos 0.42 1 vdd dp0 ti] \
-    [dev $plvt 0.42 1 vdd hp hd]  [dev $plvt 0.42 1 hold hp hd]]
+    [dev $plvt 0.42 4 vdd hp hd]  [dev $plvt 0.42 4 hold hp hd]]
 set pull [chain $plvt 0.42 20 {y yu1 yu2 yu3 yu4 yu5 t}]
 set delay {}
 foreach column [chain $plvt 0.42 16 {dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 hd}] {

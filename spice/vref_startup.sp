@@ -73,9 +73,9 @@ xdp7   dp7   gp    dp6   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0
 xdp8   dp8   gp    dp7   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp9   dp9   gp    dp8   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp10  hd    gp    dp9   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdc    vss   hd    vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ sets the hold to about 300 us at the corner supply
-xhp1   hp    hd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: drives hold from a supply as low as 0.7 V
-xhp2   hold  hd    hp    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc    vss   hd    vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ sets the hold to 550 to 700 us after a 10 us ramp (extracted)
+xhp1   hp    hd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt drives hold from a supply as low as 0.7 V; L = 4 um keeps its leakage off the static current
+xhp2   hold  hd    hp    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhn1   hold  hd    hn1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ release path, off until hd is two thresholds up
 xhn2   hn1   hn1   hn2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhn3   hn2   n1    hn3   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=10  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ limited to a copy of the loop current

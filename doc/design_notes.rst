@@ -232,6 +232,81 @@ cannot keep an overshoot of vref_raw.
   brown-out, because its gate fell with the supply, and drained vref to
   0.3 V. The switch is an nfet_01v8_lvt.
 - The hold draws 1.9 nA at tt and 2.8 nA at fast_hot from the start-up's
-  supply for about 300 us after a 10 us ramp, so the startup bench reads
-  the static current from 600 to 700 us after the ramp, once the hold has
-  ended, and prints the current during the hold as hold_na.
+  supply while hd passes the hold inverter's threshold, and on the
+  extracted start-up the hold lasts 550 to 700 us after a 10 us ramp. The
+  startup bench therefore keeps the supply up for 1 ms, reads the static
+  current from 900 to 1000 us, prints the hold's length as hold_us and
+  the current during the hold as hold_na.
+- The hold inverter's lvt pull-up leaked 0.38 nA at fast_hot and 0.53 nA
+  in one mismatch sample, which with the dead-core chain took that sample
+  to 1.31 nA. Its two devices are now 4 um long, and the static current
+  is 0.33 nA or less at the three corners (extracted).
+
+15. Start-up time with the enlarged current setter
+=================================================
+
+The current setter was enlarged to bring the supply current's spread
+over mismatch down (note 16). With it the core takes 166 us at slow_cold
+(10 us ramp, extracted leaves) to come within 10 % of its current, against
+100 us, and 129 to 175 us to restart after the 0.6 V dip. Injection
+leaves the loop current 10 to 90 times too high, and the loop relaxes
+slowly from there: n1 and vcas climb back over about 150 us, because the
+setter's loop gain near its operating point is close to one. Adding
+capacitance to gp, h or n1 made it slower (+31, +16 and +7 us for 0.5 pF).
+
+Attempts, all at slow_cold with a 10 us ramp, schematic unless stated:
+
+- The setter of the first cut (two units in leg H, 85 and 70 um stacks)
+  with the larger legs and longer m1 and m2 kept: 108 us, and leg A at
+  12.8 nA, so the spread that note 16 removed would come back.
+- Legs R, N and H back at 2/16 um with the enlarged setter: 139 us.
+- Injectors four and sixteen times longer, so that they pull gp and vcas
+  down more slowly: 152 and 154 us.
+- With the start-up of the first cut, which lifted n1, the same mirror
+  took 124 to 145 us at the three corners.
+
+The rows startup and startup_dip stay open with these figures. The
+start-up's review (design review, section 4) proposes clamping vcas to a
+level instead of pulling it to vss, which has not been tried.
+
+16. Supply current spread over mismatch
+=======================================
+
+Over 30 mismatch samples at tt the supply current ranged from 138 to
+324 nA. Running mismatch on one device at a time showed that leg R's
+offset carried about 16 of the 19 % current sigma: it shifts every other
+leg, so its sensitivity is the sum of theirs. The setter also sat near
+its bound k r = 1 (k the leg H to leg R current ratio, r the W/L of m3
+over m4), where the current follows k and r steeply.
+
+- A scratch netlist with mult but no m on leg H put k r below 1, and the
+  loop settled at 0.55 nA, the second equilibrium of note 10.
+- Legs R, N and H each as two 3/12 um halves raised the 0 to 70 C ratio
+  to 1.258 at slow_cold. Single 2.5/20 um devices give 1.19.
+- m1 and m2 at L = 4 um gave a ratio of 1.29, against 1.19 at 8 um.
+- Leg P without a cascode left a false pass: at slow_cold on a 1 ms ramp
+  gp was pulled low but vcas sat near vdd, so every cascoded leg was off,
+  while leg P still fed pbias and the replica lifted vref_raw to 0.95 V.
+
+Fix: k = 3 (three units in leg H), a 198 um triode stack and a 153 um
+diode stack (k r = 2.3), legs R, N and H as single 2.5/20 um devices,
+m1, m2 and the copy xnk as 1.5/12 um units, one 0.42/60 um diode for the
+cascode bias, and a narrow 0.42/6 um cascode on leg P. The supply
+current over 30 samples at tt is 148.5 to 260.0 nA (schematic), and
+every mirror and cascode device keeps 100 mV or more at slow_cold,
+code 31.
+
+17. Layout
+==========
+
+- Magic put the bodies of the nfets inside a deep n-well on the deep
+  n-well net until pwell was painted there explicitly.
+- Magic's load read stale .mag files from disk into a new drawing. The
+  script uses unique cell names and writes GDS only.
+- The generator's gate contact metal came within 0.05 um of the m1
+  straps, so long devices are drawn with viagate 50.
+- The MIM capacitors need 1.2 to 1.34 um to unrelated m3 (capm.11,
+  capm.2b), and Magic's latch-up rules want every diffusion within 15 um
+  of a tap, so tap rows stand between device rows.
+- A filter turned by 180 degrees was offset the wrong way and overlapped
+  the stack. The core's script now checks that no two leaves overlap.

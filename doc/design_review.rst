@@ -7,9 +7,10 @@ suwa-vref design review
 
 The architecture was reviewed once before design work. The table below
 keeps each finding with its failing case, its severity, the fix and the
-test or run that now covers it. Figures in the last column come from the full
-sign-off run named in the README (``signoff run signoff/vref.toml``, schematic
-netlists).
+test or run that now covers it. Figures in the last column of sections 1
+and 2 come from the first cut's full sign-off run (schematic netlists),
+except DR10 to DR12, which come from ``signoff sim`` runs of the idd, psrr
+and line benches on the drawn core's extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -89,29 +90,31 @@ netlists).
      - The current budget did not add up.
      - low
      - Table redone.
-     - idd bench at tt: vptat +495 uV/K, CTAT voltage -507 uV/K, n_eff 1.36 for the design K of 87.2 (91/12 in size times 11.5 in current)0.
+     - idd bench at tt: 185.8 nA for the whole macro (extracted core
+       leaves), against the plan's 137 nA and the
+       limit of 300 nA.
    * - DR11
      - At fast_hot the filter alone gives about 47 dB at 10 kHz with
        1 GOhm.
      - low
      - Pseudo-resistor of at least 1.5 GOhm at fast_hot.
-     - psrr bench prints the filter pole at code 16 at every corner:
-       16.9 Hz at tt, 12.4 Hz at slow_cold and 22.9 Hz at fast_hot, and
-       the rejection at 10 kHz is 81.6 dB or more at every corner.
+     - psrr bench prints the filter pole at code 16 at every corner
+       (extracted leaves): 12.2 Hz at tt, 9.2 Hz at slow_cold and 16.4 Hz
+       at fast_hot, and the rejection at 10 kHz is 71.8 dB or more.
    * - DR12
      - Estimates of the untrimmed shift at ss differ between reviewers.
      - low
      - CTAT device L of 2 um or more; the untrimmed VREF is reported at
        each corner.
-     - line bench vref_mv at code 16: 772.5 mV at tt, 791.6 mV at
-       slow_cold (+2.5 %) and 755.2 mV at fast_hot (-2.2 %), inside the
-       +-3.5 % that 150 ppm/C allows after a 27 C trim.
+     - line bench vref_mv at code 16 (extracted leaves): 757.6 mV at tt,
+       778.7 mV at slow_cold (+2.8 %) and 737.1 mV at fast_hot (-2.7 %),
+       inside the +-3.5 % that 150 ppm/C allows after a 27 C trim.
 
 2. Findings made during the first cut
 =====================================
 
-Two findings from the first cut changed the architecture. They have not
-had an independent review yet.
+Two findings from the first cut changed the architecture. The second
+review round (section 3) worked through the design that they produced.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +143,155 @@ had an independent review yet.
      - high
      - As DR13.
      - bias bench: both initial states end at the same current.
+
+3. Second review round: the first cut as built
+==============================================
+
+One reviewer who had no part in the first cut read the specification,
+the plan and the netlists and worked the cases below with short ngspice
+runs. The table gives each finding with the figure before and after its
+fix. The after figures come from ``signoff sim`` runs of the benches
+named, on the extracted leaves unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it, before and after
+   * - DR15
+     - Brown-out with fast_settle held: the filter capacitor holds vref up,
+       the start-up that sensed vref_raw never fires, and VREF is within
+       1 % only 880 to 1080 us after the supply passes 1.6 V.
+     - high
+     - The start-up senses the loop current through a copy of m1
+       (design notes, note 13).
+     - settle and startup benches add a brown-out (0 V for 200 us) and
+       print the worse case: settle 124 us at slow_cold (was 880 to
+       1080 us); the startup row itself is open (DR20).
+   * - DR16
+     - Brown-out with fast_settle low: vref keeps the overshoot of
+       vref_raw, +6.4 % at slow_cold for about 25 ms.
+     - high
+     - The start-up closes xhold across the pseudo-resistor while it
+       injects and for a hold after (note 14).
+     - brownout bench, row brownout_settle (at most 200 us, first power-up
+       and brown-out, both ramps): 124 us at slow_cold, met at every
+       corner.
+   * - DR17
+     - Supply rejection at code 31: 53.2 dB at 158 kHz at fast_hot. With
+       the deep n-well on vref_raw it fell to 37.7 dB at 126 kHz, and the
+       follower loop's phase margin was -0.2 deg (fast_hot) and -19 deg
+       (slow_cold) at code 31.
+     - medium
+     - Deep n-well on vref_raw, and 3 pF across the follower (note 12).
+     - psrr bench takes the least over codes 0, 16 and 31: 69.7 dB or
+       more. loop bench, row follower_stability (at least 45 deg): 48.4
+       deg or more.
+   * - DR18
+     - Leg P's cascode had 2 to 8 mV at slow_cold.
+     - low
+     - A narrow 0.42/6 um cascode on leg P; every leg's headroom at
+       slow_cold, code 31, is stated in vref_mirror.sp.
+     - The mirror's header table from a core operating point at
+       slow_cold, code 31 (schematic): leg P keeps 123 mV (main) and
+       115 mV (cascode) over the model's VDSsat, every other device
+       195 mV or more.
+   * - DR19
+     - Supply current over 30 mismatch samples at tt: 138 to 324 nA, two
+       samples above 300 nA.
+     - medium
+     - Enlarged current setter with k r = 2.3 and larger matched legs
+       (note 16).
+     - idd bench over 30 samples, row idd_mismatch (every sample at most
+       300 nA): 148.5 to 260.0 nA (schematic).
+
+4. Review of the current-sensing start-up
+=========================================
+
+The new start-up changed the architecture, so one reviewer who did not
+design it worked the cold ramp, the brown-out and the 0.6 V dip at
+slow_cold and fast_hot, a paused ramp, the crossings and six mismatch
+samples, on the schematic. The table keeps each finding and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - SR1
+     - A supply that pauses at 1.0 V for 1 ms with fast_settle low: the
+       hold runs out during the pause and does not re-close, and 200 us
+       after the supply passes 1.6 V VREF is 13.0 % low at slow_cold and
+       3.5 % low at fast_hot.
+     - medium
+     - None yet. The release of the hold should wait for the supply to
+       reach its range, or a supply rise should re-arm it.
+     - None yet. A paused-ramp case in the brownout bench would cover it.
+   * - SR2
+     - A fast supply step while running re-closes the hold at fast_hot,
+       so vref follows vref_raw's line transient: +13.8 mV for 1.6 to
+       1.98 V in 1 us, and +3.1 mV (0.41 %) left after 1.6 to 1.8 V.
+     - medium
+     - None yet. Only the injection should arm the hold, for example by
+       returning the hold capacitor to vdd.
+     - None yet. A supply-step case with a limit on VREF's move would
+       cover it.
+   * - SR3
+     - Static current above 1 nA: 1.57 nA at ss, 70 C, 1.98 V during a
+       long hold, and 1.31 nA in one fast_hot mismatch sample, 0.53 nA of
+       it through the hold inverter's lvt pull-up.
+     - medium
+     - The pull-up is 4 um long, and the bench reads the static current
+       after the hold, from 900 to 1000 us, and prints the hold's length.
+     - startup_static at the three corners: 0.33 nA or less. The
+       crossings record (doc/crossings.rst) holds the ss, 70 C figure.
+   * - SR4
+     - Start-up and restart over six mismatch samples exceed 100 us
+       (118 and 127 us at slow_cold, 106 us at fast_hot).
+     - medium
+     - Part of DR20.
+     - None beyond the startup rows, which are open.
+   * - SR5
+     - With the enlarged current setter the start-up takes 153 us at
+       slow_cold and 130 us at fast_hot; vcas climbs back over about
+       150 us after injection.
+     - high
+     - Three attempts did not bring it under 100 us (note 15). Clamping
+       vcas to a level instead of pulling it to vss has not been tried.
+     - startup and startup_dip rows, open (DR20).
+   * - SR6
+     - At ss, 0 C, 1.5 V (below the range) the restart after the dip takes
+       119 us.
+     - low
+     - As DR20.
+     - crossings record.
+
+5. Findings made while closing the corners
+==========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - DR20
+     - The enlarged current setter (DR19) relaxes slowly after injection:
+       the core current is within 10 % only 166 us after the supply
+       passes 1.6 V at slow_cold (10 us ramp), and 129 to 175 us after the
+       0.6 V dip.
+     - high, binding
+     - Three attempts recorded in note 15; the rows stay open in
+       signoff/pending with their best figures.
+     - startup and startup_dip rows at the three corners.

@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
 CORNER  ?= tt
 
-.PHONY: all logic layout test signoff sim crossings mismatch clean
+.PHONY: all logic layout pictures test signoff sim crossings mismatch clean
 
 all: logic layout
 
@@ -30,6 +30,12 @@ layout: $(LAYOUT:%=build/layout/%.gds)
 
 $(LAYOUT:%=build/layout/%.gds) &: layout/vref_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_core.tcl
+
+# the committed picture of the drawn core, with the kit's layer colours
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+
+pictures: build/layout/vref_core.gds scripts/layout_png.py
+	$(PYTHON_KLAYOUT) scripts/layout_png.py build/layout/vref_core.gds doc/layout.png 900
 
 # ---------------------------------------------------------------------
 # Tests and sign-off

@@ -65,11 +65,13 @@ crossings: all
 	    $$(git rev-parse --short HEAD) doc/crossings.rst
 
 # ---------------------------------------------------------------------
-# Mismatch records outside CI: TC after trim over 30 samples at tt
+# Mismatch records outside CI: TC after trim over 30 samples at tt, on
+# the schematic, because the extracted stack makes each sample 9 times
+# slower (about 7 minutes)
 # ---------------------------------------------------------------------
 mismatch: all
 	signoff sim benches/mismatch.toml tc --corner tt --samples 30 -j 4 \
-	    --out build/signoff/mismatch
+	    --schematic --out build/signoff/mismatch
 
 clean:
 	rm -rf build

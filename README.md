@@ -8,15 +8,20 @@ most 300 nA), held from 1.6 to 1.98 V and 0 to 70 C.
 
 A cascode PMOS mirror, self-biased by a resistor-less current setter,
 feeds a PTAT stack of two unequal nfet_01v8 whose bodies are tied to their
-common gate in an isolated p-well inside deep n-well. A diode-connected
-CTAT device on the stack's middle node adds VGS, a MOS pseudo-resistor
-into a MIM capacitor filters the result, and a five-bit thermometer trim
-switches fingers of the stack's upper device. A test buffer, entered by a
-serial key, reads the core's nodes for production trim.
+common gate in an isolated p-well inside deep n-well. A follower drives
+that gate, and a capacitor across it keeps the loop stable at every trim
+code. A diode-connected CTAT device on the stack's middle node adds VGS,
+a MOS pseudo-resistor into a MIM capacitor filters the result, and a
+five-bit thermometer trim switches fingers of the stack's upper device.
+A start-up that senses the loop current injects into the mirror and
+closes a switch across the pseudo-resistor while it does. A test buffer,
+entered by a serial key, reads the core's nodes for production trim.
 
-This is the first cut: every block is on transistors and the whole macro
-works at typical. Corners, mismatch, the drawn core, the behavioural model
-and the logic's own sign-off follow (section 5).
+The core (start-up, mirror, PTAT stack, CTAT device and filter) is drawn
+in Magic (doc/layout.png, made from the built GDS by `make pictures`),
+and every bench simulates its extracted leaves. The mux, buffer and test
+logic stay schematic. The behavioural model, the logic's own sign-off and
+the datasheet follow (section 5).
 
 ## 1. Block diagram
 
@@ -25,7 +30,7 @@ and the logic's own sign-off follow (section 5).
    ┌───┴───────┐  ┌───┴────────────────────┐               │  ┌──────────┴──┐
    │ startup   │─▶│ mirror: lvt cascode    │ legs A B C P   │  │ vref_logic  │◀─ rst_n, test_clk,
    │ senses    │  │ mirror, current setter │──┬──┬──┬──┐    │  │ testctl and │   test_data,
-   │ vref_raw  │  │ m1 to m4 (substrate)   │  │  │  │  │    │  │ trimdec on  │   fast_settle,
+   │ n1, holds │  │ m1 to m4 (substrate)   │  │  │  │  │    │  │ trimdec on  │   fast_settle,
    └───────────┘  └────────────────────────┘  │  │  │  │    │  │ hd cells    │◀─ trim[4:0]
                                              │  │  │  │    │  └┬───┬───┬───┬┘
           therm[30:0] ┌───────────────────┐  │  │  │  │    │   │   │   │ settle

@@ -78,9 +78,11 @@ def list_table(header, rows, widths):
 def write(spec_folder, commit, output):
     header, summary = read_table(os.path.join(spec_folder, "table.md"))
     values = read_values(os.path.join(spec_folder, "values.csv"))
-    corners = sorted({where for _, where, _, _, _ in values},
-                     key=lambda name: list(CORNER_WORDS).index(name)
-                     if name in CORNER_WORDS else len(CORNER_WORDS))
+    order = list(CORNER_WORDS)
+    rank = lambda name: (order.index(name.split()[0])
+                         if name.split()[0] in order else len(order), name)
+    corners = sorted({where for _, where, _, _, _ in values}, key=rank)
+    crossings = sorted({where.split()[0] for where in corners}, key=rank)
 
     lines = [
         "=====================",
@@ -92,13 +94,14 @@ def write(spec_folder, commit, output):
         "",
         "Each block's shortest bench was run once at the crossings of the",
         "specification's ranges that the three sign-off corners do not",
-        f"cover, on the schematic netlists of commit {commit}, by",
-        "``make crossings``. The crossings are listed below.",
+        f"cover, by ``make crossings`` at commit {commit}. The drawn core's",
+        "leaves are simulated extracted, the mux, buffer and test logic as",
+        "schematics. The crossings are listed below.",
         "",
     ]
     lines += list_table(["Crossing", "Process, temperature, supply"],
                         [[name, CORNER_WORDS.get(name, "")]
-                         for name in corners], [30, 70])
+                         for name in crossings], [30, 70])
     lines += [
         "",
         "1. Rows at the crossings",

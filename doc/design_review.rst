@@ -294,4 +294,7 @@ samples, on the schematic. The table keeps each finding and what was done.
      - high, binding
      - Three attempts recorded in note 15; the rows stay open in
        signoff/pending with their best figures.
-     - startup and startup_dip rows at the three corners.
+     - startup and startup_dip rows at the three corners. The
+       whole-macro run (function_typical, function) also counts 1 to 3
+       errors on the extracted leaves, because the core still drifts after
+       the fast_settle release at 250 us.

@@ -74,56 +74,66 @@ the logic out until rst_n is asserted. In test mode each 4-bit frame is a
 command: bits 1 and 0 select the mux input (00 vref_raw, 01 vptat, 10 CTAT
 replica, 11 no change) and bit 3 leaves test mode.
 
-## 3. Results at typical
+## 3. Results at the corners
 
-Every figure below comes from one full sign-off run (`signoff run
-signoff/vref.toml`) of the circuit in commit d2bd507, simulated on the
-schematic netlists with the kit's models. The corners are tt (1.8 V,
-27 C), slow_cold (ss, 1.6 V, 0 C) and fast_hot (ff, 1.98 V, 70 C). The
-table gives each row of the specification and of the project at tt, with
-the other corners where they differ in kind.
+Every figure below comes from one run of `.ci/run` in a fresh clone of
+commit 6ff4fd8 (both sign-off configurations). The drawn core's leaves
+(start-up, mirror, PTAT stack, CTAT device, filter) are simulated from
+their extracted layouts, and the core's wiring, the mux, the buffer and the
+test logic from their schematics. The last column says which. The corners
+are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C) and fast_hot (ff,
+1.98 V, 70 C). Rows marked open are missed and listed in signoff/pending.
 
-| Row | Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 44.1 | 75.6 | 39.8 |
-| line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.016 | 0.141 | 0.024 |
-| vref_min | VREF at code 16, corner supply | at least 400 mV | 772.5 | 791.6 | 755.1 |
-| psrr | least rejection, 10 kHz to 10 MHz | at least 50 dB | 64.5 | 56.4 | 65.4 |
-| psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 88.2 | 85.0 | 88.1 |
-| idd | supply current, whole macro, normal mode | at most 300 nA | 218.2 | | |
-| settle | settling with fast_settle held, 10 us and 1 ms ramps | at most 200 us | 64.7, 0 | 70.6, 0 | 63.2, 0 |
-| trim | VREF error after trim, 30 samples | within 1 % | -0.36 to +0.48 | | |
-| trim_spread | untrimmed 3 sigma, 30 samples | stretch, 7.5 % | 5.56 | | |
-| trim_span_low, _high | VREF at code 0 and 31 against code 16 | -7.5 %, +7.5 % | -9.05, +8.27 | -8.07, +7.35 | -9.63, +9.47 |
-| trim_step_max, _min | largest and smallest step | 0.75 %, 0.25 % | 0.648, 0.463 | 0.578, 0.415 | 0.686, 0.473 |
-| function_typical, function | errors in the whole-macro run | 0 | 0 | 1 | 0 |
-| startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 72.1, 0 | 78.0, 0 | 67.7, 0 |
-| startup_static | start-up current once running | at most 1 nA | 0.0001 | 0.0000 | 0.0004 |
-| buffer_stability | buffer phase margin into 10 pF | at least 60 deg | 67.3 | 69.9 | 63.8 |
-| bias_ratio (own) | leg A current, 70 C against 0 C | 1.0 to 1.2 | 1.19 | 1.20 | 1.19 |
-| bias_current (own) | leg A current | 10.62 to 15.93 nA at tt | 13.27 | 10.57 | 16.98 |
-| bias_unique (own) | gap between two start states | at most 1 % | 0.0002 | 0.0009 | 0.0000 |
-| startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 97.2 | 122.5 | 73.3 |
-| buffer_follow_low, _high (own) | follower error at 0.1 V and 0.9 V | within 2 mV | 0.40, 0.26 | 0.45, 0.32 | 0.35, 0.19 |
-| buffer_settle (own) | buffer settling to 0.05 % | at most 200 us | 67.6 | 80.9 | 65.7 |
-| buffer_off (own) | buffer and mux current, test mode off | at most 1 nA | 0.012 | 0.013 | 0.022 |
+| Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|---|
+| tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 70.6 | 99.2 | 28.9 | extracted leaves, schematic buffer |
+| line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.0062 | 0.092 | 0.013 | extracted leaves |
+| vref_min | VREF at code 16, corner supply | at least 400 mV | 757.6 | 778.7 | 737.1 | extracted leaves |
+| psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 73.2 | 69.9 | 72.3 | extracted leaves |
+| core_psrr | the same on the whole extracted core, code 16 | at least 50 dB | 72.8 | 69.5 | 71.9 | extracted core |
+| psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 76.1 | 71.9 | 76.3 | extracted leaves |
+| idd | supply current, whole macro, normal mode | at most 300 nA | 185.8 | | | extracted leaves, schematic logic |
+| settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 121.5, 0 | 124.0, 0 | 120.7, 0 | extracted leaves |
+| trim | VREF error after trim, 30 samples | within 1 % | -0.50 to +0.57 | | | extracted leaves, schematic buffer |
+| trim_span_low, _high | VREF at code 0 and 31 against code 16 | -7.5 %, +7.5 % | -9.16, +8.69 | -8.17, +7.71 | -9.74, +9.99 | extracted leaves, schematic logic |
+| trim_step_max, _min | largest and smallest step | 0.75 %, 0.25 % | 0.655, 0.468 | 0.585, 0.419 | 0.693, 0.477 | as above |
+| function_typical, function | errors in the whole-macro run | 0 | 1 (open) | 2 (open) | 3 (open) | extracted leaves, schematic rest |
+| startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 155.9, 0 (open) | 166.4, 0 (open) | 138.4, 0 (open) | extracted leaves |
+| startup_static | start-up current once running | at most 1 nA | 0.11 | 0.15 | 0.33 | extracted leaves |
+| buffer_stability | buffer phase margin into 10 pF | at least 60 deg | 67.3 | 69.9 | 63.8 | schematic |
+| bias_ratio (own) | leg A current, 70 C against 0 C | 1.0 to 1.2 | 1.154 | 1.175 | 1.145 | extracted leaves |
+| bias_current (own) | leg A current | 9.69 to 14.53 nA at tt | 10.06 | | | extracted leaves |
+| bias_unique (own) | gap between two start states | at most 1 % | 0.0005 | 0 | 0.17 | extracted leaves |
+| startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 158.3 (open) | 174.5 (open) | 129.1 (open) | extracted leaves |
+| brownout_settle (own) | fast_settle low, worse of power-up and brown-out, both ramps | at most 200 us | 121.6, 0 | 124.0, 0 | 120.9, 0 | extracted leaves |
+| follower_stability (own) | follower loop phase margin, codes 0 and 31 | at least 45 deg | 48.8 | 48.4 | 48.4 | extracted leaves |
+| idd_mismatch (own) | supply current, every one of 30 samples | at most 300 nA | 138.4 to 225.0 | | | extracted leaves, schematic logic |
+| buffer_follow_low, _high (own) | follower error at 0.1 V and 0.9 V | within 2 mV | 0.40, 0.26 | 0.45, 0.32 | 0.35, 0.19 | schematic |
+| buffer_settle (own) | buffer settling to 0.05 % | at most 200 us | 67.6 | 80.9 | 65.7 | schematic |
+| buffer_off (own) | buffer and mux current, test mode off | at most 1 nA | 0.012 | 0.013 | 0.022 | schematic |
 
-The untrimmed VREF at code 16 is 772.5 mV at tt, 791.6 mV at slow_cold
-(+2.5 %) and 755.1 mV at fast_hot (-2.3 %). Over 30 mismatch samples at
-tt it lies from -3.4 % to +3.4 % of the trim target (sigma 1.77 %), and
-the procedure picked codes 10 to 22. The line bench measures the
-compensation at tt: vptat rises by 495 uV/K, the CTAT voltage falls by
-507 uV/K, and n_eff is 1.36 for the stack's design K of 87.2.
+The drawn core passes DRC (the kit's KLayout deck and Magic's full rules)
+and LVS for every leaf and for vref_core, and its area is 43,391 um^2.
+The stretch row tc_stretch (60 ppm/C) is missed at tt and slow_cold.
 
-The misses at slow_cold (function, trim_span_high, startup_dip) are
-listed in signoff/pending.
+### 3.1 Mismatch at tt
+
+The same run drew 30 mismatch samples at tt. The untrimmed VREF at code 16
+lies from -3.92 % to -0.50 % of the trim target (mean -1.86 %, sigma
+0.82 %), because the target was set on the first cut's schematic and the
+extracted core sits 1.9 % lower. The procedure picked codes 16 to 23, and
+every sample ends within -0.50 % to +0.57 % of the target. The supply
+current of the 30 samples lies from 138.4 to 225.0 nA (mean 186.2 nA,
+sigma 18.8 nA). The TC after trim over 30 samples comes from `make
+mismatch` at commit 7d4c552, on the schematic: 27.0 to 113.9 ppm/C
+(mean 65.0, sigma 22.5), every sample within 150 ppm/C.
 
 ## 4. Using the project
 
 The sign-off tool `signoff` is required; it is installed on the project's
 machines. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. The other tools (ngspice, Yosys, the sky130A kit at $PDK_ROOT) come
-with the same machines.
+off. The other tools (ngspice, Magic, Netgen, KLayout, Yosys and the
+sky130A kit at $PDK_ROOT) come with the same machines.
 
 Set-up on a fresh machine:
 
@@ -132,44 +142,76 @@ python3 -m pip install -r requirements.txt
 make all
 ```
 
-Sign-off and tests:
+`make all` builds the test logic's netlist and the drawn core's GDS
+(build/layout). The targets below run the checks and the records that
+are too long for CI.
 
-```
-make signoff
-make test
-```
+| Target | What it runs |
+|---|---|
+| `make test` | the unit tests of the trim procedure and the crossings record |
+| `make signoff` | `signoff run signoff/vref.toml` |
+| `make sim BENCH=line CORNER=tt` | one bench at one corner |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst |
+| `make mismatch` | the tc bench over 30 mismatch samples at tt, on the schematic |
+| `make pictures` | doc/layout.png from the built GDS (needs the klayout Python module, $PYTHON_EXE) |
 
-`make sim BENCH=line CORNER=tt` runs one bench at one corner. `.ci/run`
-does all of the above in CI and prints signoff/pending.
+`.ci/run` installs the Python packages, builds, runs `make test` and
+`signoff run` on signoff/vref.toml and signoff/vref_core.toml, and
+prints signoff/pending.
 
 ### 4.1 Benches and CPU time
 
-The table below gives each bench's runs and CPU-minutes in the same
-sign-off run, from the times of its run folders. The run took 7.7
-minutes on 8 cores and 43 CPU-minutes in all.
+The table below gives each bench's runs and CPU-minutes in the same CI
+run, from the times of its run folders. The whole of `.ci/run` took
+54.5 minutes on 8 cores and about 380 CPU-minutes, over the 30 minutes
+aimed at, because the extracted PTAT stack (571 unit devices) makes the
+trim and system runs several times slower than on the schematic. The
+system bench's runs may take up to 60 minutes each.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| trim | 30 | 20.0 |
-| system | 3 | 13.9 |
-| trim_range | 3 | 5.5 |
-| tc | 3 | 2.4 |
-| line | 3 | 0.5 |
-| bias | 3 | 0.3 |
-| idd | 1 | 0.3 |
-| startup | 9 | 0.3 |
-| settle | 6 | 0.2 |
+| trim | 30 | 206.6 |
+| system | 3 | 52.5 |
+| tc | 3 | 26.7 |
+| idd | 31 | 20.7 |
+| trim_range | 3 | 15.7 |
+| line | 3 | 13.6 |
+| startup | 9 | 12.2 |
+| bias | 3 | 10.5 |
+| psrr | 3 | 8.0 |
+| settle | 6 | 6.5 |
+| brownout | 6 | 5.7 |
+| loop | 3 | 2.3 |
 | buffer | 3 | 0.1 |
-| psrr | 3 | 0.1 |
 
 ## 5. Open items
 
 signoff/pending lists every row that is not met yet and every part that
-is not built yet, each with its reason and figure. They are the rows
-missed at slow_cold, the behavioural model, the logic's self-checking
-bench, reset test and OpenROAD flow, the drawn core and the planted faults.
+is not built yet, each with its reason and figure.
+
+- The startup and startup_dip rows are missed at every corner, and the
+  whole-macro run (function_typical, function) counts 1 to 3 errors,
+  because the core still drifts after the fast_settle release and the
+  start-up's filter hold opens inside the test sequence. The
+  enlarged current setter that brought the supply current's spread down
+  relaxes slowly after injection (design notes, note 15, with three
+  attempts). The start-up review's proposal, clamping vcas to a level
+  instead of pulling it to vss, has not been tried.
+- The start-up review's findings SR1 (a ramp that pauses at 1.0 V leaves
+  VREF up to 13 % low with fast_settle low) and SR2 (a fast supply step
+  re-closes the filter hold at fast_hot) have no fix and no row yet.
+- At the crossings (doc/crossings.rst) the start-up draws 1.65 nA once
+  running at ss, 70 C, 1.98 V, and the follower loop keeps 44.996 deg at
+  the same crossing, both against the limits of the sign-off corners.
+- The layout script has grown to about 1,000 lines with a channel-track
+  assignment of its own for the mirror and start-up rows, which is more
+  than the one short script that the plan asks for.
+- The behavioural model, the logic's self-checking bench, reset test and
+  OpenROAD flow, and the faults in the PTAT stack and the logic come next.
 
 ## 6. Documents
 
 - doc/design_review.rst: the review findings and what covers each.
 - doc/design_notes.rst: design failures met so far, with cause and fix.
+- doc/crossings.rst: every figure of the last `make crossings` run.
+- doc/layout.png: the drawn core (`make pictures`).

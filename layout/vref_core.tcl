@@ -69,6 +69,17 @@ proc finish {cell} {
     gds write $build/$cell.gds
 }
 
+# p-tap guard ring, deep n-well with its n-well ring, p-well inside it
+proc isolated_well {ring dnw} {
+    at {*}$ring
+    sky130::subconn_guard_draw
+    at {*}$dnw
+    sky130::deep_nwell_draw
+    at {*}$dnw
+    box grow c -1.03um
+    paint pwell
+}
+
 # ---------------------------------------------------------------------
 # Rows of standing devices joined through channels
 # ---------------------------------------------------------------------
@@ -520,13 +531,7 @@ for {set r 0} {$r < $rows} {incr r} {
 vwire m1 $xvp -0.155 [expr {$ylast - 0.155}] 0.3
 
 # p-well ring on g, deep n-well ring on well
-at {*}$ring
-sky130::subconn_guard_draw
-at {*}$dnw
-sky130::deep_nwell_draw
-at {*}$dnw
-box grow c -1.03um
-paint pwell
+isolated_well $ring $dnw
 via mcon $xg [lindex $ring 1]
 set ywell [expr {$ylast / 2.0}]
 set xwell [expr {[lindex $dnw 0] - 0.03}]
@@ -722,13 +727,7 @@ vwire m1 -12.6 [expr {$yrep + 0.33}] 0.33 0.3
 # p-well and deep n-well on vref_raw
 set ring {-13.6 -4.0 14.0 1.3}
 set dnw  {-15.6 -6.0 16.0 3.3}
-at {*}$ring
-sky130::subconn_guard_draw
-at {*}$dnw
-sky130::deep_nwell_draw
-at {*}$dnw
-box grow c -1.03um
-paint pwell
+isolated_well $ring $dnw
 hwire m1 -2.0 12.8 16.03 0.3
 via mcon 14.0 -2.0
 via mcon 16.03 -2.0

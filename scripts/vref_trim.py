@@ -4,14 +4,23 @@
 # ----------------------------------------------------------------------
 """Trim suwa-vref through its test buffer, then report the trimmed VREF.
 
-The procedure steps the trim code over all 32 values in one ngspice run,
-reading test_out (the buffer driving 10 pF, mux on vref_raw) at each
-code, and picks the code whose reading lies nearest the target. The same
-run reads the filtered VREF in normal mode at every code, so the figures
-come from one mismatch draw.
+The procedure is a successive approximation over the five trim bits. It
+sets one code at a time, reads test_out (the buffer driving 10 pF, mux
+on vref_raw) and keeps a bit when the reading stays at or below the
+target. The code it ends on and the code above it are the two codes
+whose readings bracket the target, and it picks the nearer of them. The
+filtered VREF is then read in normal mode at the picked code and at
+code 16 (untrimmed), in the same mismatch draw, because every reading of
+one part runs from the same header.
+
+Each reading is one ngspice operating point of the core, mux and
+buffer. The procedure needs at most seven test readings and two normal
+ones, against 64 for a scan of every code: on the extracted core one
+operating point takes several seconds.
 
 Modes, run as a sign-off command bench from the project's root:
-  trim   figures trim_code, trim_error_pct, untrimmed_error_pct
+  trim   figures trim_code, trim_error_pct, untrimmed_error_pct,
+         read_error_mv, test_reads
   tc     trims at 27 C, then sweeps 0 to 70 C at that code: tc_ppm
 """
 
@@ -47,10 +56,11 @@ def read_target(path=TARGET_FILE):
     return value
 
 
-def parse_readings(text, tag):
+def parse_readings(text, tag, codes=CODES):
     """Return {code: (value, ...)} from lines 'TAG code v1 v2 ...'.
 
-    Every code from 0 to 31 must appear exactly once with finite values.
+    Every code in codes must appear exactly once with finite values, and
+    no other code may appear.
     """
     readings = {}
     pattern = re.compile(rf"^{tag}\s+(.*)$")
@@ -69,12 +79,12 @@ def parse_readings(text, tag):
         if code in readings:
             raise TrimError(f"code {code} read twice")
         readings[code] = values
-    missing = [code for code in CODES if code not in readings]
+    missing = [code for code in codes if code not in readings]
     if missing:
         raise TrimError(f"no {tag} reading for codes {missing}")
-    extra = sorted(set(readings) - set(CODES))
+    extra = sorted(set(readings) - set(codes))
     if extra:
-        raise TrimError(f"{tag} readings for unknown codes {extra}")
+        raise TrimError(f"{tag} readings for codes {extra}, which were not asked for")
     return readings
 
 
@@ -83,6 +93,31 @@ def pick_code(readings, target):
     if not readings:
         raise TrimError("no readings to pick from")
     return min(sorted(readings), key=lambda code: abs(readings[code] - target))
+
+
+def successive_approximation(read, target):
+    """Trim code whose reading lies nearest the target, by bit decisions.
+
+    read(code) returns the test reading at one code; the reading must
+    rise with the code. From the top bit down, a bit is kept when the
+    reading with it set is at or below the target, which leaves the
+    highest code reading at or below the target (or code 0). That code
+    and the one above it bracket the target, and pick_code takes the
+    nearer. Returns the code and every reading taken, {code: reading}.
+    """
+    readings = {}
+
+    def reading(code):
+        if code not in readings:
+            readings[code] = read(code)
+        return readings[code]
+
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if reading(code + bit) <= target:
+            code += bit
+    bracket = {c: reading(c) for c in (code, code + 1) if c in CODES}
+    return pick_code(bracket, target), readings
 
 
 def error_pct(value, target):
@@ -135,7 +170,7 @@ def therm_sources():
                      for k in range(31))
 
 
-def bench_circuit():
+def bench_circuit(code=16, mode=1):
     """Core, mux and buffer with the test path on, buffer into 10 pF.
 
     mode = 1 is test mode reading vref_raw; mode = 0 is normal operation
@@ -143,7 +178,7 @@ def bench_circuit():
     """
     therm = " ".join(f"therm{k}" for k in range(31))
     return f"""
-.param code=16 mode=1
+.param code={code} mode={mode}
 vsup   vs  0 {{vdd}}
 rsup   vs  vdd 10
 vsettle settle      0 {{mode*vdd}}
@@ -165,37 +200,32 @@ def deck_head(header, netlist, title):
             f".include {core}\n.option gmin=1e-15 reltol=1e-4\n")
 
 
-def trim_deck(header, netlist):
-    """Read test_out and VREF at all 32 codes, at 27 C."""
-    codes = " ".join(str(code) for code in CODES)
-    return deck_head(header, netlist, "suwa-vref trim readings") + bench_circuit() + f"""
-.control
-set num_threads=1
-option temp=27
-foreach code {codes}
-  alterparam code=$code
-  alterparam mode=1
-  reset
-  op
-  echo "testread $code $&v(test_out) $&v(vref_raw)"
-  alterparam mode=0
-  reset
-  op
-  echo "normread $code $&v(vref) $&v(vref_raw)"
-end
-.endc
-.end
-"""
+def reading_deck(header, netlist, reads):
+    """Operating points at 27 C, one for each (tag, code) in reads.
+
+    Tag testread is test mode (test_out and vref_raw), normread normal
+    mode (vref and vref_raw). The first point's code and mode are the
+    deck's parameters; each later one re-loads the circuit with its own.
+    """
+    modes = {"testread": (1, "test_out"), "normread": (0, "vref")}
+    lines = ["set num_threads=1", "option temp=27"]
+    for index, (tag, code) in enumerate(reads):
+        mode, node = modes[tag]
+        if index:
+            lines += [f"alterparam code={code}", f"alterparam mode={mode}", "reset"]
+        lines += ["op", f'echo "{tag} {code} $&v({node}) $&v(vref_raw)"']
+    first_code = reads[0][1]
+    first_mode = modes[reads[0][0]][0]
+    return (deck_head(header, netlist, "suwa-vref trim readings")
+            + bench_circuit(first_code, first_mode)
+            + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
 
 
 def sweep_deck(header, netlist, code):
     """VREF in normal mode at one code, from 0 to 70 C."""
-    return deck_head(header, netlist, "suwa-vref temperature sweep") + bench_circuit() + f"""
+    return deck_head(header, netlist, "suwa-vref temperature sweep") + bench_circuit(code, 0) + """
 .control
 set num_threads=1
-alterparam code={code}
-alterparam mode=0
-reset
 dc temp 0 70 5
 wrdata sweep.txt v(vref)
 .endc
@@ -228,14 +258,49 @@ def check_alive(readings):
         raise TrimError(f"vref_raw below 0.3 V at codes {dead}: core not running")
 
 
-def trim(header, netlist, workdir, target):
-    log = run_ngspice(trim_deck(header, netlist), "trim", workdir)
-    test = parse_readings(log, "testread")
-    normal = parse_readings(log, "normread")
-    check_alive(test)
-    check_alive(normal)
-    code = pick_code({c: v[0] for c, v in test.items()}, target)
-    return code, test, normal
+class Part:
+    """One mismatch draw of the macro, read through ngspice.
+
+    Every reading of a part runs from the same header, so it is the same
+    draw; each call of read() is one ngspice run, numbered in its deck's
+    name.
+    """
+
+    def __init__(self, header, netlist, workdir):
+        self.header, self.netlist, self.workdir = header, netlist, workdir
+        self.runs = 0
+        self.test, self.normal = {}, {}
+
+    def read(self, test_codes=(), normal_codes=()):
+        reads = ([("testread", c) for c in test_codes]
+                 + [("normread", c) for c in normal_codes])
+        self.runs += 1
+        log = run_ngspice(reading_deck(self.header, self.netlist, reads),
+                          f"trim_{self.runs}", self.workdir)
+        test = parse_readings(log, "testread", list(test_codes))
+        normal = parse_readings(log, "normread", list(normal_codes))
+        check_alive(test)
+        check_alive(normal)
+        self.test.update(test)
+        self.normal.update(normal)
+
+    def test_reading(self, code):
+        if code not in self.test:
+            self.read(test_codes=[code])
+        return self.test[code][0]
+
+
+def trim(part, target):
+    """Run the procedure on a part; return the picked code.
+
+    The first run reads code 16 in both modes, since code 16 is the
+    first bit decision and the untrimmed figure.
+    """
+    part.read(test_codes=[16], normal_codes=[16])
+    code, _ = successive_approximation(part.test_reading, target)
+    if code not in part.normal:
+        part.read(normal_codes=[code])
+    return code
 
 
 def main(argv):
@@ -251,17 +316,20 @@ def main(argv):
         return 2
     try:
         target = read_target()
-        code, test, normal = trim(header, netlist, workdir, target)
+        part = Part(header, netlist, workdir)
+        code = trim(part, target)
+        vref = part.normal[code][0]
         print(f"trim_code = {code}")
         if argv[1] == "trim":
-            print(f"trim_error_pct = {error_pct(normal[code][0], target):.4f}")
-            print(f"untrimmed_error_pct = {error_pct(normal[16][0], target):.4f}")
-            print(f"read_error_mv = {(test[code][0] - normal[code][0]) * 1e3:.4f}")
+            print(f"trim_error_pct = {error_pct(vref, target):.4f}")
+            print(f"untrimmed_error_pct = {error_pct(part.normal[16][0], target):.4f}")
+            print(f"read_error_mv = {(part.test[code][0] - vref) * 1e3:.4f}")
+            print(f"test_reads = {len(part.test)}")
         else:
             run_ngspice(sweep_deck(header, netlist, code), "sweep", workdir)
             temperatures, volts = read_sweep(os.path.join(workdir, "sweep.txt"))
             print(f"tc_ppm = {box_tc_ppm(temperatures, volts):.3f}")
-            print(f"vref_27_mv = {normal[code][0] * 1e3:.3f}")
+            print(f"vref_27_mv = {vref * 1e3:.3f}")
     except (TrimError, OSError) as failure:
         print(f"vref_trim.py: {failure}", file=sys.stderr)
         return 1

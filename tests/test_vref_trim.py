@@ -79,6 +79,50 @@ def test_pick_code_tie_goes_to_the_lower_code():
     assert vref_trim.pick_code({3: 0.750, 2: 0.740}, 0.745) == 2
 
 
+def transfer_linear(code):
+    return 0.700 + 0.004 * code
+
+
+def transfer_uneven(code):
+    # rises with the code in steps of 0.25 % to 0.75 % of 0.76 V, the
+    # range the trim rows allow, with the wider steps in the upper half
+    steps = [0.0019 if c < 16 else 0.0057 for c in range(code)]
+    return 0.690 + sum(steps)
+
+
+@pytest.mark.parametrize("transfer", [transfer_linear, transfer_uneven])
+def test_successive_approximation_agrees_with_a_scan(transfer):
+    scan = {code: transfer(code) for code in vref_trim.CODES}
+    low, high = scan[0] - 0.01, scan[31] + 0.01
+    for step in range(401):
+        target = low + (high - low) * step / 400
+        code, readings = vref_trim.successive_approximation(transfer, target)
+        assert code == vref_trim.pick_code(scan, target), target
+        assert len(readings) <= 7
+        assert all(readings[c] == scan[c] for c in readings)
+
+
+def test_successive_approximation_reads_the_top_bit_first():
+    order = []
+
+    def read(code):
+        order.append(code)
+        return transfer_linear(code)
+
+    vref_trim.successive_approximation(read, 0.7671)
+    assert order[0] == 16 and order[1] in (8, 24)
+
+
+def test_readings_of_some_codes():
+    text = "testread 16 0.764 0.763\ntestread 8 0.732 0.731\n"
+    readings = vref_trim.parse_readings(text, "testread", [8, 16])
+    assert readings == {16: (0.764, 0.763), 8: (0.732, 0.731)}
+    with pytest.raises(TrimError):
+        vref_trim.parse_readings(text, "testread", [16])
+    with pytest.raises(TrimError):
+        vref_trim.parse_readings(text, "testread", [8, 16, 24])
+
+
 def test_error_sign_and_size():
     assert vref_trim.error_pct(0.7748, 0.7671) == pytest.approx(1.00378, abs=1e-4)
     assert vref_trim.error_pct(0.7594, 0.7671) == pytest.approx(-1.00378, abs=1e-4)

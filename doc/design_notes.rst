@@ -310,3 +310,43 @@ code 31.
   of a tap, so tap rows stand between device rows.
 - A filter turned by 180 degrees was offset the wrong way and overlapped
   the stack. The core's script now checks that no two leaves overlap.
+
+18. Drift after the fast_settle release
+=======================================
+
+The whole-macro run on the extracted leaves counts 1 error at tt, 2 at
+slow_cold and 3 at fast_hot. At every corner vref still moves 0.67 to
+0.88 mV between 240 and 295 us, across the fast_settle release at
+250 us, against the bench's 0.5 mV. vref_raw also moves 0.14 % at test
+entry and 0.12 % at test exit at fast_hot (against 0.1 %), and vref
+ends 1.05 mV from its value at 295 us at slow_cold (against 1 mV). The
+fast_hot moves were not separated from the drift in this run.
+
+The drift is the current setter's final approach after injection. In
+a copy of the startup bench's cold start (slow_cold, 10 us ramp,
+schematic leaves) the core current's excess over its final value falls
+by a factor of 2.6 to 3 every 50 us from 50 to 250 us, a time constant
+of about 47 us, and vref_raw falls 0.70 mV from 240 to 295 us. The
+attempts, on the same case, give the time to come within 10 % of the
+final current and the fall of vref_raw from 240 to 295 us:
+
+- k = 4 with a 13-piece triode stack, which keeps the current at
+  9.65 nA: 160 us and 0.86 mV. At equal current a larger k r gains
+  nothing.
+- The hold counter (xdp1 to xdp10) moved off gp, to measure the 0.15 pF
+  it adds there: 141 us and 0.59 mV.
+- Legs R, N and H at 1.5/12 um, a third of their gate area: 128 us and
+  0.41 mV, with leg A at 10.69 nA at tt and a 0 to 70 C ratio of 1.18
+  at slow_cold. The supply current over 30 mismatch samples at tt then
+  spreads from 106.0 to 278.1 nA, against 148.5 to 260.0 nA.
+
+Two probes place the cause. A negative 0.8 pF on gp gives 108 us and
+0.19 mV, while vcas held by a source at its final level gives 163 us,
+so the slow node is gp and not vcas. The time constant is the gate
+capacitance on gp (about 1 pF at zero bias, 55 % of it in legs R, N
+and H) over the transconductance of leg R at one unit of current.
+Faster settling needs less gate area on gp, which brings back the
+spread of note 16, or more current in leg R, which the supply current
+budget does not leave. The rows function_typical and function stay in
+signoff/pending with the figures above.
+

@@ -103,6 +103,23 @@ proc mosunit {type w l} {
     return $name
 }
 
+# every device column of a row with its centre and drain x, and the
+# row's width; gap columns only take their pitch
+proc columns {row} {
+    set x 0.0
+    set out {}
+    foreach col $row {
+        lassign $col type w l top bottom tie pitch
+        if {$pitch eq ""} {set pitch [expr {$w + 1.0}]}
+        set xc [expr {$x + $pitch / 2.0}]
+        set x [expr {$x + $pitch}]
+        if {$type eq "gap"} continue
+        set xd [expr {$xc + ([string match *pfet* $type] ? -0.18 : -0.155)}]
+        lappend out [list $type $w $l $top $bottom $tie $xc $xd]
+    }
+    return [list $out $x]
+}
+
 proc rows {cell rows gates ports rails} {
     foreach row $rows {
         if {[lindex $row 0] eq "tap"} continue
@@ -124,14 +141,10 @@ proc rows {cell rows gates ports rails} {
         set x 0.0
         set h 0.3
         if {[lindex $row 0] ne "tap"} {
-            foreach col $row {
-                lassign $col type w l top bottom tie pitch
-                if {$pitch eq ""} {set pitch [expr {$w + 1.0}]}
-                set xc [expr {$x + $pitch / 2.0}]
-                set x [expr {$x + $pitch}]
-                if {$type eq "gap"} continue
+            lassign [columns $row] cols x
+            foreach col $cols {
+                lassign $col type w l top bottom tie xc xd
                 set h [expr {max($h, $l / 2.0 + 0.29)}]
-                set xd [expr {$xc + ([string match *pfet* $type] ? -0.18 : -0.155)}]
                 if {$top ne ""} {
                     dict set below $k $top 1
                     dict lappend reach $k,$top $xd
@@ -236,7 +249,6 @@ proc rows {cell rows gates ports rails} {
     set taps {}
     set k 0
     foreach row $rows yc $centres {
-        set x 0.0
         if {[lindex $row 0] eq "tap"} {
             lassign $row - net kind
             if {$kind eq ""} {set kind [expr {$net eq "vdd" ? "n" : "p"}]}
@@ -244,14 +256,9 @@ proc rows {cell rows gates ports rails} {
             incr k
             continue
         }
-        foreach col $row {
-            lassign $col type w l top bottom tie pitch
-            if {$pitch eq ""} {set pitch [expr {$w + 1.0}]}
-            set xc [expr {$x + $pitch / 2.0}]
-            set x [expr {$x + $pitch}]
-            if {$type eq "gap"} continue
+        foreach col [lindex [columns $row] 0] {
+            lassign $col type w l top bottom tie xc xd
             place [mosunit $type $w $l] $xc $yc 90
-            set xd [expr {$xc + ([string match *pfet* $type] ? -0.18 : -0.155)}]
             set xg [expr {$xc + $w / 2.0 + ([string match *pfet* $type] ? 0.14 : 0.12)}]
             set yt [expr {$yc + $l / 2.0 + 0.145}]
             set yb [expr {$yc - $l / 2.0 - 0.145}]

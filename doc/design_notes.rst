@@ -267,7 +267,10 @@ Attempts, all at slow_cold with a 10 us ramp, schematic unless stated:
 
 The rows startup and startup_dip stay open with these figures. The
 start-up's review (design review, section 4) proposes clamping vcas to a
-level instead of pulling it to vss, which has not been tried.
+level instead of pulling it to vss. With vcas held by a source at its
+final level throughout, the core took 163 us against 149 us in the same
+case (schematic leaves), so the clamp was not built. Note 18 places the
+slow settling on gp.
 
 16. Supply current spread over mismatch
 =======================================

@@ -265,7 +265,9 @@ samples, on the schematic. The table keeps each finding and what was done.
        150 us after injection.
      - high
      - Three attempts did not bring it under 100 us (note 15). Clamping
-       vcas to a level instead of pulling it to vss has not been tried.
+       vcas was tested as a probe first: with vcas held by a source at its
+       final level the core took 163 us, against 149 us without, so vcas
+       is not the slow node (note 18). The slow node is gp.
      - startup and startup_dip rows, open (DR20).
    * - SR6
      - At ss, 0 C, 1.5 V (below the range) the restart after the dip takes

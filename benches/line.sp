@@ -30,8 +30,8 @@ let gmin_shift_uv = (v(vref)-$v_nom)*1e6
 echo "gmin_shift_uv = $&gmin_shift_uv"
 option gmin=1e-15
 
-* supply sweep
-dc vsup 1.6 1.98 0.02
+* supply ends only: each point of the extracted core takes seconds
+dc vsup 1.6 1.98 0.38
 meas dc v_lo find v(vref) at=1.6
 meas dc v_hi find v(vref) at=1.98
 let line_pct_per_v = abs(v_hi-v_lo)/0.38/$v_nom*100

@@ -87,8 +87,10 @@ proc isolated_well {ring dnw} {
 # so that its channel runs up, one diffusion end on top and one below,
 # and it takes w + 1 um of the row unless pitch says. Each end
 # drops an m1 stub to its net's m2 track in the channel above or below,
-# gates meet on an m2 line through the row, and a net found in more
-# than one place also gets an m3 spine left of the rows. tie puts the
+# and gates meet on an m2 line through the row. The caller gives every
+# channel's tracks, top first, each track one net or several that stand
+# apart, and the nets that join on an m3 spine left of the rows; every
+# other port rises on its own m3 riser right of the rows. tie puts the
 # gate on the top or bottom end, or on both for a dummy, and ^NET takes
 # the gate up to NET's track in the channel above. A column of
 # type gap only takes up room. A row {tap NET} is a substrate or well
@@ -120,7 +122,7 @@ proc columns {row} {
     return [list $out $x]
 }
 
-proc rows {cell rows gates ports rails} {
+proc rows {cell rows gates ports spines channels} {
     foreach row $rows {
         if {[lindex $row 0] eq "tap"} continue
         foreach col $row {
@@ -131,8 +133,6 @@ proc rows {cell rows gates ports rails} {
     load $cell -silent
 
     # columns, their ends in each channel, row heights
-    set above [dict create]
-    set below [dict create]
     set reach [dict create]
     set half  {}
     set xmax  0.0
@@ -145,20 +145,12 @@ proc rows {cell rows gates ports rails} {
             foreach col $cols {
                 lassign $col type w l top bottom tie xc xd
                 set h [expr {max($h, $l / 2.0 + 0.29)}]
-                if {$top ne ""} {
-                    dict set below $k $top 1
-                    dict lappend reach $k,$top $xd
-                }
-                if {$bottom ne ""} {
-                    dict set above [expr {$k + 1}] $bottom 1
-                    dict lappend reach [expr {$k + 1}],$bottom $xd
-                }
+                if {$top ne ""} {dict lappend reach $k,$top $xd}
+                if {$bottom ne ""} {dict lappend reach [expr {$k + 1}],$bottom $xd}
                 if {$tie eq ""} {
                     dict lappend reach gate$k [expr {$xc + $w / 2.0 + 0.13}]
                 } elseif {[string index $tie 0] eq "^"} {
-                    set net [string range $tie 1 end]
-                    dict set below $k $net 1
-                    dict lappend reach $k,$net [expr {$xc + $w / 2.0 + 0.13}]
+                    dict lappend reach $k,[string range $tie 1 end] [expr {$xc + $w / 2.0 + 0.13}]
                 }
             }
         }
@@ -167,23 +159,13 @@ proc rows {cell rows gates ports rails} {
         incr k
     }
 
-    # nets seen in more than one channel or gate line climb to a spine
-    set seen [dict create]
-    dict for {key xs} $reach {
-        set net [expr {[string match gate* $key] ? [lindex $gates [string range $key 4 end]] : [lindex [split $key ,] 1]}]
-        dict incr seen $net
-    }
-    foreach row $rows {if {[lindex $row 0] eq "tap"} {dict incr seen [lindex $row 1] 2}}
-    set spines {}
-    dict for {net count} $seen {if {$count > 1 || $net in $rails} {lappend spines $net}}
+    # spines left of the rows in the order given, risers right of them
     set xspine [dict create]
     set i 0
-    foreach net [lsort $spines] {
+    foreach net $spines {
         dict set xspine $net [expr {-1.0 - 0.7 * $i}]
         incr i
     }
-
-    # span of every track: from the spine or to the port's riser
     set xriser [dict create]
     set i 0
     foreach port $ports {
@@ -192,6 +174,8 @@ proc rows {cell rows gates ports rails} {
             incr i
         }
     }
+
+    # span of every track: from the spine or to the port's riser
     set span [dict create]
     dict for {key xs} $reach {
         set net [expr {[string match gate* $key] ? [lindex $gates [string range $key 4 end]] : [lindex [split $key ,] 1]}]
@@ -202,29 +186,33 @@ proc rows {cell rows gates ports rails} {
         dict set span $key [list $x1 $x2]
     }
 
-    # tracks of a channel in three groups, nets of the row above only,
-    # shared, row below only, so that stubs from above and below never
-    # meet; within a group nets whose spans part share a track
+    # each channel's tracks as given, top first; nets that share a track
+    # stand 0.6 um apart, and every stub must find its track
     set rowof [dict create]
     set count {}
-    for {set k 0} {$k <= [llength $rows]} {incr k} {
-        set up   [expr {[dict exists $above $k] ? [dict keys [dict get $above $k]] : {}}]
-        set down [expr {[dict exists $below $k] ? [dict keys [dict get $below $k]] : {}}]
-        set base 0
-        foreach group [list [lmap n $up {expr {$n in $down ? [continue] : $n}}] \
-                            [lmap n $up {expr {$n in $down ? $n : [continue]}}] \
-                            [lmap n $down {expr {$n in $up ? [continue] : $n}}]] {
-            set ends {}
-            foreach net [lsort -real -index 1 [lmap n $group {list $n {*}[dict get $span $k,$n]}]] {
-                lassign $net name x1 x2
-                set t 0
-                while {$t < [llength $ends] && [lindex $ends $t] > $x1 - 0.6} {incr t}
-                if {$t == [llength $ends]} {lappend ends $x2} else {lset ends $t $x2}
-                dict set rowof $k,$name [expr {$base + $t}]
+    set k 0
+    foreach channel $channels {
+        set t 0
+        foreach track $channel {
+            set spans {}
+            foreach net $track {
+                dict set rowof $k,$net $t
+                lappend spans [list $net {*}[dict get $span $k,$net]]
             }
-            incr base [llength $ends]
+            set end -1e9
+            foreach item [lsort -real -index 1 $spans] {
+                lassign $item net x1 x2
+                if {$x1 < $end + 0.6} {error "$cell: $net meets another net on track $t of channel $k"}
+                set end $x2
+            }
+            incr t
         }
-        lappend count $base
+        lappend count $t
+        incr k
+    }
+    if {$k != [llength $rows] + 1} {error "$cell: [llength $rows] rows need [expr {[llength $rows] + 1}] channels"}
+    dict for {key xs} $reach {
+        if {![string match gate* $key] && ![dict exists $rowof $key]} {error "$cell: no track for $key"}
     }
 
     # vertical positions
@@ -404,45 +392,20 @@ set rows  16
 set px    2.9
 set py    1.36
 
-# half-array columns: {top-net count bottom-net count}, lower and base
-# device together in the centre column
-proc pack {units rows} {
-    set full {}
-    set rest {}
-    foreach {net n} $units {
-        if {$net in {vss a}} continue
-        set s [expr {($n + 1) / 2}]
-        while {$s > $rows} {
-            lappend full [list $net $rows {} 0]
-            incr s -$rows
-        }
-        lappend rest [list $net $s]
-    }
-    set rest [lsort -integer -decreasing -index 1 $rest]
-    set pairs {}
-    while {[llength $rest]} {
-        lassign [lindex $rest 0] net s
-        set rest [lrange $rest 1 end]
-        set other {{} 0}
-        for {set i 0} {$i < [llength $rest]} {incr i} {
-            if {[lindex $rest $i 1] + $s <= $rows} {
-                set other [lindex $rest $i]
-                set rest [lreplace $rest $i $i]
-                break
-            }
-        }
-        lappend pairs [list $net $s {*}$other]
-    }
-    set order [list [list vss 6 a 7]]
-    while {[llength $pairs] || [llength $full]} {
-        if {[llength $pairs]} {lappend order [lindex $pairs 0]; set pairs [lrange $pairs 1 end]}
-        if {[llength $full]}  {lappend order [lindex $full 0];  set full  [lrange $full 1 end]}
-    }
-    return $order
+# half-array columns from the centre out, {top-net count bottom-net
+# count}: lower and base device together in the centre column, then
+# fingers paired largest first so that each column is filled, with the
+# full columns of the large fingers between
+set half {
+    {vss 6 a 7}    {d31 16 {} 0}  {d26 16 {} 0}  {d25 15 d1 1}
+    {d27 16 {} 0}  {d24 14 d5 2}  {d28 16 {} 0}  {d23 12 d13 4}
+    {d29 16 {} 0}  {d30 12 d14 4} {d30 16 {} 0}  {d22 11 d15 5}
+    {d31 16 {} 0}  {d21 10 d17 6} {d20 9 d18 7}  {d29 9 d28 6}
+    {d19 8 d16 5}  {d27 4 d10 3}  {d11 3 d12 3}  {d6 2 d7 2}
+    {d8 2 d9 2}    {d26 2 d2 1}   {d3 1 d4 1}
 }
 
 # slot nets of every column, bottom row first; "" is a dummy
-set half  [pack $units $rows]
 set ncol  [expr {2 * [llength $half] + 2}]
 set dummy [lrepeat $rows {}]
 set slots [lrepeat $ncol $dummy]
@@ -869,7 +832,26 @@ set rail  {tap vdd}
 set sub   {tap vss}
 lassign [rows vref_mirror [list $rail $main $cascode $switch $rail $long $rail $longcas $rail $bias $rail $sub $setter $sub $stacks $sub] \
     {{} gp vcas test_mode_n {} gp {} vcas {} vcas {} {} n1 {} h {}} \
-    {vdd vss gp vcas n1 la lb lc lp lbuf lrep test_mode_n} {vdd vss}] xmax ybottom centres
+    {vdd vss gp vcas n1 la lb lc lp lbuf lrep test_mode_n} \
+    {gp h n1 vcas vdd vss x2c x3 xh xn xp xr} {
+        {}
+        {vdd}
+        {xc xb {xa xbuf xrep} vdd}
+        {lc lb la {ybuf yrep}}
+        {lbuf lrep}
+        {vdd}
+        {xr xp xn xh}
+        {xr xp xn xh vdd}
+        {n1 h gp lp}
+        {vdd k1}
+        {vcas k0}
+        {}
+        {x2c vss vcas n1}
+        {x3 vss}
+        {{x3 x3b x3d x3f x3h x3j x4b x4d x4f x4h} h gp}
+        {x2c vss {x3a x3c x3e x3g x3i x4a x4c x4e x4g}}
+        {}
+    }] xmax ybottom centres
 rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 10] - 0.5}]
 
 finish vref_mirror
@@ -909,7 +891,19 @@ set drive [list \
     [dev $nmos 0.42 10 hn2 hn3 n1] [dev $nmos 0.42 10 vss hn3 n1]]
 
 lassign [rows vref_startup [list $rail $logic $pull $rail $delay $rail $sub $drive $sub] \
-    {{} {} n1 {} {} {} {} {} {}} {vdd vss gp vcas n1 hold} {vdd vss}] xmax ybottom centres
+    {{} {} n1 {} {} {} {} {} {}} {vdd vss gp vcas n1 hold} \
+    {dp0 gp hd hold n1 t tb ti vdd vss y} {
+        {}
+        {vdd ti tb t hold hd}
+        {{hp ip jp vdd} dp0 {y yu2 yu4} t}
+        {{yu1 yu3 yu5}}
+        {hd gp {dp0 dp2 dp4 dp6 dp8}}
+        {{dp1 dp3 dp5 dp7 dp9}}
+        {}
+        {vss {hn2 vdd} ti tb t n1 hold hd gp vcas}
+        {{dn hn1 hn3 ic ig in jn y} vss}
+        {}
+    }] xmax ybottom centres
 rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 5] - 0.5}]
 
 finish vref_startup

@@ -205,14 +205,17 @@ def reading_deck(header, netlist, reads):
 
     Tag testread is test mode (test_out and vref_raw), normread normal
     mode (vref and vref_raw). The first point's code and mode are the
-    deck's parameters; each later one re-loads the circuit with its own.
+    deck's parameters; each later one re-loads the circuit with its own
+    and sets 27 C again, because the reset brings back the header's
+    corner temperature.
     """
     modes = {"testread": (1, "test_out"), "normread": (0, "vref")}
     lines = ["set num_threads=1", "option temp=27"]
     for index, (tag, code) in enumerate(reads):
         mode, node = modes[tag]
         if index:
-            lines += [f"alterparam code={code}", f"alterparam mode={mode}", "reset"]
+            lines += [f"alterparam code={code}", f"alterparam mode={mode}", "reset",
+                      "option temp=27"]
         lines += ["op", f'echo "{tag} {code} $&v({node}) $&v(vref_raw)"']
     first_code = reads[0][1]
     first_mode = modes[reads[0][0]][0]
@@ -258,6 +261,17 @@ def check_alive(readings):
         raise TrimError(f"vref_raw below 0.3 V at codes {dead}: core not running")
 
 
+def check_temperatures(log, count, temperature=27.0):
+    """Every operating point of a reading deck must run at 27 C."""
+    found = [float(t) for t in
+             re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
+    if len(found) != count:
+        raise TrimError(f"{len(found)} analyses in the log for {count} readings")
+    wrong = [t for t in found if abs(t - temperature) > 1e-6]
+    if wrong:
+        raise TrimError(f"readings at {wrong} C instead of {temperature} C")
+
+
 class Part:
     """One mismatch draw of the macro, read through ngspice.
 
@@ -277,6 +291,7 @@ class Part:
         self.runs += 1
         log = run_ngspice(reading_deck(self.header, self.netlist, reads),
                           f"trim_{self.runs}", self.workdir)
+        check_temperatures(log, len(reads))
         test = parse_readings(log, "testread", list(test_codes))
         normal = parse_readings(log, "normread", list(normal_codes))
         check_alive(test)

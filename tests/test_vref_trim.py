@@ -155,6 +155,16 @@ def test_dead_core_fails():
         vref_trim.check_alive(readings)
 
 
+def test_reading_at_the_corner_temperature_fails():
+    log = read("reading_log_reset.txt")
+    with pytest.raises(TrimError):
+        vref_trim.check_temperatures(log, 2)
+    at_27 = log.replace("TEMP = 0.000000", "TEMP = 27.000000")
+    vref_trim.check_temperatures(at_27, 2)
+    with pytest.raises(TrimError):
+        vref_trim.check_temperatures(at_27, 3)
+
+
 def test_target_is_read_and_a_missing_one_fails():
     assert vref_trim.read_target(case("target_good.sp")) == pytest.approx(0.7671)
     with pytest.raises(TrimError):

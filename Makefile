@@ -66,12 +66,11 @@ crossings: all
 
 # ---------------------------------------------------------------------
 # Mismatch records outside CI: TC after trim over 30 samples at tt, on
-# the schematic, because the extracted stack makes each sample 9 times
-# slower (about 7 minutes)
+# the extracted leaves (about 2 CPU-minutes a sample)
 # ---------------------------------------------------------------------
 mismatch: all
-	signoff sim benches/mismatch.toml tc --corner tt --samples 30 -j 4 \
-	    --schematic --out build/signoff/mismatch
+	signoff sim benches/mismatch.toml tc --corner tt --samples 30 -j 8 \
+	    --out build/signoff/mismatch
 
 clean:
 	rm -rf build

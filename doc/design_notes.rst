@@ -364,8 +364,8 @@ ran at 0 C at slow_cold and at 70 C at fast_hot instead of 27 C. While
 the procedure scanned all 32 codes in one deck, the tc bench picked its
 code at slow_cold from readings at 0 C and gave 99.2 ppm/C. Since the
 successive approximation reads each test code in a deck of its own, the
-picked codes came from 27 C readings and the same run gives 89.97 ppm/C
-at slow_cold (code 15); only the normal-mode reading of code 16 still
+picked codes came from 27 C readings, and the clean-clone CI run of
+commit 576ed56 gives 89.97 ppm/C at slow_cold (code 15); only the normal-mode reading of code 16 still
 ran at the corner temperature. The tt figures were never affected,
 because tt is 27 C. The deck now sets 27 C after every reset, and the
 procedure fails when its log shows an analysis at any other temperature.

@@ -77,7 +77,7 @@ replica, 11 no change) and bit 3 leaves test mode.
 ## 3. Results at the corners
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of
-commit 6ff4fd8 (both sign-off configurations). The drawn core's leaves
+commit 576ed56 (both sign-off configurations). The drawn core's leaves
 (start-up, mirror, PTAT stack, CTAT device, filter) are simulated from
 their extracted layouts, and the core's wiring, the mux, the buffer and the
 test logic from their schematics. The last column says which. The corners
@@ -86,7 +86,7 @@ are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C) and fast_hot (ff,
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 70.6 | 99.2 | 28.9 | extracted leaves, schematic buffer |
+| tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 70.6 | 90.0 | 28.9 | extracted leaves, schematic buffer |
 | line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.0062 | 0.092 | 0.013 | extracted leaves |
 | vref_min | VREF at code 16, corner supply | at least 400 mV | 757.6 | 778.7 | 737.1 | extracted leaves |
 | psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 73.2 | 69.9 | 72.3 | extracted leaves |
@@ -118,15 +118,21 @@ The stretch row tc_stretch (60 ppm/C) is missed at tt and slow_cold.
 
 ### 3.1 Mismatch at tt
 
-The same run drew 30 mismatch samples at tt. The untrimmed VREF at code 16
-lies from -3.92 % to -0.50 % of the trim target (mean -1.86 %, sigma
-0.82 %), because the target was set on the first cut's schematic and the
-extracted core sits 1.9 % lower. The procedure picked codes 16 to 23, and
-every sample ends within -0.50 % to +0.57 % of the target. The supply
-current of the 30 samples lies from 138.4 to 225.0 nA (mean 186.2 nA,
-sigma 18.8 nA). The TC after trim over 30 samples comes from `make
-mismatch` at commit 7d4c552, on the schematic: 27.0 to 113.9 ppm/C
-(mean 65.0, sigma 22.5), every sample within 150 ppm/C.
+The same run drew 30 mismatch samples at tt. The trim procedure is a
+successive approximation over the five bits, which reads test_out at
+five codes for each sample. The untrimmed VREF at code 16 lies from
+-3.92 % to -0.50 % of the trim target (mean -1.86 %, sigma 0.83 %),
+because the target was set on the first cut's schematic and the
+extracted core sits 1.9 % lower. The procedure picked codes 16 to 23,
+and every sample ends within -0.50 % to +0.57 % of the target (sigma
+0.24 %). The supply current of the 30 samples lies from 138.4 to
+225.0 nA (mean 186.2 nA, sigma 19.1 nA).
+
+The TC after trim over the same 30 samples comes from `make mismatch`
+at commit 2b01599, on the extracted leaves with the schematic mux and
+buffer. Every sample picked the same code as in the trim bench, and the
+TC lies from 25.3 to 116.2 ppm/C (mean 69.5, sigma 21.5), every sample
+within 150 ppm/C.
 
 ## 4. Using the project
 
@@ -152,7 +158,7 @@ are too long for CI.
 | `make signoff` | `signoff run signoff/vref.toml` |
 | `make sim BENCH=line CORNER=tt` | one bench at one corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst |
-| `make mismatch` | the tc bench over 30 mismatch samples at tt, on the schematic |
+| `make mismatch` | the tc bench over 30 mismatch samples at tt, on the extracted leaves |
 | `make pictures` | doc/layout.png from the built GDS (needs the klayout Python module, $PYTHON_EXE) |
 
 `.ci/run` installs the Python packages, builds, runs `make test` and
@@ -162,26 +168,26 @@ prints signoff/pending.
 ### 4.1 Benches and CPU time
 
 The table below gives each bench's runs and CPU-minutes in the same CI
-run, from the times of its run folders. The whole of `.ci/run` took
-54.5 minutes on 8 cores and about 380 CPU-minutes, over the 30 minutes
-aimed at, because the extracted PTAT stack (571 unit devices) makes the
-trim and system runs several times slower than on the schematic. The
-system bench's runs may take up to 60 minutes each.
+run, from the times of its run folders (every ngspice run is one
+thread). The whole of `.ci/run` took 21.0 minutes on 8 cores, of which
+the vref configuration's spec check took 18.2 minutes, its fault check
+1.1 minutes and vref_core's checks 2.1 minutes. The system bench's runs may take up to 60 minutes
+each.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| trim | 30 | 206.6 |
-| system | 3 | 52.5 |
-| tc | 3 | 26.7 |
-| idd | 31 | 20.7 |
-| trim_range | 3 | 15.7 |
-| line | 3 | 13.6 |
-| startup | 9 | 12.2 |
-| bias | 3 | 10.5 |
-| psrr | 3 | 8.0 |
-| settle | 6 | 6.5 |
-| brownout | 6 | 5.7 |
-| loop | 3 | 2.3 |
+| system | 3 | 36.7 |
+| trim | 30 | 26.4 |
+| idd | 31 | 17.0 |
+| trim_range | 3 | 14.5 |
+| startup | 9 | 7.7 |
+| bias | 3 | 6.7 |
+| tc | 3 | 6.5 |
+| brownout | 6 | 4.3 |
+| settle | 6 | 3.9 |
+| psrr | 3 | 3.2 |
+| line | 3 | 1.8 |
+| loop | 3 | 1.6 |
 | buffer | 3 | 0.1 |
 
 ## 5. Open items
@@ -194,18 +200,22 @@ is not built yet, each with its reason and figure.
   because the core still drifts after the fast_settle release and the
   start-up's filter hold opens inside the test sequence. The
   enlarged current setter that brought the supply current's spread down
-  relaxes slowly after injection (design notes, note 15, with three
-  attempts). The start-up review's proposal, clamping vcas to a level
-  instead of pulling it to vss, has not been tried.
+  relaxes slowly after injection, with a time constant of about 47 us
+  set by the gate capacitance on gp (design notes, notes 15 and 18, each
+  with three attempts). The start-up review's proposal, clamping vcas to
+  a level, was tested as a probe first: with vcas held at its final
+  level the start-up takes longer, so it was not drawn.
 - The start-up review's findings SR1 (a ramp that pauses at 1.0 V leaves
   VREF up to 13 % low with fast_settle low) and SR2 (a fast supply step
   re-closes the filter hold at fast_hot) have no fix and no row yet.
 - At the crossings (doc/crossings.rst) the start-up draws 1.65 nA once
   running at ss, 70 C, 1.98 V, and the follower loop keeps 44.996 deg at
   the same crossing, both against the limits of the sign-off corners.
-- The layout script has grown to about 1,000 lines with a channel-track
-  assignment of its own for the mirror and start-up rows, which is more
-  than the one short script that the plan asks for.
+- The layout script is about 990 lines, more than the one short script
+  that the plan asks for. Its placement and wiring are given by
+  coordinates and tables (the mirror's and start-up's channel tracks and
+  the stack's columns); it computes only the positions that follow from
+  them.
 - The behavioural model, the logic's self-checking bench, reset test and
   OpenROAD flow, and the faults in the PTAT stack and the logic come next.
 

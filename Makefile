@@ -5,10 +5,11 @@
 PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
 CORNER  ?= tt
+JOBS    ?= 8
 
-.PHONY: all logic layout pictures test signoff sim crossings mismatch clean
+.PHONY: all logic layout model pictures test signoff sim crossings mismatch trim-model clean
 
-all: logic layout
+all: logic layout model
 
 # ---------------------------------------------------------------------
 # Test logic: RTL to a SPICE netlist of kit cells
@@ -18,6 +19,15 @@ logic: build/logic/vref_logic.sp
 build/logic/vref_logic.sp: rtl/vref_testctl.sv rtl/vref_trimdec.sv rtl/vref_logic.sv \
                            rtl/vref_logic.ys scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py
+
+# ---------------------------------------------------------------------
+# Behavioural model, compiled for ngspice
+# ---------------------------------------------------------------------
+model: build/model/vref.osdi
+
+build/model/vref.osdi: model/vref.va
+	mkdir -p build/model
+	openvaf model/vref.va -o $@
 
 # ---------------------------------------------------------------------
 # Core layout: one Magic script draws every leaf and the core
@@ -71,6 +81,21 @@ crossings: all
 mismatch: all
 	signoff sim benches/mismatch.toml tc --corner tt --samples 30 -j 8 \
 	    --out build/signoff/mismatch
+
+# ---------------------------------------------------------------------
+# Trim of 300 mismatch parts on the model, outside CI (about 45 CPU-
+# seconds a part for its block runs on the extracted leaves). A missed
+# row still leaves a record. TRANSISTOR_TRIM may name the trim bench's
+# folder of a sign-off run (build/signoff/vref/spec/trim after make
+# signoff) to compare the codes picked there.
+# ---------------------------------------------------------------------
+TRIM_MODEL_OUT := build/signoff/trim_model
+
+trim-model: all
+	-signoff sim benches/trim_model.toml trim_model --corner tt --samples 300 \
+	    -j $(JOBS) --out $(TRIM_MODEL_OUT) > build/trim_model.log 2>&1
+	$(PYTHON) scripts/trim_model_doc.py $(TRIM_MODEL_OUT)/spec/trim_model \
+	    $$(git rev-parse --short HEAD) doc/trim_model.rst $(TRANSISTOR_TRIM)
 
 clean:
 	rm -rf build

@@ -289,8 +289,7 @@ class Part:
         reads = ([("testread", c) for c in test_codes]
                  + [("normread", c) for c in normal_codes])
         self.runs += 1
-        log = run_ngspice(reading_deck(self.header, self.netlist, reads),
-                          f"trim_{self.runs}", self.workdir)
+        log = run_ngspice(self.deck(reads), f"trim_{self.runs}", self.workdir)
         check_temperatures(log, len(reads))
         test = parse_readings(log, "testread", list(test_codes))
         normal = parse_readings(log, "normread", list(normal_codes))
@@ -298,6 +297,9 @@ class Part:
         check_alive(normal)
         self.test.update(test)
         self.normal.update(normal)
+
+    def deck(self, reads):
+        return reading_deck(self.header, self.netlist, reads)
 
     def test_reading(self, code):
         if code not in self.test:

@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
 CORNER  ?= tt
 
-.PHONY: all logic layout pictures test signoff sim crossings mismatch clean
+.PHONY: all logic layout pictures flow test signoff sim crossings mismatch clean
 
 all: logic layout
 
@@ -36,6 +36,12 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
 pictures: build/layout/vref_core.gds scripts/layout_png.py
 	$(PYTHON_KLAYOUT) scripts/layout_png.py build/layout/vref_core.gds doc/layout.png 900
+
+# ---------------------------------------------------------------------
+# Test logic through the stock OpenROAD flow, about 1.5 minutes
+# ---------------------------------------------------------------------
+flow:
+	SIGNOFF_DIR=$(abspath build/flow) $(PYTHON) scripts/logic_flow.py
 
 # ---------------------------------------------------------------------
 # Tests and sign-off

@@ -154,12 +154,13 @@ are too long for CI.
 
 | Target | What it runs |
 |---|---|
-| `make test` | the unit tests of the trim procedure and the crossings record |
+| `make test` | the unit tests of the trim procedure, the crossings record and the flow script |
 | `make signoff` | `signoff run signoff/vref.toml` |
 | `make sim BENCH=line CORNER=tt` | one bench at one corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst |
 | `make mismatch` | the tc bench over 30 mismatch samples at tt, on the extracted leaves |
 | `make pictures` | doc/layout.png from the built GDS (needs the klayout Python module, $PYTHON_EXE) |
+| `make flow` | the test logic through the stock OpenROAD flow on sky130hd (build/flow), printing the route violations and the worst setup and hold slack over the slow and fast Liberty corners |
 
 `.ci/run` installs the Python packages, builds, runs `make test` and
 `signoff run` on signoff/vref.toml and signoff/vref_core.toml, and
@@ -216,8 +217,12 @@ is not built yet, each with its reason and figure.
   coordinates and tables (the mirror's and start-up's channel tracks and
   the stack's columns); it computes only the positions that follow from
   them.
-- The behavioural model, the logic's self-checking bench, reset test and
-  OpenROAD flow, and the faults in the PTAT stack and the logic come next.
+- The behavioural model, the logic's self-checking bench and reset test,
+  and the faults in the PTAT stack and the logic come next.
+- The test logic's inputs keep their 5 ns edges up to the first cells,
+  beyond the 1.5 ns transition limit of the cells' Liberty, so the routed
+  timing reports them as slew violations. The flow rows judge slack and
+  route violations only.
 
 ## 6. Documents
 

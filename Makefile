@@ -7,7 +7,7 @@ CONFIG  := signoff/vref.toml
 CORNER  ?= tt
 JOBS    ?= 8
 
-.PHONY: all logic layout model pictures test signoff sim crossings mismatch trim-model clean
+.PHONY: all logic layout model pictures flow test signoff sim crossings mismatch trim-model clean
 
 all: logic layout model
 
@@ -46,6 +46,12 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
 pictures: build/layout/vref_core.gds scripts/layout_png.py
 	$(PYTHON_KLAYOUT) scripts/layout_png.py build/layout/vref_core.gds doc/layout.png 900
+
+# ---------------------------------------------------------------------
+# Test logic through the stock OpenROAD flow, about 1.5 minutes
+# ---------------------------------------------------------------------
+flow:
+	SIGNOFF_DIR=$(abspath build/flow) $(PYTHON) scripts/logic_flow.py
 
 # ---------------------------------------------------------------------
 # Tests and sign-off

@@ -6,18 +6,22 @@ PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
 CORNER  ?= tt
 
-.PHONY: all logic layout pictures test signoff sim crossings mismatch clean
+.PHONY: all logic logic-bench layout pictures test signoff sim crossings mismatch clean
 
 all: logic layout
 
 # ---------------------------------------------------------------------
-# Test logic: RTL to a SPICE netlist of kit cells
+# Test logic: RTL to a SPICE netlist of kit cells, and its Icarus benches
 # ---------------------------------------------------------------------
 logic: build/logic/vref_logic.sp
 
 build/logic/vref_logic.sp: rtl/vref_testctl.sv rtl/vref_trimdec.sv rtl/vref_logic.sv \
                            rtl/vref_logic.ys scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py
+
+# self-checking bench and reset test in Icarus, written to build/logic/bench
+logic-bench:
+	$(PYTHON) scripts/logic_bench.py
 
 # ---------------------------------------------------------------------
 # Core layout: one Magic script draws every leaf and the core

@@ -154,7 +154,8 @@ are too long for CI.
 
 | Target | What it runs |
 |---|---|
-| `make test` | the unit tests of the trim procedure and the crossings record |
+| `make test` | the unit tests of the trim procedure, the crossings record and the logic bench's summaries |
+| `make logic-bench` | the test logic's self-checking bench and reset test in Icarus |
 | `make signoff` | `signoff run signoff/vref.toml` |
 | `make sim BENCH=line CORNER=tt` | one bench at one corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst |
@@ -216,8 +217,8 @@ is not built yet, each with its reason and figure.
   coordinates and tables (the mirror's and start-up's channel tracks and
   the stack's columns); it computes only the positions that follow from
   them.
-- The behavioural model, the logic's self-checking bench, reset test and
-  OpenROAD flow, and the faults in the PTAT stack and the logic come next.
+- The behavioural model, the logic's OpenROAD flow and the fault in the
+  PTAT stack come next.
 
 ## 6. Documents
 

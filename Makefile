@@ -7,18 +7,22 @@ CONFIG  := signoff/vref.toml
 CORNER  ?= tt
 JOBS    ?= 8
 
-.PHONY: all logic layout model pictures flow test signoff sim crossings mismatch trim-model clean
+.PHONY: all logic logic-bench layout model pictures flow test signoff sim crossings mismatch trim-model clean
 
 all: logic layout model
 
 # ---------------------------------------------------------------------
-# Test logic: RTL to a SPICE netlist of kit cells
+# Test logic: RTL to a SPICE netlist of kit cells, and its Icarus benches
 # ---------------------------------------------------------------------
 logic: build/logic/vref_logic.sp
 
 build/logic/vref_logic.sp: rtl/vref_testctl.sv rtl/vref_trimdec.sv rtl/vref_logic.sv \
                            rtl/vref_logic.ys scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py
+
+# self-checking bench and reset test in Icarus, written to build/logic/bench
+logic-bench:
+	$(PYTHON) scripts/logic_bench.py
 
 # ---------------------------------------------------------------------
 # Behavioural model, compiled for ngspice

@@ -7,7 +7,7 @@ CONFIG  := signoff/vref.toml
 CORNER  ?= tt
 JOBS    ?= 8
 
-.PHONY: all logic logic-bench layout model pictures flow test signoff sim crossings mismatch trim-model clean
+.PHONY: all logic logic-bench layout model pictures plots flow test signoff sim crossings mismatch trim-model clean
 
 all: logic layout model
 
@@ -50,6 +50,13 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
 pictures: build/layout/vref_core.gds scripts/layout_png.py
 	$(PYTHON_KLAYOUT) scripts/layout_png.py build/layout/vref_core.gds doc/layout.png 900
+
+# the datasheet's curves, from the run folders of a sign-off run
+PLOT_SPEC ?= build/signoff/vref/spec
+PLOT_RUN  ?= commit $(shell git rev-parse --short HEAD)
+
+plots:
+	$(PYTHON) scripts/datasheet_plots.py $(PLOT_SPEC) "$(PLOT_RUN)" doc/plots
 
 # ---------------------------------------------------------------------
 # Test logic through the stock OpenROAD flow, about 1.5 minutes

@@ -39,6 +39,7 @@ ac dec 20 1 100meg
 let rej0  = -db(v(vref0)/v(vdd))
 let rej16 = -db(v(vref16)/v(vdd))
 let rej31 = -db(v(vref31)/v(vdd))
+wrdata psrr.txt rej0 rej16 rej31
 meas ac min0  min rej0  from=10e3 to=10e6
 meas ac min16 min rej16 from=10e3 to=10e6
 meas ac min31 min rej31 from=10e3 to=10e6

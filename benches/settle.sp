@@ -30,6 +30,7 @@ set num_threads=1
 op
 let t_end = 2*v(pramp)*v(pvdd)/1.8+1010e-6
 tran 0.2u $&t_end 0 1u
+wrdata settle.txt v(vdd) v(vref)
 
 * time origins
 let ramp_s = v(pramp)[0]

@@ -51,6 +51,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   reset
   op
   let vcode[$c] = v(vref)
+  echo "trim_point $c $&v(vref)"
 end
 
 * spans against code 16, steps as a share of VREF at code 16

@@ -104,7 +104,8 @@ mismatch: all
 # seconds a part for its block runs on the extracted leaves). A missed
 # row still leaves a record. TRANSISTOR_TRIM may name the trim bench's
 # folder of a sign-off run (build/signoff/vref/spec/trim after make
-# signoff) to compare the codes picked there.
+# signoff) to compare the codes picked there, with TRANSISTOR_RUN naming
+# that run in quotes.
 # ---------------------------------------------------------------------
 TRIM_MODEL_OUT := build/signoff/trim_model
 
@@ -112,7 +113,8 @@ trim-model: all
 	-signoff sim benches/trim_model.toml trim_model --corner tt --samples 300 \
 	    -j $(JOBS) --out $(TRIM_MODEL_OUT) > build/trim_model.log 2>&1
 	$(PYTHON) scripts/trim_model_doc.py $(TRIM_MODEL_OUT)/spec/trim_model \
-	    $$(git rev-parse --short HEAD) doc/trim_model.rst $(TRANSISTOR_TRIM)
+	    $$(git rev-parse --short HEAD) doc/trim_model.rst \
+	    $(if $(TRANSISTOR_TRIM),$(TRANSISTOR_TRIM) "$(TRANSISTOR_RUN)")
 
 clean:
 	rm -rf build

@@ -369,3 +369,16 @@ commit 576ed56 gives 89.97 ppm/C at slow_cold (code 15); only the normal-mode re
 ran at the corner temperature. The tt figures were never affected,
 because tt is 27 C. The deck now sets 27 C after every reset, and the
 procedure fails when its log shows an analysis at any other temperature.
+
+20. Input edges of the test logic
+=================================
+
+The test logic's inputs arrive through about 1 kOhm with 5 ns edges,
+and the routed block's timing in the stock OpenROAD flow reports a
+max-transition violation on every input pin, because sky130_fd_sc_hd's
+Liberty allows 1.5 ns. Standard cells cannot sharpen an edge before the
+first cell that sees it. The synthesis for the analog runs puts one
+clock buffer after test_clk for the same reason, and the whole-macro run
+clocks the logic through it at every corner. The flow rows judge
+route violations and slack only, so the slew report stays open and is
+listed in the README.

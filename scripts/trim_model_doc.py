@@ -4,13 +4,13 @@
 # ----------------------------------------------------------------------
 """Write doc/trim_model.rst from a make trim-model run.
 
-Usage: trim_model_doc.py RUN_DIR COMMIT OUT [TRANSISTOR_TRIM_DIR]
+Usage: trim_model_doc.py RUN_DIR COMMIT OUT [TRANSISTOR_TRIM_DIR RUN_NAME]
 
 RUN_DIR is the trim_model bench's folder of the run (one tt_sample_N
 folder a part, each with its command.log). With TRANSISTOR_TRIM_DIR,
-the trim bench's folder of a sign-off run, the record also compares
-the codes picked on the model with those picked on transistors for the
-parts that both runs drew.
+the trim bench's folder of a sign-off run that RUN_NAME names, the
+record also compares the codes picked on the model with those picked on
+transistors for the parts that both runs drew.
 """
 
 import math
@@ -66,7 +66,7 @@ def summary(values):
             f"sigma {statistics.stdev(values):.3f})")
 
 
-def render(model, commit, transistors=None):
+def render(model, commit, transistors=None, transistor_run="a sign-off run"):
     errors = [v["trim_error_pct"] for v in model.values()]
     untrimmed = [v["untrimmed_error_pct"] for v in model.values()]
     tcs = [v["tc_ppm"] for v in model.values()]
@@ -118,7 +118,8 @@ def render(model, commit, transistors=None):
             "2. Codes on the model and on transistors",
             "----------------------------------------",
             "",
-            f"Of the {len(shared)} parts that the sign-off's trim bench also drew,",
+            f"Of the {len(shared)} parts that the trim bench of {transistor_run}",
+            "also drew (the same mismatch seeds, on the extracted leaves),",
             f"{len(shared) - len(differ)} pick the same code on the model as on",
             "transistors."
             + ("" if not differ else " The table below lists those that differ."),
@@ -155,13 +156,15 @@ def render(model, commit, transistors=None):
 
 
 def main(argv):
-    if len(argv) not in (4, 5):
+    if len(argv) not in (4, 6):
         print(__doc__.splitlines()[2], file=sys.stderr)
         return 2
     try:
         model = read_samples(argv[1], FIGURES)
-        transistors = read_samples(argv[4], ("trim_code",)) if len(argv) == 5 else None
-        text = render(model, argv[2], transistors)
+        if len(argv) == 6:
+            text = render(model, argv[2], read_samples(argv[4], ("trim_code",)), argv[5])
+        else:
+            text = render(model, argv[2])
     except (RecordError, OSError) as failure:
         print(f"trim_model_doc.py: {failure}", file=sys.stderr)
         return 1

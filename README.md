@@ -20,8 +20,10 @@ entered by a serial key, reads the core's nodes for production trim.
 The core (start-up, mirror, PTAT stack, CTAT device and filter) is drawn
 in Magic (doc/layout.png, made from the built GDS by `make pictures`),
 and every bench simulates its extracted leaves. The mux, buffer and test
-logic stay schematic. The behavioural model, the logic's own sign-off and
-the datasheet follow (section 5).
+logic stay schematic. A Verilog-A model of the output (model/vref.va)
+takes its parameters from block runs at each corner, and the trim
+procedure runs on it as on transistors. doc/datasheet.rst is the
+macro's datasheet.
 
 ## 1. Block diagram
 
@@ -160,7 +162,9 @@ are too long for CI.
 | `make sim BENCH=line CORNER=tt` | one bench at one corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst |
 | `make mismatch` | the tc bench over 30 mismatch samples at tt, on the extracted leaves |
+| `make trim-model` | the trim procedure on the model for 300 mismatch parts at tt, written to doc/trim_model.rst |
 | `make pictures` | doc/layout.png from the built GDS (needs the klayout Python module, $PYTHON_EXE) |
+| `make plots` | the datasheet's curves in doc/plots from the run folders of a sign-off run (PLOT_SPEC, PLOT_RUN) |
 | `make flow` | the test logic through the stock OpenROAD flow on sky130hd (build/flow), printing the route violations and the worst setup and hold slack over the slow and fast Liberty corners |
 
 `.ci/run` installs the Python packages, builds, runs `make test` and

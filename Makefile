@@ -53,7 +53,7 @@ pictures: build/layout/vref_core.gds scripts/layout_png.py
 
 # the datasheet's curves, from the run folders of a sign-off run
 PLOT_SPEC ?= build/signoff/vref/spec
-PLOT_RUN  ?= commit $(shell git rev-parse --short HEAD)
+PLOT_RUN  ?= sign-off run at commit $(shell git rev-parse --short HEAD)
 
 plots:
 	$(PYTHON) scripts/datasheet_plots.py $(PLOT_SPEC) "$(PLOT_RUN)" doc/plots

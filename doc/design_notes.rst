@@ -243,7 +243,7 @@ cannot keep an overshoot of vref_raw.
   is 0.33 nA or less at the three corners (extracted).
 
 15. Start-up time with the enlarged current setter
-=================================================
+==================================================
 
 The current setter was enlarged to bring the supply current's spread
 over mismatch down (note 16). With it the core takes 166 us at slow_cold

@@ -73,7 +73,7 @@ def read_trim_points(path):
 
 
 def footnote(figure, run):
-    figure.text(0.01, 0.01, f"extracted leaves, sign-off run of {run}", fontsize=7, color="0.4")
+    figure.text(0.01, 0.01, f"extracted leaves, {run}", fontsize=7, color="0.4")
 
 
 def save(figure, out_dir, name):

@@ -79,12 +79,14 @@ replica, 11 no change) and bit 3 leaves test mode.
 ## 3. Results at the corners
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of
-commit 576ed56 (both sign-off configurations). The drawn core's leaves
+commit 0266793 (both sign-off configurations). The drawn core's leaves
 (start-up, mirror, PTAT stack, CTAT device, filter) are simulated from
 their extracted layouts, and the core's wiring, the mux, the buffer and the
 test logic from their schematics. The last column says which. The corners
 are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C) and fast_hot (ff,
 1.98 V, 70 C). Rows marked open are missed and listed in signoff/pending.
+doc/datasheet.rst gives the same figures as a datasheet, with the curves
+drawn from the same run.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
@@ -102,6 +104,11 @@ are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C) and fast_hot (ff,
 | function_typical, function | errors in the whole-macro run | 0 | 1 (open) | 2 (open) | 3 (open) | extracted leaves, schematic rest |
 | startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 155.9, 0 (open) | 166.4, 0 (open) | 138.4, 0 (open) | extracted leaves |
 | startup_static | start-up current once running | at most 1 nA | 0.11 | 0.15 | 0.33 | extracted leaves |
+| model | gap between the model's VREF and the extracted core's, 0 to 70 C | at most 1.5 mV | 0.29 | 0.44 | 0.22 | model against extracted leaves |
+| logic_bench | failed checks of the logic's self-checking bench | 0 | 0 | | | RTL in Icarus |
+| logic_reset | outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
+| flow_route | route violations, stock OpenROAD flow | 0 | 0 | | | routed logic |
+| flow_setup, flow_hold | worst slack, slow and fast Liberty, 5 % derate | at least 0 ns | 15.81, 0.195 | | | routed logic |
 | buffer_stability | buffer phase margin into 10 pF | at least 60 deg | 67.3 | 69.9 | 63.8 | schematic |
 | bias_ratio (own) | leg A current, 70 C against 0 C | 1.0 to 1.2 | 1.154 | 1.175 | 1.145 | extracted leaves |
 | bias_current (own) | leg A current | 9.69 to 14.53 nA at tt | 10.06 | | | extracted leaves |
@@ -129,6 +136,16 @@ extracted core sits 1.9 % lower. The procedure picked codes 16 to 23,
 and every sample ends within -0.50 % to +0.57 % of the target (sigma
 0.24 %). The supply current of the 30 samples lies from 138.4 to
 225.0 nA (mean 186.2 nA, sigma 19.1 nA).
+
+On the model, `make trim-model` at commit 84d98dc trimmed 300 mismatch
+parts at tt (doc/trim_model.rst), each with its parameters fitted to its
+own block runs on the extracted leaves. They end from -0.51 % to
++0.45 % of the target (sigma 0.19 %) with codes 15 to 23, and the
+model's TC after trim lies from 32.7 to 117.1 ppm/C. Of the 30 samples
+that CI draws, 29 pick the same code on the model as on transistors
+(compared with the trim bench of the CI run of commit 79d8eb9, whose
+codes are those of this run). Sample 23 picks code 19 on the model and
+20 on transistors.
 
 The TC after trim over the same 30 samples comes from `make mismatch`
 at commit 2b01599, on the extracted leaves with the schematic mux and
@@ -175,25 +192,29 @@ prints signoff/pending.
 
 The table below gives each bench's runs and CPU-minutes in the same CI
 run, from the times of its run folders (every ngspice run is one
-thread). The whole of `.ci/run` took 21.0 minutes on 8 cores, of which
-the vref configuration's spec check took 18.2 minutes, its fault check
-1.1 minutes and vref_core's checks 2.1 minutes. The system bench's runs may take up to 60 minutes
-each.
+thread). The whole of `.ci/run` took 26.6 minutes on 8 cores. The vref
+configuration's spec check reported 1,251 s and its fault check 232 s
+(the stack fault reruns the tc bench at the three corners), and
+vref_core's checks about 2 minutes. The system bench's runs may take up
+to 60 minutes each.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| system | 3 | 36.7 |
-| trim | 30 | 26.4 |
-| idd | 31 | 17.0 |
-| trim_range | 3 | 14.5 |
-| startup | 9 | 7.7 |
-| bias | 3 | 6.7 |
-| tc | 3 | 6.5 |
-| brownout | 6 | 4.3 |
-| settle | 6 | 3.9 |
-| psrr | 3 | 3.2 |
-| line | 3 | 1.8 |
-| loop | 3 | 1.6 |
+| system | 3 | 39.5 |
+| trim | 30 | 28.1 |
+| idd | 31 | 17.9 |
+| trim_range | 3 | 15.8 |
+| startup | 9 | 8.4 |
+| bias | 3 | 7.1 |
+| model | 3 | 6.6 |
+| tc | 3 | 6.0 |
+| brownout | 6 | 4.5 |
+| settle | 6 | 4.0 |
+| psrr | 3 | 3.3 |
+| loop | 3 | 1.9 |
+| line | 3 | 1.6 |
+| flow | 1 | 1.4 |
+| logic | 1 | 0.5 |
 | buffer | 3 | 0.1 |
 
 ## 5. Open items
@@ -229,6 +250,10 @@ is not built yet, each with its reason and figure.
 
 ## 6. Documents
 
+- doc/datasheet.rst: the macro's datasheet, with the curves in doc/plots
+  (`make plots`).
+- doc/trim_model.rst: the trim of 300 mismatch parts on the model
+  (`make trim-model`).
 - doc/design_review.rst: the review findings and what covers each.
 - doc/design_notes.rst: design failures met so far, with cause and fix.
 - doc/crossings.rst: every figure of the last `make crossings` run.

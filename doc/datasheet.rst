@@ -25,6 +25,10 @@ The core (start-up, mirror, PTAT stack, CTAT device and filter) is drawn
 in Magic. The mux, buffer and test logic are delivered as schematics and
 RTL.
 
+Unless a figure names another run, every figure in this datasheet comes
+from one run of the project's CI in a fresh clone of commit 0266793, and
+every curve is drawn from that run's folders by scripts/datasheet_plots.py.
+
 2. Pins
 =======
 

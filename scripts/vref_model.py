@@ -247,13 +247,13 @@ def model_deck(title, params, code, mode, vdd, control):
     if not os.path.isfile(osdi):
         raise TrimError(f"no compiled model at {OSDI}; run make model")
     return (f"* {title}\n" + model_circuit(params, code, mode, vdd)
-            + f".control\npre_osdi {osdi}\nset num_threads=1\n" + control
+            + f".control\npre_osdi {osdi}\n" + control
             + "\n.endc\n.end\n")
 
 
 def model_sweep(params, code, vdd, workdir, name):
     deck = model_deck("suwa-vref model sweep", params, code, 0, vdd,
-                      f"dc temp 0 70 5\nwrdata {name}.txt v(vref)")
+                      f"set num_threads=1\ndc temp 0 70 5\nwrdata {name}.txt v(vref)")
     vref_trim.run_ngspice(deck, name, workdir)
     return vref_trim.read_sweep(os.path.join(workdir, name + ".txt"))
 
@@ -266,17 +266,9 @@ class ModelPart(vref_trim.Part):
         self.params, self.vdd = params, vdd
 
     def deck(self, reads):
-        modes = {"testread": (1, "test_out"), "normread": (0, "vref")}
-        lines = ["option temp=27"]
-        for index, (tag, code) in enumerate(reads):
-            mode, node = modes[tag]
-            if index:
-                lines += [f"alterparam code={code}", f"alterparam mode={mode}",
-                          "reset", "option temp=27"]
-            lines += ["op", f'echo "{tag} {code} $&v({node}) $&v(vref)"']
-        first_code, first_mode = reads[0][1], modes[reads[0][0]][0]
-        return model_deck("suwa-vref model readings", self.params, first_code,
-                          first_mode, self.vdd, "\n".join(lines))
+        control, code, mode = vref_trim.reading_control(reads, second="vref")
+        return model_deck("suwa-vref model readings", self.params, code, mode,
+                          self.vdd, control)
 
 
 # ----------------------------------------------------------------------
@@ -317,12 +309,9 @@ def main(argv):
         print("usage: vref_model.py check|trim", file=sys.stderr)
         return 2
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as missing:
-        print(f"vref_model.py: {missing} is not set", file=sys.stderr)
+        header, netlist, workdir, vdd = vref_trim.signoff_environment()
+    except TrimError as failure:
+        print(f"vref_model.py: {failure}", file=sys.stderr)
         return 2
     try:
         modes[argv[1]](header, netlist, workdir, vdd)

@@ -200,28 +200,43 @@ def deck_head(header, netlist, title):
             f".include {core}\n.option gmin=1e-15 reltol=1e-4\n")
 
 
-def reading_deck(header, netlist, reads):
-    """Operating points at 27 C, one for each (tag, code) in reads.
+READ_MODES = {"testread": (1, "test_out"), "normread": (0, "vref")}
 
-    Tag testread is test mode (test_out and vref_raw), normread normal
-    mode (vref and vref_raw). The first point's code and mode are the
-    deck's parameters; each later one re-loads the circuit with its own
-    and sets 27 C again, because the reset brings back the header's
-    corner temperature.
+
+def reading_control(reads, second="vref_raw"):
+    """Control lines of one operating point at 27 C for each (tag, code).
+
+    Tag testread is test mode (test_out), normread normal mode (vref);
+    each line also prints the node second. The first point's code and
+    mode are the deck's parameters, so they are returned too; each later
+    point re-loads the circuit with its own and sets 27 C again, because
+    the reset brings back the header's corner temperature.
     """
-    modes = {"testread": (1, "test_out"), "normread": (0, "vref")}
     lines = ["set num_threads=1", "option temp=27"]
     for index, (tag, code) in enumerate(reads):
-        mode, node = modes[tag]
+        mode, node = READ_MODES[tag]
         if index:
             lines += [f"alterparam code={code}", f"alterparam mode={mode}", "reset",
                       "option temp=27"]
-        lines += ["op", f'echo "{tag} {code} $&v({node}) $&v(vref_raw)"']
-    first_code = reads[0][1]
-    first_mode = modes[reads[0][0]][0]
+        lines += ["op", f'echo "{tag} {code} $&v({node}) $&v({second})"']
+    return "\n".join(lines), reads[0][1], READ_MODES[reads[0][0]][0]
+
+
+def reading_deck(header, netlist, reads):
+    """Readings of the core, mux and buffer; vref_raw is the second value."""
+    control, code, mode = reading_control(reads)
     return (deck_head(header, netlist, "suwa-vref trim readings")
-            + bench_circuit(first_code, first_mode)
-            + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+            + bench_circuit(code, mode)
+            + ".control\n" + control + "\n.endc\n.end\n")
+
+
+def signoff_environment():
+    """Header, netlist, run folder and supply that sign-off gives a command."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as missing:
+        raise TrimError(f"{missing} is not set") from None
 
 
 def sweep_deck(header, netlist, code):
@@ -325,11 +340,9 @@ def main(argv):
         print("usage: vref_trim.py trim|tc", file=sys.stderr)
         return 2
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"vref_trim.py: {missing} is not set", file=sys.stderr)
+        header, netlist, workdir, _ = signoff_environment()
+    except TrimError as failure:
+        print(f"vref_trim.py: {failure}", file=sys.stderr)
         return 2
     try:
         target = read_target()

@@ -70,8 +70,14 @@ flow:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, as CI runs them; a failed run fails the target
+# once the others have run
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=$$?; \
+	done; exit $$status
 
 # one bench at one corner, for example: make sim BENCH=line CORNER=tt
 sim: all

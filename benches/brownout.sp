@@ -2,22 +2,28 @@
 * ----------------------------------------------------------------------
 * brownout.sp    Settling of VREF without fast_settle
 * ----------------------------------------------------------------------
-* The supply rises at 1.8 V per ramp to the corner supply and stays there
-* for 400 us. It then falls to 0 V in 10 us, stays there 200 us while the
-* filter capacitor keeps its charge, and rises again at 1.8 V per ramp.
+* The supply rises at 1.8 V per ramp to the corner supply, pausing for
+* the parameter pause at 1.0 V, and stays there for 400 us. It then
+* falls to 0 V in 10 us, stays there 200 us while the filter capacitor
+* keeps its charge, and rises again the same way.
 * fast_settle stays low, so only the start-up's own hold switch can bring
 * vref to vref_raw. Times are counted from the moment the source passes
 * 1.6 V, from the source's own parameters. The sign-off run sets the
-* parameter ramp for each case.
+* parameters ramp and pause for each case.
 
 .include spice/vref_core.sp
 .option gmin=1e-15 reltol=1e-4
+.param pause=0
+.param tp={pause+1n}
+.param t1={ramp/1.8}
+.param ttop={ramp*vdd/1.8+tp}
 
 * ---------------------------------------------------------------------
 * Supply with brown-out, core at code 16 with fast_settle low
 * ---------------------------------------------------------------------
-vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd} {ramp*vdd/1.8+400u} {vdd}
-+ {ramp*vdd/1.8+410u} 0 {ramp*vdd/1.8+610u} 0 {2*ramp*vdd/1.8+610u} {vdd})
+vsup  vs  0 pwl(0 0 {t1} 1.0 {t1+tp} 1.0 {ttop} {vdd} {ttop+400u} {vdd}
++ {ttop+410u} 0 {ttop+610u} 0 {ttop+610u+t1} 1.0 {ttop+610u+t1+tp} 1.0
++ {2*ttop+610u} {vdd})
 rsup  vs  vdd 10
 rfs   0   settle 1k
 xdut vdd 0 vref vref_raw vptat settle vdd 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -27,11 +33,12 @@ xload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps
 * source parameters as node voltages for the control script
 vpramp pramp 0 {ramp}
 vpvdd  pvdd  0 {vdd}
+vptp   ptp   0 {tp}
 
 .control
 set num_threads=1
 op
-let t_end = 2*v(pramp)*v(pvdd)/1.8+1010e-6
+let t_end = 2*(v(pramp)*v(pvdd)/1.8+v(ptp))+1010e-6
 tran 0.2u $&t_end 0 1u
 
 * time origins
@@ -41,9 +48,10 @@ let v_cross = 1.6
 if vdd_v < 1.6
   let v_cross = vdd_v
 end
-let t_top = ramp_s*vdd_v/1.8
-let t0 = ramp_s*v_cross/1.8
-let t0_brown = t_top+610e-6+ramp_s*v_cross/1.8
+let tp_s = v(ptp)[0]
+let t_top = ramp_s*vdd_v/1.8+tp_s
+let t0 = ramp_s*v_cross/1.8+tp_s
+let t0_brown = t_top+610e-6+t0
 let n = length(time)
 
 * cold power-up: last time outside 1 % of vref_raw before the brown-out,
@@ -84,6 +92,20 @@ if settle_brown_us < 0
   let settle_brown_us = 0
 end
 
+* overshoot: VREF's largest excess over its final value once the supply
+* has passed 1.6 V, power-up against the value before the brown-out
+meas tran vmax_cold max v(vref) from=$&t0 to=$&t_top+400e-6
+meas tran vmax_brown max v(vref) from=$&t0_brown
+let over_cold_pct = (vmax_cold-vpre)/vpre*100
+let over_brown_pct = (vmax_brown-vfin)/vfin*100
+let overshoot_pct = over_cold_pct
+if over_brown_pct > overshoot_pct
+  let overshoot_pct = over_brown_pct
+end
+if overshoot_pct < 0
+  let overshoot_pct = 0
+end
+
 * row figure: the worse of the two
 let settle_us = settle_cold_us
 if settle_brown_us > settle_us
@@ -101,6 +123,9 @@ echo "settle_brown_us = $&settle_brown_us"
 echo "cold_mv = $&cold_mv"
 echo "final_mv = $&final_mv"
 echo "raw_mv = $&raw_mv"
+echo "over_cold_pct = $&over_cold_pct"
+echo "over_brown_pct = $&over_brown_pct"
+echo "overshoot_pct = $&overshoot_pct"
 echo "settle_us = $&settle_us"
 .endc
 .end

@@ -81,6 +81,20 @@ if settle_brown_us < 0
   let settle_brown_us = 0
 end
 
+* overshoot: VREF's largest excess over its final value once the supply
+* has passed 1.6 V, power-up against the value before the brown-out
+meas tran vmax_cold max v(vref) from=$&t0 to=$&t_top+400e-6
+meas tran vmax_brown max v(vref) from=$&t0_brown
+let over_cold_pct = (vmax_cold-vpre)/vpre*100
+let over_brown_pct = (vmax_brown-vfin)/vfin*100
+let overshoot_pct = over_cold_pct
+if over_brown_pct > overshoot_pct
+  let overshoot_pct = over_brown_pct
+end
+if overshoot_pct < 0
+  let overshoot_pct = 0
+end
+
 * row figure: the worse of the two
 let settle_us = settle_cold_us
 if settle_brown_us > settle_us
@@ -90,6 +104,9 @@ let final_mv = vfin*1000
 echo "settle_cold_us = $&settle_cold_us"
 echo "settle_brown_us = $&settle_brown_us"
 echo "final_mv = $&final_mv"
+echo "over_cold_pct = $&over_cold_pct"
+echo "over_brown_pct = $&over_brown_pct"
+echo "overshoot_pct = $&overshoot_pct"
 echo "settle_us = $&settle_us"
 .endc
 .end

@@ -3,7 +3,7 @@
 * system.sp    Power-up, test entry, three readings, exit, wrong key
 * ----------------------------------------------------------------------
 * Sequence (test_clk 1 MHz, data set half a period before each rising
-* edge, both through 1 kOhm with 5 ns edges):
+* edge, both through 1 kOhm with 1 ns edges):
 *   0 to 10 us        supply ramp, fast_settle held, reset until 20 us
 *   250 us            fast_settle released
 *   300 to 316 us     key 16'hC6A5, most significant bit first
@@ -24,55 +24,55 @@
 * ---------------------------------------------------------------------
 vsup  vs  0 pwl(0 0 10u {vdd})
 rsup  vs  vdd 10
-vrst  rsts 0 pwl(0 0 20u 0 20.005u {vdd})
-vfs   fss  0 pwl(0 0 10u {vdd} 250u {vdd} 250.005u 0)
+vrst  rsts 0 pwl(0 0 20u 0 20.001u {vdd})
+vfs   fss  0 pwl(0 0 10u {vdd} 250u {vdd} 250.001u 0)
 vt4   t4s  0 pwl(0 0 10u {vdd})
-vclk  clks 0 pwl(0.000u 0 300.500u 0 300.505u {vdd} 301.000u {vdd}
-+ 301.005u 0 301.500u 0 301.505u {vdd} 302.000u {vdd} 302.005u 0 302.500u 0
-+ 302.505u {vdd} 303.000u {vdd} 303.005u 0 303.500u 0 303.505u {vdd}
-+ 304.000u {vdd} 304.005u 0 304.500u 0 304.505u {vdd} 305.000u {vdd}
-+ 305.005u 0 305.500u 0 305.505u {vdd} 306.000u {vdd} 306.005u 0 306.500u 0
-+ 306.505u {vdd} 307.000u {vdd} 307.005u 0 307.500u 0 307.505u {vdd}
-+ 308.000u {vdd} 308.005u 0 308.500u 0 308.505u {vdd} 309.000u {vdd}
-+ 309.005u 0 309.500u 0 309.505u {vdd} 310.000u {vdd} 310.005u 0 310.500u 0
-+ 310.505u {vdd} 311.000u {vdd} 311.005u 0 311.500u 0 311.505u {vdd}
-+ 312.000u {vdd} 312.005u 0 312.500u 0 312.505u {vdd} 313.000u {vdd}
-+ 313.005u 0 313.500u 0 313.505u {vdd} 314.000u {vdd} 314.005u 0 314.500u 0
-+ 314.505u {vdd} 315.000u {vdd} 315.005u 0 315.500u 0 315.505u {vdd}
-+ 316.000u {vdd} 316.005u 0 580.500u 0 580.505u {vdd} 581.000u {vdd}
-+ 581.005u 0 581.500u 0 581.505u {vdd} 582.000u {vdd} 582.005u 0 582.500u 0
-+ 582.505u {vdd} 583.000u {vdd} 583.005u 0 583.500u 0 583.505u {vdd}
-+ 584.000u {vdd} 584.005u 0 840.500u 0 840.505u {vdd} 841.000u {vdd}
-+ 841.005u 0 841.500u 0 841.505u {vdd} 842.000u {vdd} 842.005u 0 842.500u 0
-+ 842.505u {vdd} 843.000u {vdd} 843.005u 0 843.500u 0 843.505u {vdd}
-+ 844.000u {vdd} 844.005u 0 1100.500u 0 1100.505u {vdd} 1101.000u {vdd}
-+ 1101.005u 0 1101.500u 0 1101.505u {vdd} 1102.000u {vdd} 1102.005u 0
-+ 1102.500u 0 1102.505u {vdd} 1103.000u {vdd} 1103.005u 0 1103.500u 0
-+ 1103.505u {vdd} 1104.000u {vdd} 1104.005u 0 1350.500u 0 1350.505u {vdd}
-+ 1351.000u {vdd} 1351.005u 0 1351.500u 0 1351.505u {vdd} 1352.000u {vdd}
-+ 1352.005u 0 1352.500u 0 1352.505u {vdd} 1353.000u {vdd} 1353.005u 0
-+ 1353.500u 0 1353.505u {vdd} 1354.000u {vdd} 1354.005u 0 1354.500u 0
-+ 1354.505u {vdd} 1355.000u {vdd} 1355.005u 0 1355.500u 0 1355.505u {vdd}
-+ 1356.000u {vdd} 1356.005u 0 1356.500u 0 1356.505u {vdd} 1357.000u {vdd}
-+ 1357.005u 0 1357.500u 0 1357.505u {vdd} 1358.000u {vdd} 1358.005u 0
-+ 1358.500u 0 1358.505u {vdd} 1359.000u {vdd} 1359.005u 0 1359.500u 0
-+ 1359.505u {vdd} 1360.000u {vdd} 1360.005u 0 1360.500u 0 1360.505u {vdd}
-+ 1361.000u {vdd} 1361.005u 0 1361.500u 0 1361.505u {vdd} 1362.000u {vdd}
-+ 1362.005u 0 1362.500u 0 1362.505u {vdd} 1363.000u {vdd} 1363.005u 0
-+ 1363.500u 0 1363.505u {vdd} 1364.000u {vdd} 1364.005u 0 1364.500u 0
-+ 1364.505u {vdd} 1365.000u {vdd} 1365.005u 0 1365.500u 0 1365.505u {vdd}
-+ 1366.000u {vdd} 1366.005u 0)
-vdat  dats 0 pwl(0.000u 0 300.000u 0 300.005u {vdd} 302.000u {vdd}
-+ 302.005u 0 305.000u 0 305.005u {vdd} 307.000u {vdd} 307.005u 0 308.000u 0
-+ 308.005u {vdd} 309.000u {vdd} 309.005u 0 310.000u 0 310.005u {vdd}
-+ 311.000u {vdd} 311.005u 0 313.000u 0 313.005u {vdd} 314.000u {vdd}
-+ 314.005u 0 315.000u 0 315.005u {vdd} 316.250u {vdd} 316.255u 0 583.000u 0
-+ 583.005u {vdd} 584.250u {vdd} 584.255u 0 842.000u 0 842.005u {vdd}
-+ 843.000u {vdd} 843.005u 0 1100.000u 0 1100.005u {vdd} 1101.000u {vdd}
-+ 1101.005u 0 1353.000u 0 1353.005u {vdd} 1354.000u {vdd} 1354.005u 0
-+ 1356.000u 0 1356.005u {vdd} 1357.000u {vdd} 1357.005u 0 1360.000u 0
-+ 1360.005u {vdd} 1362.000u {vdd} 1362.005u 0 1363.000u 0 1363.005u {vdd}
-+ 1364.000u {vdd} 1364.005u 0)
+vclk  clks 0 pwl(0.000u 0 300.500u 0 300.501u {vdd} 301.000u {vdd}
++ 301.001u 0 301.500u 0 301.501u {vdd} 302.000u {vdd} 302.001u 0 302.500u 0
++ 302.501u {vdd} 303.000u {vdd} 303.001u 0 303.500u 0 303.501u {vdd}
++ 304.000u {vdd} 304.001u 0 304.500u 0 304.501u {vdd} 305.000u {vdd}
++ 305.001u 0 305.500u 0 305.501u {vdd} 306.000u {vdd} 306.001u 0 306.500u 0
++ 306.501u {vdd} 307.000u {vdd} 307.001u 0 307.500u 0 307.501u {vdd}
++ 308.000u {vdd} 308.001u 0 308.500u 0 308.501u {vdd} 309.000u {vdd}
++ 309.001u 0 309.500u 0 309.501u {vdd} 310.000u {vdd} 310.001u 0 310.500u 0
++ 310.501u {vdd} 311.000u {vdd} 311.001u 0 311.500u 0 311.501u {vdd}
++ 312.000u {vdd} 312.001u 0 312.500u 0 312.501u {vdd} 313.000u {vdd}
++ 313.001u 0 313.500u 0 313.501u {vdd} 314.000u {vdd} 314.001u 0 314.500u 0
++ 314.501u {vdd} 315.000u {vdd} 315.001u 0 315.500u 0 315.501u {vdd}
++ 316.000u {vdd} 316.001u 0 580.500u 0 580.501u {vdd} 581.000u {vdd}
++ 581.001u 0 581.500u 0 581.501u {vdd} 582.000u {vdd} 582.001u 0 582.500u 0
++ 582.501u {vdd} 583.000u {vdd} 583.001u 0 583.500u 0 583.501u {vdd}
++ 584.000u {vdd} 584.001u 0 840.500u 0 840.501u {vdd} 841.000u {vdd}
++ 841.001u 0 841.500u 0 841.501u {vdd} 842.000u {vdd} 842.001u 0 842.500u 0
++ 842.501u {vdd} 843.000u {vdd} 843.001u 0 843.500u 0 843.501u {vdd}
++ 844.000u {vdd} 844.001u 0 1100.500u 0 1100.501u {vdd} 1101.000u {vdd}
++ 1101.001u 0 1101.500u 0 1101.501u {vdd} 1102.000u {vdd} 1102.001u 0
++ 1102.500u 0 1102.501u {vdd} 1103.000u {vdd} 1103.001u 0 1103.500u 0
++ 1103.501u {vdd} 1104.000u {vdd} 1104.001u 0 1350.500u 0 1350.501u {vdd}
++ 1351.000u {vdd} 1351.001u 0 1351.500u 0 1351.501u {vdd} 1352.000u {vdd}
++ 1352.001u 0 1352.500u 0 1352.501u {vdd} 1353.000u {vdd} 1353.001u 0
++ 1353.500u 0 1353.501u {vdd} 1354.000u {vdd} 1354.001u 0 1354.500u 0
++ 1354.501u {vdd} 1355.000u {vdd} 1355.001u 0 1355.500u 0 1355.501u {vdd}
++ 1356.000u {vdd} 1356.001u 0 1356.500u 0 1356.501u {vdd} 1357.000u {vdd}
++ 1357.001u 0 1357.500u 0 1357.501u {vdd} 1358.000u {vdd} 1358.001u 0
++ 1358.500u 0 1358.501u {vdd} 1359.000u {vdd} 1359.001u 0 1359.500u 0
++ 1359.501u {vdd} 1360.000u {vdd} 1360.001u 0 1360.500u 0 1360.501u {vdd}
++ 1361.000u {vdd} 1361.001u 0 1361.500u 0 1361.501u {vdd} 1362.000u {vdd}
++ 1362.001u 0 1362.500u 0 1362.501u {vdd} 1363.000u {vdd} 1363.001u 0
++ 1363.500u 0 1363.501u {vdd} 1364.000u {vdd} 1364.001u 0 1364.500u 0
++ 1364.501u {vdd} 1365.000u {vdd} 1365.001u 0 1365.500u 0 1365.501u {vdd}
++ 1366.000u {vdd} 1366.001u 0)
+vdat  dats 0 pwl(0.000u 0 300.000u 0 300.001u {vdd} 302.000u {vdd}
++ 302.001u 0 305.000u 0 305.001u {vdd} 307.000u {vdd} 307.001u 0 308.000u 0
++ 308.001u {vdd} 309.000u {vdd} 309.001u 0 310.000u 0 310.001u {vdd}
++ 311.000u {vdd} 311.001u 0 313.000u 0 313.001u {vdd} 314.000u {vdd}
++ 314.001u 0 315.000u 0 315.001u {vdd} 316.250u {vdd} 316.251u 0 583.000u 0
++ 583.001u {vdd} 584.250u {vdd} 584.251u 0 842.000u 0 842.001u {vdd}
++ 843.000u {vdd} 843.001u 0 1100.000u 0 1100.001u {vdd} 1101.000u {vdd}
++ 1101.001u 0 1353.000u 0 1353.001u {vdd} 1354.000u {vdd} 1354.001u 0
++ 1356.000u 0 1356.001u {vdd} 1357.000u {vdd} 1357.001u 0 1360.000u 0
++ 1360.001u {vdd} 1362.000u {vdd} 1362.001u 0 1363.000u 0 1363.001u {vdd}
++ 1364.000u {vdd} 1364.001u 0)
 rrst  rsts rst_n 1k
 rfs   fss  fast_settle 1k
 rt4   t4s  trim4 1k

@@ -3,7 +3,8 @@ suwa-vref design notes
 ==========================
 
 Each note records a design failure met while building the first cut at
-typical (notes 1 to 11) and while closing the corners (notes 12 on), with
+typical (notes 1 to 11), while closing the corners (notes 12 to 20) and
+while replacing the current setter and the start-up (notes 21 on), with
 its cause and its fix. Figures are from schematic
 simulations with the kit's models (sky130A, combined library).
 
@@ -373,12 +374,117 @@ procedure fails when its log shows an analysis at any other temperature.
 20. Input edges of the test logic
 =================================
 
-The test logic's inputs arrive through about 1 kOhm with 5 ns edges,
-and the routed block's timing in the stock OpenROAD flow reports a
+The test logic's inputs arrived through about 1 kOhm with 5 ns edges,
+and the routed block's timing in the stock OpenROAD flow reported a
 max-transition violation on every input pin, because sky130_fd_sc_hd's
 Liberty allows 1.5 ns. Standard cells cannot sharpen an edge before the
-first cell that sees it. The synthesis for the analog runs puts one
-clock buffer after test_clk for the same reason, and the whole-macro run
-clocks the logic through it at every corner. The flow rows judge
-route violations and slack only, so the slew report stays open and is
-listed in the README.
+first cell that sees it.
+
+Fix: the pins' input transition is 1 ns, stated in the datasheet and set
+in the SDC, and the whole-macro run drives its inputs with 1 ns edges.
+The flow script prints the routed block's slew, capacitance and fanout
+violations (the SDC sets a fanout limit of 10, since the Liberty has
+none), and rows hold each at 0. The synthesis for the analog runs keeps
+its clock buffer after test_clk.
+
+21. Loop gain of the current setter
+===================================
+
+The drawn core relaxed after injection with a time constant of 40 to
+90 us, because the current setter's loop gain was 0.76 to 0.78 (design
+review, DR20). The probes and attempts below ran on the schematic
+leaves with a 0.2 nA step drawn from gp (loop gain T and relaxation
+time constant at tt unless stated).
+
+- Triode stack m3 as nfet_01v8_lvt: T = 0.70, but the leg current fell
+  from 0 to 70 C (ratio 0.96).
+- m2 at 32 units (VX about 118 mV): T = 0.72.
+- Probe: m3's gate held by a source at its operating point: T = 0.45,
+  11 us. The current's path into m3's conductance through h was the
+  cause, as the analysis in vref_mirror.sp gives.
+- m4 returned into vptat, so that h carries the PTAT voltage: T = 0.53,
+  12.5 us at all corners, but it tied the setter to the stack. At power-up
+  vptat ran to the supply before the follower caught up, pulled h and the
+  current up with it, and vref_raw sat at 1.8 V for 20 us.
+- m4 returned into x3 (adopted): T = 0.31 to 0.43, 9 to 11 us, since m3's
+  overdrive then holds VX and a threshold gap that do not follow the
+  current.
+
+With legs R, N and H reduced to single 1/8 um units, 30 mismatch samples
+at tt spread the supply current from 173 to 313 nA (two above 300 nA).
+Four units each, two in parallel twice in series, give 197 to 274 nA and
+keep the unit's current. The leg current's rise from 0 to 70 C was then
+1.17 to 1.20, at the bias_ratio row's edge; an lvt half in m3 brings it
+to 1.07 to 1.10.
+
+22. Bounded injection
+=====================
+
+Pulling gp and vcas to vss drove leg A to 13 to 37 times its final
+current and VREF 45 to 78 % over its final value (DR21). Attempts,
+schematic:
+
+- The injectors gated by t directly, t clamped by a diode so that they
+  mirror the pull-up current: on a 1 ms ramp t reached only 0.31 V, the
+  injection was too weak and the core crept up 100 us after the ramp.
+- The dead-core chain feeding n1 instead of pulling gp: m2's cascode,
+  whose gate is h, stays off in a dead core, so nothing pulls gp, and the
+  chain drew 490 nA.
+- Injectors that mirror a local bias drawn only while injecting
+  (adopted). The mirror legs then carry a few units, and xsen, eight
+  times the first cut's, ends the injection below the final current.
+  The stronger limiter (0.42/1 um) raised the overshoot at fast_hot to
+  6.2 %; 0.42/2 um keeps it at 2.2 %.
+
+23. Follower slew during start-up
+=================================
+
+With the injection bounded, the rest of VREF's overshoot came from the
+stack's follower loop: when the filter has charged and leg C's current
+turns into vptat, the common gate g must rise, and the follower's gate a
+can climb the 3 pF compensation capacitors only with leg A's current.
+vptat ran 22 % high at slow_cold for about 100 us.
+
+- The second compensation capacitor from a to vptat instead of g: the
+  loop kept 49 deg or more, but the overshoot at tt rose to 16 %.
+- Three times the follower's bias: 27 to 32 deg of phase margin.
+- A pull-up on a while injecting (xia), so that g starts high: 2.9 % at
+  tt, still 22 % at slow_cold.
+- The follower's drain current sensed against about half its bias, with
+  a pull-up on a while it starves (adopted). A pull-up of unbounded
+  strength held g above its final value at slow_cold for 40 us after the
+  filter had charged, because a follower cut off by a high g looks
+  starved too; two mirror units switched into a cannot hold a against
+  the stack. Without xia the overshoot was 12 to 20 % again, so both
+  stay.
+
+The assist feeds net a through its own mirror port, so that the startup
+and bias benches read leg A's current alone.
+
+24. Filter hold on slow and paused ramps
+========================================
+
+The hold's count ran as soon as injection ended, often at a supply near
+0.9 V where the lvt switch could not pull vref up, so a 5 ms ramp left
+VREF 7.6 % low 400 us after the ramp (DR22), a ramp pausing at 1.0 V did
+the same (SR1), and a supply step re-closed the hold (SR2). Attempts,
+schematic:
+
+- The count's current source gated by a pfet whose gate is vref_raw: its
+  leakage at zero VSG still ran the count, and the hold opened at 1.0 V.
+- hd's capacitor returned to vdd: a supply step no longer re-closed the
+  hold, but a reset at a low supply left the capacitor too little charge
+  and the hold opened at 1.0 V again.
+- A supply check s that clears the count until vdd clears vref_raw by an
+  lvt threshold with loop current flowing, delayed by a capacitor, and
+  gating the hold (adopted). At fast_hot on a 5 ms ramp the core starts
+  without injection, and the check's inverters, built from plain pfets,
+  did not work below 0.8 V, so the count ran from power-up; lvt
+  pull-ups in those inverters, hd's capacitor back on vss and a plain
+  pfet in the hold's pull-up (so that a 0.38 V lag of hd does not turn
+  it on) fixed both.
+
+With the paused ramp the core runs at 1.0 V with vptat and vref_raw
+about 20 % high (the follower's gate cannot rise above the supply); the
+check keeps the hold open until the supply has risen and the delay has
+passed, so vref never follows that state.

@@ -232,18 +232,22 @@ samples, on the schematic. The table keeps each finding and what was done.
        after the supply passes 1.6 V VREF is 13.0 % low at slow_cold and
        3.5 % low at fast_hot.
      - medium
-     - None yet. The release of the hold should wait for the supply to
-       reach its range, or a supply rise should re-arm it.
-     - None yet. A paused-ramp case in the brownout bench would cover it.
+     - The hold waits for a supply check (vdd above vref_raw by an lvt
+       threshold, then a delay of tens of microseconds) before it closes
+       and counts (design notes, note 24).
+     - brownout bench with ramps of 10 us, 1 ms and 5 ms, each plain or
+       pausing 1 ms at 1.0 V, rows brownout_settle and brownout_overshoot
+       at every corner.
    * - SR2
      - A fast supply step while running re-closes the hold at fast_hot,
        so vref follows vref_raw's line transient: +13.8 mV for 1.6 to
        1.98 V in 1 us, and +3.1 mV (0.41 %) left after 1.6 to 1.8 V.
      - medium
-     - None yet. Only the injection should arm the hold, for example by
-       returning the hold capacitor to vdd.
-     - None yet. A supply-step case with a limit on VREF's move would
-       cover it.
+     - The hold's pull-up is a plain pfet_01v8, which hd's lag after a
+       0.38 V step does not turn on, and the supply check's node follows
+       vdd through its capacitor (note 24).
+     - supply_step bench, row supply_step (at most 0.38 %) at every
+       corner.
    * - SR3
      - Static current above 1 nA: 1.57 nA at ss, 70 C, 1.98 V during a
        long hold, and 1.31 nA in one fast_hot mismatch sample, 0.53 nA of
@@ -294,9 +298,77 @@ samples, on the schematic. The table keeps each finding and what was done.
        passes 1.6 V at slow_cold (10 us ramp), and 129 to 175 us after the
        0.6 V dip.
      - high, binding
-     - Three attempts recorded in note 15; the rows stay open in
-       signoff/pending with their best figures.
-     - startup and startup_dip rows at the three corners. The
-       whole-macro run (function_typical, function) also counts 1 to 3
-       errors on the extracted leaves, because the core still drifts after
-       the fast_settle release at 250 us.
+     - A new setter whose loop gain is 0.30 to 0.36 (m4 returned into
+       x3, legs R, N and H as mirror units), analysed in vref_mirror.sp
+       (note 21).
+     - bias bench rows setter_relax (at most 25 us; about 10 us on the
+       schematic) and bias_ratio; startup, startup_dip,
+       function_typical and function at every corner.
+   * - DR21
+     - Injection drove leg A to 13 to 37 times its final current and VREF
+       45 to 78 % above its final value after the supply passed 1.6 V.
+     - high
+     - Bounded injectors and a follower slew assist (notes 22 and 23).
+     - rows startup_overshoot (settle bench) and brownout_overshoot, at
+       most 5 %, every corner.
+   * - DR22
+     - A 3 or 5 ms supply ramp with fast_settle low left VREF 6 to 9.5 %
+       low 400 us after the ramp.
+     - high
+     - As SR1.
+     - brownout bench at 5 ms, plain and paused.
+   * - DR23
+     - The model was checked at code 16 only.
+     - high
+     - None yet; the model's fit over trim codes follows this change.
+     - None yet.
+   * - DR24
+     - Zero TC of the drawn core fell near code 24.
+     - medium
+     - None yet; the core's centring follows this change.
+     - tc bench at every corner; the centring is not done.
+
+6. Review of the new current setter and start-up
+=================================================
+
+The current setter, the bounded start-up, the supply-checked hold and the
+follower assist changed the architecture, so one reviewer who did not
+design them worked dips, steps, slow and paused ramps, the three corners
+and 14 mismatch draws of the settle case at slow_cold, on the schematic.
+The extracted layout and the crossings were not part of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - SR7
+     - A supply dip while the core runs (to 0.6 V at every corner, to
+       0.9 V at slow_cold, 50 us at the bottom): the mirror stays on at
+       the low supply with the stack off, vref_raw overshoots on the
+       return, the injection and the supply check do not re-arm, and the
+       pseudo-resistor copies the overshoot into VREF: 21 to 43 % high,
+       at slow_cold still 21 % after 1.3 ms. The design before this
+       change gave 56 to 67 % at tt in the same case.
+     - high
+     - None yet. The review proposes a supply-low reset of the check and
+       the count, and the pseudo-resistor off while the check fails.
+     - None yet; listed in signoff/pending. Dips under the overshoot rows
+       would cover it.
+   * - SR8
+     - Settle at slow_cold, 10 us ramp, over 14 mismatch draws: 169.8 to
+       231.9 us, two above 200 us, because the follower starves for up to
+       150 us after injection. A four times stronger assist did not help.
+     - medium
+     - None yet.
+     - None yet; listed in signoff/pending.
+   * - SR9
+     - The mirror's comments and the bias_current row's reason quoted
+       figures of earlier versions.
+     - low
+     - Restated from the bias bench runs of this change.
+     - vref_mirror.sp header; signoff/vref.toml.

@@ -15,17 +15,21 @@ set_clock_uncertainty 0.25 [get_clocks test_clk]
 # ----------------------------------------------------------------------
 # Pin conditions
 # ----------------------------------------------------------------------
-# Every input arrives through about 1 kOhm with 5 ns edges. Only the edge
-# is set on the ports, because set_drive would replace it with R*C in
-# OpenSTA. R*C into at most 10 fF of pin and wire is added to the serial
-# inputs' late arrival instead.
+# Every input arrives through about 1 kOhm with 1 ns edges, inside the
+# 1.5 ns max_transition of the cells. Only the edge is set on the ports,
+# because set_drive would replace it with R*C in OpenSTA. R*C into at
+# most 10 fF of pin and wire is added to the serial inputs' late arrival
+# instead.
 set source_res  1.0
 set source_load 0.01
 
-set_input_transition 5.0 [all_inputs]
+set_input_transition 1.0 [all_inputs]
 
 # Each output drives a few analog switch gates and a short wire
 set_load 0.02 [all_outputs]
+
+# The cells' Liberty sets no fanout limit, so the design sets one
+set_max_fanout 10 [current_design]
 
 # ----------------------------------------------------------------------
 # Serial interface

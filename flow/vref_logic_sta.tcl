@@ -26,8 +26,11 @@ set_timing_derate -late  1.05
 # Worst paths
 report_checks -path_delay max -group_path_count 3 -fields {slew cap} -digits 3
 report_checks -path_delay min -group_path_count 3 -fields {slew cap} -digits 3
-report_check_types -max_slew -max_capacitance -violators
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 # Figures
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+puts "max slew violation count [sta::max_slew_violation_count]"
+puts "max capacitance violation count [sta::max_capacitance_violation_count]"
+puts "max fanout violation count [sta::max_fanout_violation_count]"

@@ -610,7 +610,7 @@ proc drop {net x y {from m1}} {
     stub vref_ptat $net $x $yedge
 }
 rect m1 [expr {$xg - 2.0}] [expr {$ydev - 0.27}] [expr {$xg - 1.29}] [expr {$ydev - 0.04}]
-drop vdd  [expr {$xg - 1.8}] [expr {$ydev - 0.155}]
+drop fd   [expr {$xg - 1.8}] [expr {$ydev - 0.155}]
 drop af   [expr {$xg - 0.645}] [expr {$ydev + 0.62}]
 drop n1   [expr {$xg + 2.145}] [expr {$ydev + 0.62}]
 drop vss  [bus vss] $yrail m2
@@ -761,98 +761,132 @@ finish vref_lpf
 # =====================================================================
 # Main devices stand in one row and their cascodes in the row below,
 # finger by finger, each row mirrored about its centre and closed by
-# dummies. The 1/8 um row holds C, B and the single legs with leg A in
-# the middle; the long row holds legs R, N, H and P. m1, m2 and the
-# cascode bias copy form one mirrored row.
+# dummies. The 1/8 um row holds C, B, the slew assist's source S and the
+# single legs with leg A in the middle. Legs R, N and H are series pairs
+# of 1/8 um units, each upper unit in its own row over its lower one,
+# with leg P in the middle of the lower row. m1, m2 and the cascode bias
+# copy form one mirrored row.
 
 set lvt sky130_fd_pr__pfet_01v8_lvt
 set pmos sky130_fd_pr__pfet_01v8
 set nmos sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
 proc leg {type l top bottom {tie ""} {w 1} {pitch ""}} {
     return [list $type $w $l $top $bottom $tie $pitch]
 }
 set gap {gap 1 0}
 
+# test switches and the slew assist under the cascodes
+set switches [dict create \
+    -   $gap \
+    buf [leg $pmos 1 ybuf lbuf] \
+    rep [leg $pmos 1 yrep lrep] \
+    bst [leg $pmos 1 bs lboost ^z 0.42 2] \
+    fd  [leg $lvt 2 fd vdd top] \
+    fm  [leg $lvt 2 z vdd ^fd]]
+
 set main {}
 set cascode {}
 set switch {}
-foreach unit {D C B C buf C D C A C D C rep C B C D} {
+foreach unit  {D C B C buf C S   C  A  C S C rep C B C D} \
+        below {- - - - buf - bst fd fm - - - rep - - - -} {
     set leg [string tolower $unit]
     switch $unit {
         D {
             lappend main [leg $lvt 8 vdd "" all]
             lappend cascode [leg $lvt 2 vdd "" all]
-            lappend switch $gap
+        }
+        S {
+            lappend main [leg $lvt 8 vdd bs]
+            lappend cascode [leg $lvt 2 vdd "" all]
         }
         buf - rep {
             lappend main [leg $lvt 8 vdd x$leg]
             lappend cascode [leg $lvt 2 x$leg y$leg]
-            lappend switch [leg $pmos 1 y$leg l$leg]
         }
         default {
             lappend main [leg $lvt 8 vdd x$leg]
             lappend cascode [leg $lvt 2 x$leg l$leg]
-            lappend switch $gap
         }
     }
+    lappend switch [dict get $switches $below]
 }
 
-# R, N and H are 2.5/20 um devices drawn as 1.25 um fingers
-set long {}
+# A tap row separates the upper and lower rows. Without it, leg P's
+# 16 um length would put the far ends of the lower units more than
+# 15 um from a tap (LU.3).
+set upper {}
+set lower {}
 set longcas {}
 foreach unit {D H R N H H P H H N R H D} {
     set leg [string tolower $unit]
     switch $unit {
         D {
-            lappend long [leg $lvt 20 vdd "" all 1.25]
-            lappend longcas [leg $lvt 4 vdd "" all 1 2.25]
+            lappend upper [leg $lvt 8 vdd "" all]
+            lappend lower [leg $lvt 8 vdd "" all]
+            lappend longcas [leg $lvt 4 vdd "" all]
         }
         P {
-            lappend long [leg $lvt 16 vdd xp "" 1 2.25]
-            lappend longcas [leg $lvt 6 xp lp "" 0.42 2.25]
+            lappend upper [leg $lvt 8 vdd "" all]
+            lappend lower [leg $lvt 16 vdd xp]
+            lappend longcas [leg $lvt 6 xp lp "" 0.42 2]
         }
         default {
-            lappend long [leg $lvt 20 vdd x$leg "" 1.25]
-            lappend longcas [leg $lvt 4 x$leg [dict get {r gp n n1 h h} $leg] "" 1 2.25]
+            lappend upper [leg $lvt 8 vdd x${leg}m]
+            lappend lower [leg $lvt 8 x${leg}m x$leg]
+            lappend longcas [leg $lvt 4 x$leg [dict get {r gp n n1 h h} $leg]]
         }
     }
 }
 set bias [concat [list [leg $lvt 20 vdd "" all]] [chain $lvt 0.42 20 {vdd k0 k1 vcas}] [list [leg $lvt 20 vdd "" all]]]
 
 set setter {}
-foreach unit {D m2 m2 m2 m2 m1 nk m2 m2 m2 m2 D} {
-    lappend setter [list $nmos 1.5 12 {*}[dict get {D {vss "" all} m2 {x2c x3 ""} m1 {n1 vss ""} nk {vcas vss ""}} $unit]]
+foreach unit {D m2 m2 m2 m2 m1 nk m2 m2 m2 m2 D zn} {
+    lappend setter [list $nmos {*}[dict get {
+        D  {1.5  12 vss  ""  all}
+        m2 {1.5  12 x2c  x3  ""}
+        m1 {1.5  12 n1   vss ""}
+        nk {1.5  12 vcas vss ""}
+        zn {0.42 8  z    vss ""}
+    } $unit]]
 }
 
-set stacks [concat [chain $nmos 0.42 18 {x3 x3a x3b x3c x3d x3e x3f x3g x3h x3i x3j vss}] \
-                   [chain $nmos 0.42 17 {h x4a x4b x4c x4d x4e x4f x4g x4h vss}] \
-                   [list [list $nmos 8 1 gp x2c ""]]]
+# m3 from vss to x3, m4's diodes from x3 to h, m2's cascode
+set stacks [list \
+    [list $nlvt 0.42 19 vss x3a ""] [list $nmos 0.42 19 x3 x3a ""] \
+    {*}[chain $nmos 0.42 15 {x3 x4b x4a h}] \
+    [list $nmos 8 1 gp x2c ""]]
 
+# Where two rows face each other across a channel, the upper row's nets
+# take the upper tracks, so that stubs from the two rows cannot overlap
+# at one x.
 set rail  {tap vdd}
 set sub   {tap vss}
-lassign [rows vref_mirror [list $rail $main $cascode $switch $rail $long $rail $longcas $rail $bias $rail $sub $setter $sub $stacks $sub] \
-    {{} gp vcas test_mode_n {} gp {} vcas {} vcas {} {} n1 {} h {}} \
-    {vdd vss gp vcas n1 la lb lc lp lbuf lrep test_mode_n} \
-    {gp h n1 vcas vdd vss x2c x3 xh xn xp xr} {
+lassign [rows vref_mirror [list $rail $main $cascode $switch $rail $upper $rail $lower $rail $longcas $rail $bias $rail $sub $setter $sub $stacks $sub] \
+    {{} gp vcas test_mode_n {} gp {} gp {} vcas {} vcas {} {} n1 {} h {}} \
+    {vdd vss gp vcas n1 la lb lc lp lbuf lrep test_mode_n fd lboost} \
+    {gp h n1 vcas vdd vss x2c x3 xh xn xp xr xhm xnm xrm bs z} {
         {}
         {vdd}
-        {xc xb {xa xbuf xrep} vdd}
-        {lc lb la {ybuf yrep}}
-        {lbuf lrep}
+        {xc xb {xa xbuf xrep} bs vdd}
+        {lc lb la {ybuf yrep} {bs fd} z}
+        {lbuf lboost {vdd lrep}}
         {vdd}
+        {xrm xnm xhm}
+        {xrm xnm xhm vdd}
         {xr xp xn xh}
         {xr xp xn xh vdd}
         {n1 h gp lp}
         {vdd k1}
         {vcas k0}
         {}
-        {x2c vss vcas n1}
+        {x2c vss vcas n1 z}
         {x3 vss}
-        {{x3 x3b x3d x3f x3h x3j x4b x4d x4f x4h} h gp}
-        {x2c vss {x3a x3c x3e x3g x3i x4a x4c x4e x4g}}
+        {vss {x3 x4a} gp}
+        {{x3a x4b} h x2c}
         {}
     }] xmax ybottom centres
-rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 10] - 0.5}]
+rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 12] - 0.5}]
 
 finish vref_mirror
 
@@ -860,10 +894,12 @@ finish vref_mirror
 # vref_startup
 # =====================================================================
 # Devices stand in rows by well; a gate that is not the row's own goes
-# up to its net's track in the channel above.
+# up to its net's track in the channel above. The sense devices stand
+# under their partners at the left of the drive row. In the channel the
+# two rows share, nets that only the drive row reaches lie above vss and
+# the sense row's nets below it, so that their stubs cannot overlap.
 
 set plvt sky130_fd_pr__pfet_01v8_lvt
-set nlvt sky130_fd_pr__nfet_01v8_lvt
 proc dev {type w l top bottom {gate ""}} {
     return [list $type $w $l $top $bottom [expr {$gate eq "" ? "" : "^$gate"}]]
 }
@@ -872,39 +908,51 @@ set logic [list \
     [dev $pmos 6 4 vdd vdd t] \
     [dev $pmos 0.42 1 vdd ip t]   [dev $pmos 0.42 1 tb ip t] \
     [dev $pmos 0.42 1 vdd jp tb]  [dev $pmos 0.42 1 ti jp tb] \
-    [dev $pmos 0.42 1 vdd dp0 ti] \
-    [dev $plvt 0.42 4 vdd hp hd]  [dev $plvt 0.42 4 hold hp hd]]
-set pull [chain $plvt 0.42 20 {y yu1 yu2 yu3 yu4 yu5 t}]
+    [dev $pmos 0.42 4 vdd hp hd]  [dev $pmos 0.42 4 hp2 hp hd]  [dev $pmos 0.42 4 hp2 hold sb] \
+    [dev $plvt 0.42 4 vdd sb s]   [dev $plvt 0.42 4 vdd hdn hd]]
+set pull [concat [chain $plvt 0.42 20 {y yu1 yu2 yu3 yu4 yu5 t}] [list \
+    [dev $plvt 0.42 20 vdd q1 tb] [dev $plvt 0.42 20 q q1 tb] \
+    [dev $pmos 0.42 20 vdd a tb]]]
 set delay {}
-foreach column [chain $plvt 0.42 16 {dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 hd}] {
+foreach column [chain $plvt 0.42 16 {vdd dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 hd}] {
     lappend delay [lreplace $column 5 5 ^gp]
 }
+lappend delay [dev $plvt 1 8 vdd xs1 gp] [dev $plvt 0.42 4 s xs1 vref_raw] [dev $pmos 8 8 vdd vdd s]
 set drive [list \
-    [dev $nmos 0.42 4 vdd y vcas]  [dev $nmos 0.42 8 t vss n1] \
-    [dev $nlvt 0.42 1 tb in t]     [dev $nlvt 0.42 1 vss in t] \
-    [dev $nmos 0.42 1 ti jn tb]    [dev $nmos 0.42 1 vss jn tb] \
-    [dev $nmos 0.42 1 gp ig ti]    [dev $nmos 0.42 1 vss ig ti] \
-    [dev $nmos 0.42 1 vcas ic ti]  [dev $nmos 0.42 1 vss ic ti] \
-    [dev $nmos 0.42 1 hd dn ti]    [dev $nmos 0.42 1 vss dn ti] \
+    [dev $nmos 0.42 1 hn1 hold hd]  [list $nmos 0.42 1 hn1 hn2 top] \
+    [dev $nmos 0.42 1 hdn hdl hd]   [dev $nmos 0.42 1 vss ok2 hdn] \
+    [dev $nmos 0.42 1 sb sbl s]     [dev $nmos 0.42 1 vss hold sb] \
+    [dev $nmos 0.42 1 hd vss sb]    [dev $nmos 0.42 1 s vss ti] \
+    [dev $nmos 0.42 1 hd dn ti]     [dev $nmos 0.42 1 vss dn ti] \
     [dev $nmos 4 4 vss vss hd] \
-    [dev $nmos 0.42 1 hold hn1 hd] [list $nmos 0.42 1 hn2 hn1 bottom] \
-    [dev $nmos 0.42 10 hn2 hn3 n1] [dev $nmos 0.42 10 vss hn3 n1]]
+    [dev $nmos 0.42 1 ti jn tb]     [dev $nmos 0.42 1 vss jn tb] \
+    [dev $nlvt 0.42 1 vss in t]     [dev $nlvt 0.42 1 tb in t] \
+    [list $nmos 4 1 q vss top] \
+    [dev $nmos 0.42 1 gp ig ti]     [dev $nmos 0.42 2 vss ig q] \
+    [dev $nmos 0.42 2 vss ic q]     [dev $nmos 0.42 1 vcas ic ti] \
+    [dev $nmos 0.42 4 vdd y vcas]]
+set sense [list \
+    [dev $nmos 0.42 10 vss hn3]  [dev $nmos 0.42 10 hn2 hn3] \
+    [dev $nmos 0.42 8 hdl vss]   [dev $nmos 0.42 8 ok2 s] \
+    [dev $nmos 0.42 8 sbl vss]   [dev $nmos 3 3 t vss]]
 
-lassign [rows vref_startup [list $rail $logic $pull $rail $delay $rail $sub $drive $sub] \
-    {{} {} n1 {} {} {} {} {} {}} {vdd vss gp vcas n1 hold} \
-    {dp0 gp hd hold n1 t tb ti vdd vss y} {
+lassign [rows vref_startup [list $rail $logic $rail $pull $rail $delay $rail $sub $drive $sense $sub] \
+    {{} {} {} n1 {} {} {} {} {} n1 {}} {vdd vss gp vcas n1 a vref_raw hold} \
+    {vdd vss gp n1 hold t tb ti hd s sb hdn q y} {
         {}
-        {vdd ti tb t hold hd}
-        {{hp ip jp vdd} dp0 {y yu2 yu4} t}
-        {{yu1 yu3 yu5}}
-        {hd gp {dp0 dp2 dp4 dp6 dp8}}
-        {{dp1 dp3 dp5 dp7 dp9}}
+        {vdd {t hp2} tb ti hd sb s}
+        {{vdd ip jp hp} hold sb hdn}
+        {{y yu2 yu4} t vdd q tb}
+        {{yu1 yu3 yu5 q1 a}}
+        {vdd gp s hd {dp2 dp4 dp6 dp8 vref_raw}}
+        {{dp1 dp3 dp5 dp7 dp9 xs1} vdd}
         {}
-        {vss {hn2 vdd} ti tb t n1 hold hd gp vcas}
-        {{dn hn1 hn3 ic ig in jn y} vss}
+        {{hn1 vcas} hd hdn vss s sb ti tb t q gp vdd}
+        {{hold dn jn in ig ic} y vss {hn2 hdl ok2 sbl} t}
+        {s vss hn3}
         {}
     }] xmax ybottom centres
-rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 5] - 0.5}]
+rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 6] - 0.5}]
 
 finish vref_startup
 
@@ -918,10 +966,10 @@ finish vref_startup
 
 # leaf port to core net, where the names differ
 set rename {
-    vref_mirror {la a lb vptat lc vref_raw lp pbias}
+    vref_mirror {la a lb vptat lc vref_raw lp pbias lboost a}
     vref_ptat   {af a well vref_raw}
 }
-set routed {vdd vss a n1 vptat vref_raw gp vcas pbias hold}
+set routed {vdd vss a n1 vptat vref_raw gp vcas pbias hold fd}
 
 load vref_core -silent
 set yedge [lindex [dict get $stubs vref_ptat vss] 1]
@@ -929,10 +977,10 @@ set ychan [expr {$yedge - 1.0}]
 set ylow  [expr {$ychan - 0.8 * [llength $routed] - 0.4}]
 set leaves [list \
     vref_ptat    0   0                     0 \
-    vref_startup 12  [expr {$ylow - 0.6}]  0 \
-    vref_mirror  52  [expr {$ylow - 0.6}]  0 \
-    vref_ctat    99  [expr {$ylow - 1.6}]  0 \
-    vref_lpf     133 [expr {$ylow - 9.0}]  180]
+    vref_startup 5.5 [expr {$ylow - 0.6}]  0 \
+    vref_mirror  60  [expr {$ylow - 0.6}]  0 \
+    vref_ctat    105 [expr {$ylow - 1.6}]  0 \
+    vref_lpf     140 [expr {$ylow - 9.0}]  180]
 
 set ends [dict create]
 set boxes {}

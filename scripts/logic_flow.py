@@ -17,6 +17,7 @@ SDC = os.path.join(ROOT, "flow", "vref_logic.sdc")
 STA_SCRIPT = os.path.join(ROOT, "flow", "vref_logic_sta.tcl")
 
 DRC_METRIC = "detailedroute__route__drc_errors"
+DESIGN_CHECKS = [("slew", "slew"), ("cap", "capacitance"), ("fanout", "fanout")]
 FLOW_VARIABLES = ["CORNERS", "RESULTS_DIR", "LOG_DIR",
                   "SLOW_LIB_FILES", "FAST_LIB_FILES"]
 
@@ -56,11 +57,32 @@ def worst_slacks(text):
     return slacks["max"], slacks["min"]
 
 
-def worst_over_corners(reports):
+def check_violations(text):
+    counts = {}
+    for name, check in DESIGN_CHECKS:
+        found = re.findall(r"^max %s violation count (.*?)\s*$" % check, text, re.M)
+        if len(found) != 1:
+            raise FlowError("%d lines of max %s violations" % (len(found), check))
+        if not re.fullmatch(r"[0-9]+", found[0]):
+            raise FlowError("max %s violation count %r is no count" % (check, found[0]))
+        counts[name] = int(found[0])
+    return counts
+
+
+def corner_reports(reports):
     if len(reports) < 2:
         raise FlowError("%d corner reports, two or more expected" % len(reports))
-    slacks = [worst_slacks(text) for text in reports]
+    return reports
+
+
+def worst_over_corners(reports):
+    slacks = [worst_slacks(text) for text in corner_reports(reports)]
     return min(setup for setup, _ in slacks), min(hold for _, hold in slacks)
+
+
+def violations_over_corners(reports):
+    counts = [check_violations(text) for text in corner_reports(reports)]
+    return {name: max(corner[name] for corner in counts) for name, _ in DESIGN_CHECKS}
 
 
 def make_variables(text, names):
@@ -150,18 +172,21 @@ def flow_figures():
                             "-exit", STA_SCRIPT],
                            os.path.join(work, "timing_%s.log" % corner), env_corner))
     setup, hold = worst_over_corners(reports)
+    checks = violations_over_corners(reports)
 
-    return violations, setup, hold
+    return violations, setup, hold, checks
 
 
 def main():
     try:
-        violations, setup, hold = flow_figures()
+        violations, setup, hold, checks = flow_figures()
     except FlowError as error:
         sys.exit("logic_flow: " + str(error))
     print("route_violations = %d" % violations)
     print("setup_slack_ns = %.3f" % setup)
     print("hold_slack_ns = %.3f" % hold)
+    for name, _ in DESIGN_CHECKS:
+        print("%s_violations = %d" % (name, checks[name]))
 
 
 if __name__ == "__main__":

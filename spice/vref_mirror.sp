@@ -17,42 +17,68 @@
 * that senses vref_raw never fires (seen at slow_cold with a 1 ms ramp).
 *
 * Headroom at slow_cold, code 31, 1.6 V, from an operating point of this
-* schematic (vref_raw 0.846 V, pbias 1.229 V, h 0.871 V). The margin is
-* VSD less the model's VDSsat. Leg P is the tightest, at 88 mV (cascode)
-* and 95 mV (main) above 4 UT (94 mV).
+* schematic (vref_raw 0.845 V, pbias 1.227 V, vcas 0.747 V). The margin
+* is VSD less the model's VDSsat. R, N and H give the upper of their two
+* series devices; the lower one sits at 25 to 30 mV in triode by design.
+* Leg P's cascode is the tightest, at 90 mV.
 *
 *   Leg   Main VSD   VDSsat   Margin   Cascode VSD   VDSsat   Margin
-*   R     0.261 V    0.057    0.204    0.319 V       0.042    0.277
-*   N     0.264 V    0.057    0.207    0.811 V       0.041    0.770
-*   H     0.262 V    0.057    0.205    0.467 V       0.042    0.425
-*   A     0.261 V    0.066    0.195    0.346 V       0.046    0.300
-*   B     0.270 V    0.066    0.204    1.134 V       0.044    1.090
-*   C     0.263 V    0.066    0.197    0.491 V       0.045    0.446
-*   P     0.189 V    0.066    0.123    0.182 V       0.067    0.115
+*   R     0.250 V    0.054    0.196    0.302 V       0.044    0.258
+*   N     0.253 V    0.054    0.199    0.784 V       0.044    0.740
+*   H     0.251 V    0.054    0.197    0.492 V       0.044    0.448
+*   A     0.289 V    0.065    0.224    0.306 V       0.046    0.260
+*   B     0.298 V    0.065    0.233    1.107 V       0.044    1.063
+*   C     0.291 V    0.065    0.226    0.464 V       0.045    0.419
+*   P     0.216 V    0.065    0.151    0.157 V       0.067    0.090
 *
-* The loop current is set by m1 to m4, an all-substrate resistor-less
-* reference: m1 and m2 in weak inversion make VX = n UT ln 8 across the
-* triode stack m3, whose gate rides on the diode stack m4. The current
-* follows mu Cox UT^2. With k the current of leg H over leg R and r the
-* W/L of m3 over m4, a solution exists only for k r above 1, and near
-* that bound the current follows k and r steeply: at k = 2 and r = 0.82
-* the supply current spread from 138 to 324 nA over 30 mismatch samples.
-* k = 3 and r = 0.77 keep clear of it. Leg R's offset moves every other
-* leg against the setter, so it counts most; legs R, N and H share one
-* 2.5/20 um device, because a leg R stacked from two halves to gain area
-* raised the leg A ratio from 0 to 70 C to 1.26 at slow_cold. The other
-* legs keep the small unit so that the gate line stays fast.
+* Current setter. m1 and m2 (1 : 8, weak inversion) put VX on x3, about
+* 70 mV at tt (UT ln 8 and m2's body effect). The triode stack m3 carries legs R and H (four units) from x3 to
+* vss, and its gate h sits one diode drop of m4 above x3, because m4
+* returns leg H's current into x3. The current follows mu Cox UT^2, as
+* in any setter of this kind, but the loop gain no longer does.
+*
+* Break the loop at gp. A unit current I in legs N and H gives leg R
+*   I_R = 8 I exp(-VX / UT),   VX = 4 I / G3(h),
+* so that
+*   T = dln I_R / dln I = (1 + g a) / (1 + g),   g = VX / UT (about 2.7),
+* where a = dln G3 / dln I is how strongly m3's conductance follows the
+* current through h. With m4 on vss (the first drawn setter), m3 and m4
+* in moderate to strong inversion gave a about 0.5 and a measured T of
+* 0.76 to 0.78, so an offset on VX moved the current about 4.5 times as
+* much, and the slow mode (tau_gp + tau_h) / (1 - T) was 40 to 90 us.
+* With m4 on x3, m3's overdrive is VX plus m4's overdrive plus the gap
+* between m4's threshold and that of m3's lvt half (0.27 and 0.38 V at
+* tt), of which only m4's part follows the current. a falls to about
+* 0.2, the bias bench measures T = 0.30 to 0.36 over the corners, and an
+* offset on VX moves the current 1.5 times as much.
+*
+* Time constants at tt, from the operating point: gp carries about
+* 0.8 pF of gate and is driven by leg R's diode (0.15 uS as a series
+* pair), about 5 us; h carries about 0.3 pF and is driven by m4 (0.2 uS
+* as a stack), about 1.5 us. The slow mode (5 + 1.5) / (1 - 0.31) comes
+* to about 9 us; the bias bench measures 10.2 to 10.4 us at the three
+* corners (relax_us, schematic), against 25 us.
+*
+* The lower loop gain lets legs R, N and H shrink from one 2.5/20 um
+* device each to mirror units, two in parallel twice in series: a
+* quarter of the gate area on gp, the same unit as every other leg, and
+* a supply current from 197 to 274 nA over 30 mismatch samples at tt
+* (schematic). m3's lvt half sets the current's rise from 0 to 70 C to
+* 1.07 to 1.10 (bias_ratio), where an all-nfet_01v8 m3 gave 1.17 to 1.20.
 
-.subckt vref_mirror vdd vss gp vcas n1 la lb lc lp lbuf lrep test_mode_n
+.subckt vref_mirror vdd vss gp vcas n1 la lb lc lp lbuf lrep test_mode_n fd lboost
 
 * ---------------------------------------------------------------------
 * Setter legs
 * ---------------------------------------------------------------------
-xpr    xr    gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ leg R, 2.5/20 um: its offset moves every other leg, so it gets the most area the L = 20 um bin allows
+xpr1   xrm   gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg R: two mirror units in parallel, twice in series, so that it keeps a unit's current with four times its area
+xpr2   xr    gp    xrm   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcr    gp    vcas  xr    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode at 4x W/L, small VSG
-xpn    xn    gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one unit into m1, drawn as leg R
+xpn1   xnm   gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg N into m1, as leg R
+xpn2   xn    gp    xnm   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcn    n1    vcas  xn    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xph    xh    gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 nf=1 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ three units into m4, drawn as leg R: k r = 2.3 keeps clear of the bound at 1
+xph1   xhm   gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg H into m4: three such units
+xph2   xh    gp    xhm   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xch    h     vcas  xh    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------------
@@ -92,26 +118,26 @@ xnk    vcas  n1    vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 nf=1 ad=0.435 as
 * ---------------------------------------------------------------------
 xm1    n1    n1    vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ weak inversion at one unit, 18 um^2 for matching
 xm2c   gp    h     x2c   vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ cascode: without it the line sensitivity is 1.3 %/V
-xm2    x2c   n1    x3    vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 nf=1 m=8 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 8x m1: VX = n UT ln 8, about 70 mV
-xm3a   x3    h     x3a   vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ triode stack, 198 um in all: sets the current
-xm3b   x3a   h     x3b   vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3c   x3b   h     x3c   vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3d   x3c   h     x3d   vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3e   x3d   h     x3e   vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3f   x3e   h     x3f   vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3g   x3f   h     x3g   vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3h   x3g   h     x3h   vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3i   x3h   h     x3i   vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3j   x3i   h     x3j   vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3k   x3j   h     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4a   h     h     x4a   vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode stack, 153 um
-xm4b   x4a   h     x4b   vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4c   x4b   h     x4c   vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4d   x4c   h     x4d   vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4e   x4d   h     x4e   vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4f   x4e   h     x4f   vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4g   x4f   h     x4g   vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4h   x4g   h     x4h   vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4i   x4h   h     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2    x2c   n1    x3    vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 nf=1 m=8 mult=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 8x m1: VX about 70 mV
+
+xm3a   x3    h     x3a   vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ triode, carries legs R and H and sets the current
+xm3b   x3a   h     vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt half: its lower threshold lifts the fixed part of the overdrive, so the current rises less with temperature
+xm4a   h     h     x4a   vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode stack, 45 um, on x3: m3's gate sits VX above the diodes' VGS
+xm4b   x4a   h     x4b   vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm4c   x4b   h     x3    vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------
+* Follower slew assist
+* ---------------------------------------------------------------------
+* The stack's follower carries a fixed sink current. When the loop
+* current rises faster than leg A can charge the follower gate a across
+* the compensation capacitors, the follower starves and vptat overshoots.
+* The follower's drain current is mirrored against about half its bias,
+* and a starved follower switches two mirror units into a.
+xfd    fd    fd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ the follower's drain
+xfm    z     fd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xzn    z     n1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about half the follower's bias
+xbsu   bs    gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two mirror units: the assist doubles or triples leg A's slew but cannot hold a against the stack
+xbst   lboost z     bs    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends vref_mirror

@@ -24,9 +24,11 @@
 * span above code 16 shrinks with UT at 0 C.
 *
 * The follower's gate af is a port only so that a bench can break the
-* loop through a, the follower and g. The core ties it to a.
+* loop through a, the follower and g. The core ties it to a. The
+* follower's drain fd goes to vdd through the mirror's sense diode, which
+* watches the follower's current during start-up.
 
-.subckt vref_ptat vdd vss a vptat n1 af well therm0 therm1 therm2 therm3 therm4 therm5
+.subckt vref_ptat fd vss a vptat n1 af well therm0 therm1 therm2 therm3 therm4 therm5
 + therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 + therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24
 + therm25 therm26 therm27 therm28 therm29 therm30
@@ -112,7 +114,7 @@ xs31   a therm30 d31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 * ---------------------------------------------------------------------
 * Gate drive
 * ---------------------------------------------------------------------
-xf     vdd af g vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ follower: supplies the body current of the well
+xf     fd af g vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ follower: supplies the body current of the well; its drain current is sensed in the mirror
 xsink  g n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ copy of m1: one unit keeps the follower on
 
 * ---------------------------------------------------------------------

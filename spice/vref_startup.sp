@@ -12,13 +12,31 @@
 * would otherwise take about 1 ms to recover on its own. Once the loop
 * runs, xsen holds t at vss, so both pull-ups end in an off device.
 *
-* While t is high, ti pulls gp and vcas to vss. Node hd is pulled to vss
-* at the same time and then charged by a fractional copy of the loop
-* current (xdp1 to xdp10). hold stays at vdd until hd comes within an lvt
-* threshold of vdd, so on a slow supply ramp, where hd cannot catch up
-* with vdd, the hold lasts until the ramp ends.
+* While t is high, ti closes two bounded injectors on gp and vcas. Their
+* limiters mirror a local bias (xqp1, xqp2 into xqd) that draws current
+* only while injecting, so the mirror legs carry a few units during
+* injection instead of the tens of units that a switch to vss gave, and
+* xsen, eight times the first cut's, ends the injection before the loop
+* current reaches its final value. xia lifts a at the same time, so the
+* stack's common gate starts above its final value and the follower is
+* never left to climb the compensation capacitors from below.
+*
+* The filter hold closes the switch across the pseudo-resistor while the
+* core settles, so that vref follows vref_raw. Three conditions order it.
+* While injecting, s and hd are cleared and the hold is open, so vref
+* keeps its charge through a brown-out. Once the loop runs, s charges
+* through one mirror unit only while vdd clears vref_raw by an lvt
+* threshold, the headroom that the cascodes need, and xokc delays it by
+* tens of microseconds, so that vref_raw has recovered from a slow or
+* paused supply before vref is tied to it. While s is low, sb keeps the
+* count at zero and the hold open. Then the hold closes, and hd counts up
+* on a fractional copy of the loop current (xdp1 to xdp10) for about
+* 500 us before it opens. hd's capacitor and the hold's pull-up are
+* arranged so that a supply step of 0.38 V while running leaves the hold
+* open: the pull-up is a plain pfet_01v8, which that lag does not turn
+* on, and s follows vdd through a capacitor to vdd.
 
-.subckt vref_startup vdd vss gp vcas n1 hold
+.subckt vref_startup vdd vss gp vcas n1 a vref_raw hold
 
 * ---------------------------------------------------------------------
 * Dead-core pull-up
@@ -35,7 +53,7 @@ xup6   t     n1    yu5   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  nf=1 ad=0
 * Supply-rise coupling and current sense
 * ---------------------------------------------------------------------
 xkick  vdd   t     vdd   vdd  sky130_fd_pr__pfet_01v8     w=6    l=4   nf=1 ad=1.74   as=1.74   pd=12.58 ps=12.58  $ about 0.2 pF in inversion, 0.85 of t's capacitance
-xsen   t     n1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.21 of m1: releases t once the loop carries a few nA
+xsen   t     n1    vss   vss  sky130_fd_pr__nfet_01v8     w=3    l=3   nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ eight times m1's W/L: releases t while the loop current is still a fraction of its final value
 
 * ---------------------------------------------------------------------
 * Enable buffers
@@ -50,20 +68,23 @@ xjn2   ti    tb    jn    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0
 xjn1   jn    tb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------
-* Injectors
+* Bounded injectors
 * ---------------------------------------------------------------------
-xig1   gp    ti    ig    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the mirror gate line to vss
-xig2   ig    ti    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xic1   vcas  ti    ic    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ turns the cascodes on; n1 is left to the loop, since xsen reads it
-xic2   ic    ti    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqp1   q1    tb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ local bias, on only while injecting
+xqp2   q     tb    q1    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqd    q     q     vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=1   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xig1   gp    ti    ig    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xig2   ig    q     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ limiter: a fraction of the local bias
+xic1   vcas  ti    ic    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xic2   ic    q     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xia    a     tb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lifts the follower gate, so g starts above its final value
 
 * ---------------------------------------------------------------------
 * Filter hold
 * ---------------------------------------------------------------------
 xdn2   hd    ti    dn    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ resets the hold while injecting
 xdn1   dn    ti    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdpe   dp0   ti    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeps the injection overshoot out of the count
-xdp1   dp1   gp    dp0   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 1/48 of a mirror unit: hd rises slower than a 1 ms supply ramp
+xdp1   dp1   gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 1/48 of a mirror unit: sets the count
 xdp2   dp2   gp    dp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp3   dp3   gp    dp2   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp4   dp4   gp    dp3   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -73,11 +94,34 @@ xdp7   dp7   gp    dp6   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0
 xdp8   dp8   gp    dp7   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp9   dp9   gp    dp8   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp10  hd    gp    dp9   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdc    vss   hd    vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ sets the hold to 550 to 700 us after a 10 us ramp (extracted)
-xhp1   hp    hd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt drives hold from a supply as low as 0.7 V; L = 4 um keeps its leakage off the static current
-xhp2   hold  hd    hp    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc    vss   hd    vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ sets the count to about 500 us
+xhp1   hp    hd    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ not lvt: hd lags a 0.38 V supply step, which must not close the hold
+xhp2   hp2   hd    hp    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhn1   hold  hd    hn1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ release path, off until hd is two thresholds up
 xhn2   hn1   hn1   hn2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhn3   hn2   n1    hn3   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=10  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ limited to a copy of the loop current
 xhn4   hn3   n1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=10  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp3   hold  sb    hp2   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ no hold until the supply check passes
+xhn5   hold  sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------
+* Supply check
+* ---------------------------------------------------------------------
+* s charges once vdd clears vref_raw by an lvt threshold with loop current
+* flowing. Its capacitor delays the hold by tens of microseconds, so that
+* vref_raw has recovered from a low supply before vref is tied to it.
+xoks   xs1   gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=8   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ one mirror unit charges s
+xok1   s     vref_raw xs1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: clears slow_cold's 1.6 V with margin
+xok2   s     n1    ok2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about half a unit against it
+xok3   ok2   hdn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ draws only until the count ends
+xok4   s     ti    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cleared while injecting
+xokc   vdd   s     vdd   vdd  sky130_fd_pr__pfet_01v8     w=8    l=8   nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ to vdd, so that s follows a supply step
+xsbp   sb    s     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: holds the count at zero from a supply of 0.5 V
+xsbn   sb    s     sbl   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbl   sbl   n1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ s moves slowly, so both inverters are starved
+xdns   hd    sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ no count until then
+xhdp   hdn   hd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhdn   hdn   hd    hdl   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhdl   hdl   n1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends vref_startup

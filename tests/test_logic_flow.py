@@ -87,6 +87,63 @@ def test_repeated_figure_fails():
 
 
 # ----------------------------------------------------------------------
+# Slew, capacitance and fanout violations
+# ----------------------------------------------------------------------
+
+def test_counts_of_one_corner():
+    counts = logic_flow.check_violations(read("flow_timing_slow.log"))
+    assert counts == {"slew": 9, "cap": 0, "fanout": 0}
+
+
+def test_worst_counts_of_two_corners_in_both_orders():
+    # slew is worst at the slow corner, cap and fanout at the fast one
+    slow = read("flow_timing_slow.log")
+    fast = read("flow_timing_fast.log")
+    worst = {"slew": 9, "cap": 2, "fanout": 1}
+    assert logic_flow.violations_over_corners([slow, fast]) == worst
+    assert logic_flow.violations_over_corners([fast, slow]) == worst
+
+
+def test_clean_corners_count_zero():
+    clean = read("flow_timing_clean.log")
+    assert logic_flow.violations_over_corners([clean, clean]) == \
+        {"slew": 0, "cap": 0, "fanout": 0}
+
+
+@pytest.mark.parametrize("name", ["flow_timing_counts_garbled.log",
+                                  "flow_timing_counts_missing.log",
+                                  "flow_timing_unconstrained.log"])
+def test_bad_count_report_fails(name):
+    with pytest.raises(FlowError):
+        logic_flow.check_violations(read(name))
+
+
+@pytest.mark.parametrize("count", ["", "-1", "2.5", "nan", "none"])
+def test_count_must_be_a_count(count):
+    text = read("flow_timing_clean.log").replace(
+        "max slew violation count 0", "max slew violation count " + count)
+    with pytest.raises(FlowError):
+        logic_flow.check_violations(text)
+
+
+def test_repeated_count_fails():
+    text = read("flow_timing_clean.log")
+    with pytest.raises(FlowError):
+        logic_flow.check_violations(text + text)
+
+
+def test_counts_need_two_corners():
+    with pytest.raises(FlowError):
+        logic_flow.violations_over_corners([read("flow_timing_clean.log")])
+
+
+def test_a_bad_corner_spoils_the_counts():
+    with pytest.raises(FlowError):
+        logic_flow.violations_over_corners([read("flow_timing_slow.log"),
+                                            read("flow_timing_counts_missing.log")])
+
+
+# ----------------------------------------------------------------------
 # Flow variables
 # ----------------------------------------------------------------------
 

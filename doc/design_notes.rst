@@ -488,3 +488,22 @@ With the paused ramp the core runs at 1.0 V with vptat and vref_raw
 about 20 % high (the follower's gate cannot rise above the supply); the
 check keeps the hold open until the supply has risen and the delay has
 passed, so vref never follows that state.
+
+25. The new start-up on the extracted leaves
+============================================
+
+The clean-clone CI run of commit a19e8e8 simulated the redrawn leaves
+extracted. Two rows met on the schematic failed there.
+
+- startup_static: 7.4 to 15.5 nA against 1 nA (0.3 to 0.5 nA on the
+  schematic). On the extracted start-up at fast_hot the count node hd
+  reaches 1.56 V only 900 us after the ramp, and the detector's enable
+  hdn, an lvt inverter starved by a copy of n1, stays high until hd is
+  within about 0.2 V of vdd. The detector then still draws xoks's mirror
+  unit through xok2 while the bench reads the static current. The
+  enable should follow the hold's end itself, or the count must end
+  earlier; neither was tried.
+- function at slow_cold: vref moves 1.60 mV across the fast_settle
+  release at 250 us against 0.5 mV. The core settles in 195 us at
+  slow_cold (settle and brownout_settle rows), the follower starving after
+  injection as the review found (SR8). No attempt yet.

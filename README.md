@@ -13,8 +13,11 @@ that gate, and a capacitor across it keeps the loop stable at every trim
 code. A diode-connected CTAT device on the stack's middle node adds VGS,
 a MOS pseudo-resistor into a MIM capacitor filters the result, and a
 five-bit thermometer trim switches fingers of the stack's upper device.
-A start-up that senses the loop current injects into the mirror and
-closes a switch across the pseudo-resistor while it does. A test buffer,
+A start-up that senses the loop current injects a bounded current into
+the mirror, and a switch across the pseudo-resistor holds vref to
+vref_raw once a supply check passes. A sense diode in the follower's
+drain lets the mirror speed the follower up while it starves at
+power-up. A test buffer,
 entered by a serial key, reads the core's nodes for production trim.
 
 The core (start-up, mirror, PTAT stack, CTAT device and filter) is drawn
@@ -54,7 +57,87 @@ macro's datasheet.
                          └──────────────────────────┘
 ```
 
-## 2. Pins
+## 2. Results at the corners
+
+Every figure below comes from one run of `.ci/run` in a fresh clone of
+commit a19e8e8 (both sign-off configurations). The drawn core's leaves
+(start-up, mirror, PTAT stack, CTAT device, filter) are simulated from
+their extracted layouts, and the core's wiring, the mux, the buffer and the
+test logic from their schematics. The last column says which. The corners
+are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C) and fast_hot (ff,
+1.98 V, 70 C). A row judged at one corner shows its figure under tt, a row over
+several ramps or samples its worst figure (or its range) at each corner.
+doc/datasheet.rst was not brought up to this design in the same change
+(section 5).
+
+| Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|---|
+| tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 121.5 | 136.3 | 74.9 | extracted leaves, schematic buffer |
+| line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.001517 | 0.1378 | 0.001029 | extracted leaves |
+| vref_min | VREF at code 16, corner supply | at least 400 mV | 763.5 | 785 | 741.8 | extracted leaves |
+| psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 69.22 | 65.76 | 68.55 | extracted leaves |
+| psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 73.21 | 68.99 | 73.64 | extracted leaves |
+| idd | supply current, whole macro, normal mode | at most 300 nA | 233.6 |  |  | extracted leaves, schematic logic |
+| settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 109 | 194.6 | 48.45 | extracted leaves |
+| trim | VREF error after trim, 30 samples | within 1 % | -0.4528 to 0.3247 |  |  | extracted leaves, schematic buffer |
+| trim_span_low | VREF at code 0 against code 16 | -7.5 % | -9.109 | -8.109 | -9.697 | extracted leaves, schematic logic |
+| trim_span_high | VREF at code 31 against code 16 | +7.5 % | 8.637 | 7.662 | 9.942 | extracted leaves, schematic logic |
+| trim_step_max | largest step | 0.75 % | 0.652 | 0.5801 | 0.6902 | as above |
+| trim_step_min | smallest step | 0.25 % | 0.4658 | 0.4159 | 0.475 | as above |
+| function_typical | errors in the whole-macro run at tt | 0 | 0 |  |  | extracted leaves, schematic rest |
+| function | errors in the whole-macro run | 0 | 0 | 1 | 0 | extracted leaves, schematic rest |
+| startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 29.15 | 30.82 | 22.85 | extracted leaves |
+| startup_static | start-up current once running | at most 1 nA | 10.87 | 7.434 | 15.51 | extracted leaves |
+| model | gap between the model's VREF and the extracted core's, 0 to 70 C | at most 1.5 mV | 0.2406 | 0.4161 | 0.1423 | model against extracted leaves |
+| logic_bench | failed checks of the logic's self-checking bench | 0 | 0 |  |  | RTL in Icarus |
+| logic_reset | outputs unknown after reset | 0 | 0 |  |  | RTL in Icarus |
+| flow_route | route violations, stock OpenROAD flow | 0 | 0 |  |  | routed logic |
+| flow_setup | worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 15.46 |  |  | routed logic |
+| flow_hold | worst hold slack, same | at least 0 ns | 0.184 |  |  | routed logic |
+| buffer_stability | buffer phase margin into 10 pF | at least 60 deg | 67.26 | 69.92 | 63.77 | schematic |
+| flow_slew (own) | max-transition violations of the routed logic, 1 ns input edges | 0 | 0 |  |  | routed logic |
+| flow_cap (own) | max-capacitance violations | 0 | 0 |  |  | routed logic |
+| flow_fanout (own) | max-fanout violations (SDC limit 10) | 0 | 0 |  |  | routed logic |
+| setter_relax (own) | time constant of leg A after a 0.2 nA step into gp | at most 25 us | 10.15 | 10.26 | 22.63 | extracted leaves |
+| startup_overshoot (own) | VREF's largest excess after the supply passes 1.6 V, fast_settle held | at most 5 % | 2.814 | 3.713 | 4.075 | extracted leaves |
+| brownout_overshoot (own) | the same with fast_settle low, ramps of 10 us, 1 ms, 5 ms, plain or paused at 1.0 V | at most 5 % | 0.2547 | 2.309 | 0.3942 | extracted leaves |
+| brownout_settle (own) | fast_settle low, settling to 1 %, the same ramps | at most 200 us | 116.9 | 195.2 | 122 | extracted leaves |
+| supply_step (own) | VREF's move within 1 ms of a 1.6 to 1.98 V step in 1 us and back | at most 0.38 % | not run (see below) |  |  | extracted leaves |
+| startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 22.82 | 18.34 | 23.86 | extracted leaves |
+| bias_ratio (own) | leg A current, 70 C against 0 C | 1.0 to 1.2 | 1.084 | 1.099 | 1.074 | extracted leaves |
+| bias_current (own) | leg A current | 9.69 to 14.53 nA at tt | 11.21 |  |  | extracted leaves |
+| bias_unique (own) | gap between two start states | at most 1 % | 0.03768 | 0.9327 | 0.1194 | extracted leaves |
+| follower_stability (own) | follower loop phase margin, codes 0 and 31 | at least 45 deg | 46.7 | 45.96 | 46 | extracted leaves |
+| idd_mismatch (own) | supply current, worst of 30 samples | at most 300 nA | 206.5 to 276.4 |  |  | extracted leaves, schematic logic |
+| buffer_follow_low (own) | follower error at 0.1 V | within 2 mV | 0.3976 | 0.4528 | 0.3514 | schematic |
+| buffer_follow_high (own) | follower error at 0.9 V | within 2 mV | 0.2561 | 0.3196 | 0.1926 | schematic |
+| buffer_settle (own) | buffer settling to 0.05 % | at most 200 us | 67.63 | 80.92 | 65.7 | schematic |
+| buffer_off (own) | buffer and mux current, test mode off | at most 1 nA | 0.01247 | 0.01251 | 0.02153 | schematic |
+
+The drawn core passes DRC (the kit's KLayout deck and Magic's full rules)
+and LVS for every leaf and for vref_core, and its area is 46,640 um^2.
+The stretch rows tc_stretch (60 ppm/C, missed at every corner) and
+psrr_10k_stretch (68.99 dB at slow_cold) are missed.
+
+That run ended SIGNOFF FAIL for signoff/vref.toml and SIGNOFF PASS for
+signoff/vref_core.toml. Three rows failed: startup_static and function
+(both listed in signoff/pending since, with the fault startup_pullup_gates
+that hangs on startup_static), and supply_step, whose row stopped with an
+error because its bench does not use the corner supply; the row now says
+why, and the bench has not been run by CI since. On the schematic,
+supply_step gives 0.0055 to 0.0066 % at the three corners.
+
+### 2.1 Mismatch at tt
+
+The same run drew 30 mismatch samples at tt. After the trim procedure
+every sample ends from -0.45 % to +0.32 % of the target, and the supply
+current of the 30 samples lies from 206.5 to 276.4 nA.
+
+`make trim-model` (doc/trim_model.rst) and `make mismatch` were run at
+commits 84d98dc and 2b01599 on the previous current setter and have not
+been run again on this design; their records describe that design.
+
+## 3. Pins
 
 The macro's pins are listed below. Digital inputs swing between vss and
 vdd.
@@ -75,83 +158,6 @@ first, sent as the first frame after reset. Any other first frame locks
 the logic out until rst_n is asserted. In test mode each 4-bit frame is a
 command: bits 1 and 0 select the mux input (00 vref_raw, 01 vptat, 10 CTAT
 replica, 11 no change) and bit 3 leaves test mode.
-
-## 3. Results at the corners
-
-Every figure below comes from one run of `.ci/run` in a fresh clone of
-commit 0266793 (both sign-off configurations). The drawn core's leaves
-(start-up, mirror, PTAT stack, CTAT device, filter) are simulated from
-their extracted layouts, and the core's wiring, the mux, the buffer and the
-test logic from their schematics. The last column says which. The corners
-are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C) and fast_hot (ff,
-1.98 V, 70 C). Rows marked open are missed and listed in signoff/pending.
-doc/datasheet.rst gives the same figures as a datasheet, with the curves
-drawn from the same run.
-
-| Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
-|---|---|---|---|---|---|---|
-| tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 70.6 | 90.0 | 28.9 | extracted leaves, schematic buffer |
-| line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.0062 | 0.092 | 0.013 | extracted leaves |
-| vref_min | VREF at code 16, corner supply | at least 400 mV | 757.6 | 778.7 | 737.1 | extracted leaves |
-| psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 73.2 | 69.9 | 72.3 | extracted leaves |
-| core_psrr | the same on the whole extracted core, code 16 | at least 50 dB | 72.8 | 69.5 | 71.9 | extracted core |
-| psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 76.1 | 71.9 | 76.3 | extracted leaves |
-| idd | supply current, whole macro, normal mode | at most 300 nA | 185.8 | | | extracted leaves, schematic logic |
-| settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 121.5, 0 | 124.0, 0 | 120.7, 0 | extracted leaves |
-| trim | VREF error after trim, 30 samples | within 1 % | -0.50 to +0.57 | | | extracted leaves, schematic buffer |
-| trim_span_low, _high | VREF at code 0 and 31 against code 16 | -7.5 %, +7.5 % | -9.16, +8.69 | -8.17, +7.71 | -9.74, +9.99 | extracted leaves, schematic logic |
-| trim_step_max, _min | largest and smallest step | 0.75 %, 0.25 % | 0.655, 0.468 | 0.585, 0.419 | 0.693, 0.477 | as above |
-| function_typical, function | errors in the whole-macro run | 0 | 1 (open) | 2 (open) | 3 (open) | extracted leaves, schematic rest |
-| startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 155.9, 0 (open) | 166.4, 0 (open) | 138.4, 0 (open) | extracted leaves |
-| startup_static | start-up current once running | at most 1 nA | 0.11 | 0.15 | 0.33 | extracted leaves |
-| model | gap between the model's VREF and the extracted core's, 0 to 70 C | at most 1.5 mV | 0.29 | 0.44 | 0.22 | model against extracted leaves |
-| logic_bench | failed checks of the logic's self-checking bench | 0 | 0 | | | RTL in Icarus |
-| logic_reset | outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
-| flow_route | route violations, stock OpenROAD flow | 0 | 0 | | | routed logic |
-| flow_setup, flow_hold | worst slack, slow and fast Liberty, 5 % derate | at least 0 ns | 15.81, 0.195 | | | routed logic |
-| buffer_stability | buffer phase margin into 10 pF | at least 60 deg | 67.3 | 69.9 | 63.8 | schematic |
-| bias_ratio (own) | leg A current, 70 C against 0 C | 1.0 to 1.2 | 1.154 | 1.175 | 1.145 | extracted leaves |
-| bias_current (own) | leg A current | 9.69 to 14.53 nA at tt | 10.06 | | | extracted leaves |
-| bias_unique (own) | gap between two start states | at most 1 % | 0.0005 | 0 | 0.17 | extracted leaves |
-| startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 158.3 (open) | 174.5 (open) | 129.1 (open) | extracted leaves |
-| brownout_settle (own) | fast_settle low, worse of power-up and brown-out, both ramps | at most 200 us | 121.6, 0 | 124.0, 0 | 120.9, 0 | extracted leaves |
-| follower_stability (own) | follower loop phase margin, codes 0 and 31 | at least 45 deg | 48.8 | 48.4 | 48.4 | extracted leaves |
-| idd_mismatch (own) | supply current, every one of 30 samples | at most 300 nA | 138.4 to 225.0 | | | extracted leaves, schematic logic |
-| buffer_follow_low, _high (own) | follower error at 0.1 V and 0.9 V | within 2 mV | 0.40, 0.26 | 0.45, 0.32 | 0.35, 0.19 | schematic |
-| buffer_settle (own) | buffer settling to 0.05 % | at most 200 us | 67.6 | 80.9 | 65.7 | schematic |
-| buffer_off (own) | buffer and mux current, test mode off | at most 1 nA | 0.012 | 0.013 | 0.022 | schematic |
-
-The drawn core passes DRC (the kit's KLayout deck and Magic's full rules)
-and LVS for every leaf and for vref_core, and its area is 43,391 um^2.
-The stretch row tc_stretch (60 ppm/C) is missed at tt and slow_cold.
-
-### 3.1 Mismatch at tt
-
-The same run drew 30 mismatch samples at tt. The trim procedure is a
-successive approximation over the five bits, which reads test_out at
-five codes for each sample. The untrimmed VREF at code 16 lies from
--3.92 % to -0.50 % of the trim target (mean -1.86 %, sigma 0.83 %),
-because the target was set on the first cut's schematic and the
-extracted core sits 1.9 % lower. The procedure picked codes 16 to 23,
-and every sample ends within -0.50 % to +0.57 % of the target (sigma
-0.24 %). The supply current of the 30 samples lies from 138.4 to
-225.0 nA (mean 186.2 nA, sigma 19.1 nA).
-
-On the model, `make trim-model` at commit 84d98dc trimmed 300 mismatch
-parts at tt (doc/trim_model.rst), each with its parameters fitted to its
-own block runs on the extracted leaves. They end from -0.51 % to
-+0.45 % of the target (sigma 0.19 %) with codes 15 to 23, and the
-model's TC after trim lies from 32.7 to 117.1 ppm/C. Of the 30 samples
-that CI draws, 29 pick the same code on the model as on transistors
-(compared with the trim bench of the CI run of commit 79d8eb9, whose
-codes are those of this run). Sample 23 picks code 19 on the model and
-20 on transistors.
-
-The TC after trim over the same 30 samples comes from `make mismatch`
-at commit 2b01599, on the extracted leaves with the schematic mux and
-buffer. Every sample picked the same code as in the trim bench, and the
-TC lies from 25.3 to 116.2 ppm/C (mean 69.5, sigma 21.5), every sample
-within 150 ppm/C.
 
 ## 4. Using the project
 
@@ -175,7 +181,7 @@ are too long for CI.
 |---|---|
 | `make test` | the unit tests of the trim procedure, the model fit, the crossings record, the flow script and the logic bench's summaries |
 | `make logic-bench` | the test logic's self-checking bench and reset test in Icarus |
-| `make signoff` | `signoff run signoff/vref.toml` |
+| `make signoff` | `signoff run` on every configuration in signoff/, as CI runs them |
 | `make sim BENCH=line CORNER=tt` | one bench at one corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst |
 | `make mismatch` | the tc bench over 30 mismatch samples at tt, on the extracted leaves |
@@ -190,63 +196,44 @@ prints signoff/pending.
 
 ### 4.1 Benches and CPU time
 
-The table below gives each bench's runs and CPU-minutes in the same CI
-run, from the times of its run folders (every ngspice run is one
-thread). The whole of `.ci/run` took 26.6 minutes on 8 cores. The vref
-configuration's spec check reported 1,251 s and its fault check 232 s
-(the stack fault reruns the tc bench at the three corners), and
-vref_core's checks about 2 minutes. The system bench's runs may take up
-to 60 minutes each.
-
-| Bench | Runs | CPU-minutes |
-|---|---|---|
-| system | 3 | 39.5 |
-| trim | 30 | 28.1 |
-| idd | 31 | 17.9 |
-| trim_range | 3 | 15.8 |
-| startup | 9 | 8.4 |
-| bias | 3 | 7.1 |
-| model | 3 | 6.6 |
-| tc | 3 | 6.0 |
-| brownout | 6 | 4.5 |
-| settle | 6 | 4.0 |
-| psrr | 3 | 3.3 |
-| loop | 3 | 1.9 |
-| line | 3 | 1.6 |
-| flow | 1 | 1.4 |
-| logic | 1 | 0.5 |
-| buffer | 3 | 0.1 |
+The CPU table of the previous README came from the CI run of commit
+0266793 on the previous design and is not repeated here. The clean-clone
+run of a19e8e8 finished within 26 minutes on 8 cores; its spec check reported
+990 s and its fault check 182 s. A table per bench was not taken from it.
 
 ## 5. Open items
 
 signoff/pending lists every row that is not met yet and every part that
 is not built yet, each with its reason and figure.
 
-- The startup and startup_dip rows are missed at every corner, and the
-  whole-macro run (function_typical, function) counts 1 to 3 errors,
-  because the core still drifts after the fast_settle release and the
-  start-up's filter hold opens inside the test sequence. The
-  enlarged current setter that brought the supply current's spread down
-  relaxes slowly after injection, with a time constant of about 47 us
-  set by the gate capacitance on gp (design notes, notes 15 and 18, each
-  with three attempts). The start-up review's proposal, clamping vcas to
-  a level, was tested as a probe first: with vcas held at its final
-  level the start-up takes longer, so it was not drawn.
-- The start-up review's findings SR1 (a ramp that pauses at 1.0 V leaves
-  VREF up to 13 % low with fast_settle low) and SR2 (a fast supply step
-  re-closes the filter hold at fast_hot) have no fix and no row yet.
-- At the crossings (doc/crossings.rst) the start-up draws 1.65 nA once
-  running at ss, 70 C, 1.98 V, and the follower loop keeps 44.996 deg at
-  the same crossing, both against the limits of the sign-off corners.
-- The layout script is about 990 lines, more than the one short script
+- startup_static and function fail on the extracted leaves (the CI run
+  of a19e8e8): the start-up draws 7.4 to 15.5 nA once running, because
+  the extracted count node rises slowly and the supply check still draws
+  a mirror unit when the static current is read, and vref moves 1.60 mV
+  across the fast_settle release at slow_cold, because the core settles
+  in about 195 us there. Both were met on the schematic (design notes,
+  note 25). The fault startup_pullup_gates cannot be caught until
+  startup_static is met.
+- The review of the new setter and start-up (design review, section 6)
+  found two faults with no fix yet: a supply dip to 0.6 or 0.9 V while
+  the core runs leaves VREF 21 to 43 % high (SR7), and the settle case at
+  slow_cold over 14 mismatch draws reaches 211.7 and 231.9 us against
+  200 us (SR8), both on the schematic. No row holds either yet.
+- `make crossings` has not been run on this design; doc/crossings.rst
+  still holds the run of commit aa9915e on the previous setter.
+- doc/datasheet.rst and its curves still describe the previous design
+  (the CI run of commit 0266793); they were not made again in this
+  change. The datasheet does not yet state the 1 ns input transition
+  that the SDC and the whole-macro run now use.
+- The core's zero TC and the model's fit over trim codes (design review,
+  DR23 and DR24) are not done.
+- The layout script is about 1,000 lines, more than the one short script
   that the plan asks for. Its placement and wiring are given by
-  coordinates and tables (the mirror's and start-up's channel tracks and
-  the stack's columns); it computes only the positions that follow from
-  them.
-- The test logic's inputs keep their 5 ns edges up to the first cells,
-  beyond the 1.5 ns transition limit of the cells' Liberty, so the routed
-  timing reports them as slew violations. The flow rows judge slack and
-  route violations only.
+  coordinates and tables; it computes only the positions that follow
+  from them.
+- Leg P's cascode keeps 90 mV over its VDSsat at slow_cold, code 31,
+  short of the 100 mV that the plan asks of every mirror device (stated
+  in vref_mirror.sp).
 
 ## 6. Documents
 

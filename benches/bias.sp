@@ -21,7 +21,7 @@ rsup  vs  vdd 10
 * ---------------------------------------------------------------------
 vila la a 0
 xmirror vdd 0 gp vcas n1 la vptat vref_raw pbias lbuf lrep vdd fd a vref_mirror
-xptat fd 0 a vptat n1 a vref_raw vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
+xptat fd 0 a vptat n1 a a vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xctat vref_raw vptat 0 vref_ctat
 xlpf 0 vref_raw vref vdd pbias hold vref_lpf
@@ -36,7 +36,7 @@ cw_core_n1       n1       0 5f
 * copy B
 vilb lab ab 0
 xmirrorb vdd 0 gpb vcasb n1b lab vptatb vref_rawb pbiasb lbufb lrepb vdd fdb ab vref_mirror
-xptatb fdb 0 ab vptatb n1b ab vref_rawb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
+xptatb fdb 0 ab vptatb n1b ab ab vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xctatb vref_rawb vptatb 0 vref_ctat
 xlpfb 0 vref_rawb vrefb vdd pbiasb holdb vref_lpf

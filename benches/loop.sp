@@ -15,7 +15,7 @@ rsup  vs  vdd 10
 * Core at code 0
 * ---------------------------------------------------------------------
 xm0  vdd 0 gp0 vcas0 n10 a0 vptat0 vraw0 pbias0 lbuf0 lrep0 vdd fd0 a0 vref_mirror
-xp0  fd0 0 a0 vptat0 n10 af0 vraw0
+xp0  fd0 0 a0 vptat0 n10 af0 a0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xc0  vraw0 vptat0 0 vref_ctat
@@ -29,7 +29,7 @@ vt0  test0 0 dc 0 ac 1
 * Core at code 31
 * ---------------------------------------------------------------------
 xm31 vdd 0 gp31 vcas31 n131 a31 vptat31 vraw31 pbias31 lbuf31 lrep31 vdd fd31 a31 vref_mirror
-xp31 fd31 0 a31 vptat31 n131 af31 vraw31
+xp31 fd31 0 a31 vptat31 n131 af31 a31
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vref_ptat
 xc31 vraw31 vptat31 0 vref_ctat

@@ -33,7 +33,7 @@ rsup  vs  vdd 10
 visu   vdd vddsu 0
 vila   la  a 0
 xmirror vdd 0 gp vcas n1 la vptat vref_raw pbias lbuf lrep vdd fd a vref_mirror
-xptat fd 0 a vptat n1 a vref_raw vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
+xptat fd 0 a vptat n1 a a vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xctat vref_raw vptat 0 vref_ctat
 xlpf 0 vref_raw vref vdd pbias hold vref_lpf

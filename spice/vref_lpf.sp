@@ -77,4 +77,17 @@ xcap2       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ as xcap1
 xcap3       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ as xcap1
 xcap4       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ as xcap1
 
+* --------------------------------------------------------------------
+* Slow pbias
+* --------------------------------------------------------------------
+* pbias can rise only as fast as leg P charges this capacitor, about
+* 10 mV/us. After a supply dip vref_raw and pbias overshoot for tens of
+* microseconds on the supply's return, and a pbias that followed them
+* turned the pseudo-resistor hard on and copied the overshoot into vref
+* (+15 % at tt for a 50 us dip to 0.6 V). Here pbias is still low when
+* vref_raw overshoots, so the pseudo-resistor stays off. At power-up
+* pbias reaches its level in about 100 us, within the start-up's hold.
+
+xpcap       vss      pbias    vss      vss      sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 0.55 pF in inversion
+
 .ends vref_lpf

@@ -13,7 +13,13 @@
 * The body junctions are forward biased by g (0.35 V). With the kit's
 * jss and jsws they pass several percent of the channel current at 70 C,
 * far more than leg A could feed, so the follower xf drives g and the
-* upper device's current stays exactly leg A.
+* upper device's current stays exactly leg A. The follower is a wide lvt
+* device in the stack's own p-well, so its body sits on its source and
+* a stands only about 0.36 V above g at slow_cold (0.59 V for the
+* substrate nfet_01v8 used before). a then has less to climb across the
+* compensation capacitors after injection, and the follower still holds
+* g with the supply at 0.9 V, where the stack used to turn off and let
+* vptat and vref_raw run to the rail.
 *
 * Every finger is built of 0.5/2 um units so that all of them fall in
 * one model bin. A finger is m copies of the unit with mult equal to m:
@@ -24,7 +30,8 @@
 * span above code 16 shrinks with UT at 0 C.
 *
 * The follower's gate af is a port only so that a bench can break the
-* loop through a, the follower and g. The core ties it to a. The
+* loop through a, the follower and g. The core ties it to a, and ties
+* the deep n-well (port well) to a as well. The
 * follower's drain fd goes to vdd through the mirror's sense diode, which
 * watches the follower's current during start-up.
 
@@ -114,7 +121,7 @@ xs31   a therm30 d31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 * ---------------------------------------------------------------------
 * Gate drive
 * ---------------------------------------------------------------------
-xf     fd af g vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ follower: supplies the body current of the well; its drain current is sensed in the mirror
+xf     fd af g g sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ follower in the stack's p-well: W/L = 8 and no body effect keep a - g small; its drain current is sensed in the mirror
 xsink  g n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ copy of m1: one unit keeps the follower on
 
 * ---------------------------------------------------------------------
@@ -129,11 +136,16 @@ xcomp2 a g sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * ---------------------------------------------------------------------
 * Well junctions
 * ---------------------------------------------------------------------
-* The deep n-well goes to the port well, which the core ties to
-* vref_raw: on vdd its 0.4 pF drove g from the supply. The p-well to
-* deep n-well junction is left to the extracted layout, which carries
-* it as a capacitance (0.44 pF). The kit's pw2dn diode model conducts
-* nothing forward and pulled this node's operating point to a false
-* state, so it is not used. Its leakage (13 fA) is neglected.
+* The deep n-well goes to the port well, which the core ties to a. On
+* vdd its 0.4 pF drove g from the supply, and on vref_raw it coupled g
+* into the high-impedance vref_raw and took about 5 deg of the follower
+* loop's phase margin (7 to 14 deg extracted). On a, the p-well to deep
+* n-well capacitance lies across the follower like the compensation
+* capacitors, and the deep n-well's capacitance to the substrate loads
+* only a. a stays above g, so the junction is never forward biased. It
+* is left to the extracted layout, which carries it as a capacitance
+* (about 0.44 pF). The kit's pw2dn diode model conducts nothing forward
+* and pulled this node's operating point to a false state, so it is not
+* used. Its leakage (13 fA) is neglected.
 
 .ends vref_ptat

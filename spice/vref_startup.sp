@@ -27,14 +27,16 @@
 * keeps its charge through a brown-out. Once the loop runs, s charges
 * through one mirror unit only while vdd clears vref_raw by an lvt
 * threshold, the headroom that the cascodes need, and xokc delays it by
-* tens of microseconds, so that vref_raw has recovered from a slow or
-* paused supply before vref is tied to it. While s is low, sb keeps the
-* count at zero and the hold open. Then the hold closes, and hd counts up
-* on a fractional copy of the loop current (xdp1 to xdp10) for about
-* 500 us before it opens. hd's capacitor and the hold's pull-up are
-* arranged so that a supply step of 0.38 V while running leaves the hold
-* open: the pull-up is a plain pfet_01v8, which that lag does not turn
-* on, and s follows vdd through a capacitor to vdd.
+* about 20 us, so that vref_raw has recovered from a slow or paused
+* supply before vref is tied to it. While s is low, sb keeps the count at
+* zero and the hold open. Then the hold closes, and hd counts up on a
+* fractional copy of the loop current (xdp1 to xdp4) for 70 to 150 us,
+* long enough for the core to settle and short enough that the hold has
+* ended before a sequencer loads the supply. The count reaches hd through
+* the diode xdd, so no p+ junction sits on hd: a supply dip cannot drain
+* a finished count, and the hold never closes again until the next
+* injection. he, two inverters on from hd, releases the hold and ends the
+* supply check's pull-down, so nothing is drawn once the count is over.
 
 .subckt vref_startup vdd vss gp vcas n1 a vref_raw hold
 
@@ -82,27 +84,25 @@ xia    a     tb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0
 * ---------------------------------------------------------------------
 * Filter hold
 * ---------------------------------------------------------------------
-xdn2   hd    ti    dn    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ resets the hold while injecting
+xdn2   hd    ti    dn    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ resets the count while injecting
 xdn1   dn    ti    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdp1   dp1   gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 1/48 of a mirror unit: sets the count
+xdp1   dp1   gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 1/19 of a mirror unit: sets the count
 xdp2   dp2   gp    dp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp3   dp3   gp    dp2   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdp4   dp4   gp    dp3   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdp5   dp5   gp    dp4   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdp6   dp6   gp    dp5   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdp7   dp7   gp    dp6   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdp8   dp8   gp    dp7   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdp9   dp9   gp    dp8   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdp10  hd    gp    dp9   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdc    vss   hd    vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ sets the count to about 500 us
-xhp1   hp    hd    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ not lvt: hd lags a 0.38 V supply step, which must not close the hold
-xhp2   hp2   hd    hp    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhn1   hold  hd    hn1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ release path, off until hd is two thresholds up
-xhn2   hn1   hn1   hn2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhn3   hn2   n1    hn3   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=10  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ limited to a copy of the loop current
-xhn4   hn3   n1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=10  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhp3   hold  sb    hp2   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ no hold until the supply check passes
-xhn5   hold  sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp4   hc    gp    dp3   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdd    hc    hc    hd    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hd has no p+ junction, so a dip cannot drain a finished count
+xdc    vss   hd    vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=8   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ sets the count
+
+xhdl   hl    gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ under half a unit: hd trips near an nfet threshold
+xhdp   hdn   hd    hl    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhdn   hdn   hd    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhep   he    hdn   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ he high once the count has ended
+xhen   he    hdn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xhp1   hp    he    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ not lvt: off leakage in pA at fast_hot
+xhp2   hold  sb    hp    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhn1   hold  he    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhn2   hold  sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------
 * Supply check
@@ -115,13 +115,10 @@ xok1   s     vref_raw xs1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0
 xok2   s     n1    ok2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about half a unit against it
 xok3   ok2   hdn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ draws only until the count ends
 xok4   s     ti    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cleared while injecting
-xokc   vdd   s     vdd   vdd  sky130_fd_pr__pfet_01v8     w=8    l=8   nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ to vdd, so that s follows a supply step
+xokc   vdd   s     vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ to vdd, so that s follows a supply step
 xsbp   sb    s     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: holds the count at zero from a supply of 0.5 V
 xsbn   sb    s     sbl   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsbl   sbl   n1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ s moves slowly, so both inverters are starved
 xdns   hd    sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ no count until then
-xhdp   hdn   hd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhdn   hdn   hd    hdl   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhdl   hdl   n1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends vref_startup

@@ -441,17 +441,18 @@ foreach {net n} $units {
 
 device vref_dev_unit sky130_fd_pr__nfet_01v8 {w 0.5 l 2 guard 0 topc 1 botc 0 viagate 50}
 device vref_dev_switch sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 guard 0 topc 1 botc 0}
-device vref_dev_follow sky130_fd_pr__nfet_01v8 {w 1 l 1 guard 0 topc 1 botc 0 viagate 50}
+device vref_dev_follow sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.5 guard 0 topc 1 botc 0 viagate 50}
 device vref_dev_sink sky130_fd_pr__nfet_01v8 {w 1 l 4 guard 0 topc 1 botc 0 viagate 50}
 device vref_dev_comp sky130_fd_pr__cap_mim_m3_1 {w 27 l 27}
 
 load vref_ptat -silent
 
-# outline of the array, its p-well ring, deep n-well and channels
+# outline of the array, its p-well ring, deep n-well and channels; the
+# ring leaves room for the follower left of the array
 set xlast  [expr {($ncol - 1) * $px}]
 set ylast  [expr {($rows - 1) * $py}]
-set ring   [list -2.6 -1.4 [expr {$xlast + 2.6}] [expr {$ylast + 1.3}]]
-set dnw    [list -4.6 -3.4 [expr {$xlast + 4.6}] [expr {$ylast + 3.3}]]
+set ring   [list -5.0 -1.4 [expr {$xlast + 2.6}] [expr {$ylast + 1.3}]]
+set dnw    [list -7.0 -3.4 [expr {$xlast + 4.6}] [expr {$ylast + 3.3}]]
 set xg     -1.9
 set xvp    [expr {$xlast + 1.9}]
 set pitch  0.65
@@ -587,9 +588,16 @@ for {set k 1} {$k <= 31} {incr k} {
 hwire m1 [expr {$yband - 0.9}] [expr {[bus a] - 0.2}] [expr {[bus d31] + 1.0}] 0.23
 via via1 [bus a] [expr {$yband - 0.9}]
 
-# follower and sink share their g diffusion under the g strap
+# follower in the p-well, its source on the g strap at a gate line's
+# via; sink in the substrate under the strap
+set xfollow -3.6
+set yfollow [expr {$py + 0.37}]
+place vref_dev_follow $xfollow $yfollow
+hwire m1 $yfollow [expr {$xfollow + 0.395}] $xg 0.23
+rect m1 [expr {$xfollow - 0.145}] [expr {$yfollow + 2.0}] [expr {$xfollow + 0.145}] [expr {$yfollow + 2.7}]
+via via1 [expr {$xfollow - 0.395}] $yfollow
+hwire m2 $yfollow [expr {$xfollow - 1.0}] [expr {$xfollow - 0.395}] 0.26
 set ydev $yband
-place vref_dev_follow [expr {$xg - 0.645}] $ydev
 place vref_dev_sink [expr {$xg + 2.145}] $ydev
 vwire m1 $xg [expr {$ydev - 0.155}] [expr {$ylast + 0.37}] 0.3
 vwire m1 [expr {$xg + 4.29}] [expr {$ydev - 0.155}] $yrail 0.23
@@ -609,9 +617,8 @@ proc drop {net x y {from m1}} {
     pin $net m3 $x $yedge
     stub vref_ptat $net $x $yedge
 }
-rect m1 [expr {$xg - 2.0}] [expr {$ydev - 0.27}] [expr {$xg - 1.29}] [expr {$ydev - 0.04}]
-drop fd   [expr {$xg - 1.8}] [expr {$ydev - 0.155}]
-drop af   [expr {$xg - 0.645}] [expr {$ydev + 0.62}]
+drop fd   [expr {$xfollow - 1.0}] $yfollow m2
+drop af   $xfollow [expr {$yfollow + 2.55}]
 drop n1   [expr {$xg + 2.145}] [expr {$ydev + 0.62}]
 drop vss  [bus vss] $yrail m2
 drop a    [bus a] [expr {$yband - 0.9}] m2
@@ -645,6 +652,7 @@ device vref_dev_replica sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 nf 30 guard 0 topc
 device vref_dev_settle sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 0 topc 1 botc 0}
 device vref_dev_hold sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.15 guard 0 topc 1 botc 0}
 device vref_dev_filter sky130_fd_pr__cap_mim_m3_1 {w 24 l 24 nx 1 ny 2}
+device vref_dev_pcap sky130_fd_pr__nfet_01v8 {w 8 l 8 guard 0 topc 0 botc 1 viagate 50}
 
 load vref_lpf -silent
 
@@ -733,6 +741,19 @@ foreach x {-29.5 29.5} {
         via mcon $x $y
         via via1 $x $y
     }
+}
+
+# pbias capacitor in the substrate left of the deep n-well, clear of
+# vref; gate across to pbias's riser, diffusions up to the vss plane
+set xpcap -24.2
+place vref_dev_pcap $xpcap 0
+rect m1 [expr {$xpcap - 0.145}] -4.7 [expr {$xpcap + 0.145}] -4.0
+via via1 $xpcap -4.55
+hwire m2 -4.55 $xpcap -12.6 0.26
+via via2 -12.6 -4.55
+foreach x [list [expr {$xpcap - 4.145}] [expr {$xpcap + 4.145}]] {
+    vwire m1 $x 0 5.75 0.23
+    via via1 $x 5.75
 }
 
 pin vref_raw m1 15.0 -2.0
@@ -898,6 +919,8 @@ finish vref_mirror
 # under their partners at the left of the drive row. In the channel the
 # two rows share, nets that only the drive row reaches lie above vss and
 # the sense row's nets below it, so that their stubs cannot overlap.
+# The count capacitor xdc stands at the end of the sense row, which is
+# already as tall as its 8 um length.
 
 set plvt sky130_fd_pr__pfet_01v8_lvt
 proc dev {type w l top bottom {gate ""}} {
@@ -908,23 +931,24 @@ set logic [list \
     [dev $pmos 6 4 vdd vdd t] \
     [dev $pmos 0.42 1 vdd ip t]   [dev $pmos 0.42 1 tb ip t] \
     [dev $pmos 0.42 1 vdd jp tb]  [dev $pmos 0.42 1 ti jp tb] \
-    [dev $pmos 0.42 4 vdd hp hd]  [dev $pmos 0.42 4 hp2 hp hd]  [dev $pmos 0.42 4 hp2 hold sb] \
-    [dev $plvt 0.42 4 vdd sb s]   [dev $plvt 0.42 4 vdd hdn hd]]
+    [dev $pmos 0.42 4 vdd hp he]  [dev $pmos 0.42 4 hold hp sb] \
+    [dev $plvt 0.42 4 vdd sb s]   [dev $plvt 0.42 1 vdd he hdn]]
 set pull [concat [chain $plvt 0.42 20 {y yu1 yu2 yu3 yu4 yu5 t}] [list \
     [dev $plvt 0.42 20 vdd q1 tb] [dev $plvt 0.42 20 q q1 tb] \
     [dev $pmos 0.42 20 vdd a tb]]]
 set delay {}
-foreach column [chain $plvt 0.42 16 {vdd dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 hd}] {
+foreach column [chain $plvt 0.42 16 {vdd dp1 dp2 dp3 hc}] {
     lappend delay [lreplace $column 5 5 ^gp]
 }
-lappend delay [dev $plvt 1 8 vdd xs1 gp] [dev $plvt 0.42 4 s xs1 vref_raw] [dev $pmos 8 8 vdd vdd s]
+lappend delay [dev $plvt 0.42 8 hl vdd gp] [dev $pmos 0.42 4 hl hdn hd] \
+    [dev $plvt 1 8 vdd xs1 gp] [dev $plvt 0.42 4 s xs1 vref_raw] [dev $pmos 4 4 vdd vdd s]
 set drive [list \
-    [dev $nmos 0.42 1 hn1 hold hd]  [list $nmos 0.42 1 hn1 hn2 top] \
-    [dev $nmos 0.42 1 hdn hdl hd]   [dev $nmos 0.42 1 vss ok2 hdn] \
-    [dev $nmos 0.42 1 sb sbl s]     [dev $nmos 0.42 1 vss hold sb] \
+    [dev $nmos 0.42 1 vss ok2 hdn]  [dev $nmos 0.42 1 sb sbl s] \
+    [dev $nmos 0.42 1 vss hold he]  [dev $nmos 0.42 1 vss hold sb] \
+    [dev $nmos 0.42 1 he vss hdn]   [dev $nmos 0.42 1 hdn vss hd] \
     [dev $nmos 0.42 1 hd vss sb]    [dev $nmos 0.42 1 s vss ti] \
     [dev $nmos 0.42 1 hd dn ti]     [dev $nmos 0.42 1 vss dn ti] \
-    [dev $nmos 4 4 vss vss hd] \
+    [list $nlvt 0.42 1 hc hd top] \
     [dev $nmos 0.42 1 ti jn tb]     [dev $nmos 0.42 1 vss jn tb] \
     [dev $nlvt 0.42 1 vss in t]     [dev $nlvt 0.42 1 tb in t] \
     [list $nmos 4 1 q vss top] \
@@ -932,24 +956,23 @@ set drive [list \
     [dev $nmos 0.42 2 vss ic q]     [dev $nmos 0.42 1 vcas ic ti] \
     [dev $nmos 0.42 4 vdd y vcas]]
 set sense [list \
-    [dev $nmos 0.42 10 vss hn3]  [dev $nmos 0.42 10 hn2 hn3] \
-    [dev $nmos 0.42 8 hdl vss]   [dev $nmos 0.42 8 ok2 s] \
-    [dev $nmos 0.42 8 sbl vss]   [dev $nmos 3 3 t vss]]
+    [dev $nmos 0.42 8 ok2 s]     [dev $nmos 0.42 8 sbl vss] \
+    [dev $nmos 3 3 t vss]        [dev $nmos 4 8 vss vss hd]]
 
 lassign [rows vref_startup [list $rail $logic $rail $pull $rail $delay $rail $sub $drive $sense $sub] \
     {{} {} {} n1 {} {} {} {} {} n1 {}} {vdd vss gp vcas n1 a vref_raw hold} \
-    {vdd vss gp n1 hold t tb ti hd s sb hdn q y} {
+    {vdd vss gp n1 hold t tb ti hd s sb hdn q y he hc} {
         {}
-        {vdd {t hp2} tb ti hd sb s}
-        {{vdd ip jp hp} hold sb hdn}
+        {vdd t tb ti hold he sb s hdn}
+        {{vdd ip jp hp} sb he}
         {{y yu2 yu4} t vdd q tb}
         {{yu1 yu3 yu5 q1 a}}
-        {vdd gp s hd {dp2 dp4 dp6 dp8 vref_raw}}
-        {{dp1 dp3 dp5 dp7 dp9 xs1} vdd}
+        {vdd gp s hd hc {dp2 hl vref_raw}}
+        {{dp1 dp3 xs1} vdd hdn}
         {}
-        {{hn1 vcas} hd hdn vss s sb ti tb t q gp vdd}
-        {{hold dn jn in ig ic} y vss {hn2 hdl ok2 sbl} t}
-        {s vss hn3}
+        {{hc vcas} hd hdn vss s sb ti tb t q gp vdd he}
+        {{hold dn jn in ig ic} y vss {ok2 sbl} hd t}
+        {s vss}
         {}
     }] xmax ybottom centres
 rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 6] - 0.5}]
@@ -967,7 +990,7 @@ finish vref_startup
 # leaf port to core net, where the names differ
 set rename {
     vref_mirror {la a lb vptat lc vref_raw lp pbias lboost a}
-    vref_ptat   {af a well vref_raw}
+    vref_ptat   {af a well a}
 }
 set routed {vdd vss a n1 vptat vref_raw gp vcas pbias hold fd}
 

@@ -7,7 +7,7 @@ CONFIG  := signoff/vref.toml
 CORNER  ?= tt
 JOBS    ?= 8
 
-.PHONY: all logic logic-bench layout model pictures plots flow test signoff sim crossings mismatch trim-model clean
+.PHONY: all logic logic-bench layout model pictures plots flow test signoff sim crossings dips mismatch trim-model clean
 
 all: logic layout model
 
@@ -96,6 +96,18 @@ crossings: all
 	    > build/crossings.log 2>&1
 	$(PYTHON) scripts/crossings_doc.py $(CROSSINGS_OUT)/spec \
 	    $$(git rev-parse --short HEAD) doc/crossings.rst
+
+# ---------------------------------------------------------------------
+# Supply dips outside CI: every depth and width at the three corners,
+# on the extracted leaves, written to doc/dips.rst
+# ---------------------------------------------------------------------
+DIPS_OUT := build/signoff/dips
+
+dips: all
+	-signoff sim $(CONFIG) dip --at depth=0.3,0.6,0.9,1.2 --at width=10u,50u,500u \
+	    -j $(JOBS) --out $(DIPS_OUT) > build/dips.log 2>&1
+	$(PYTHON) scripts/dips_doc.py $(DIPS_OUT)/spec \
+	    $$(git rev-parse --short HEAD) doc/dips.rst
 
 # ---------------------------------------------------------------------
 # Mismatch records outside CI: TC after trim over 30 samples at tt, on

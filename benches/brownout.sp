@@ -12,7 +12,7 @@
 * parameters ramp and pause for each case.
 
 .include spice/vref_core.sp
-.option gmin=1e-15 reltol=1e-4
+.option gmin=1e-15 reltol=1e-4 method=gear
 .param pause=0
 .param tp={pause+1n}
 .param t1={ramp/1.8}

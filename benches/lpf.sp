@@ -33,7 +33,7 @@ xleg_p    pbias    pgate_p  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 a
 * Filter and next-stage gate
 * ------------------------------------------------------------------
 
-xdut   0 vref_raw vref settle pbias 0 vref_lpf
+xdut   0 vref_raw vref settle pbias 0 vptat vref_lpf
 xload  0 vref     0    0            sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control

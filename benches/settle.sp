@@ -9,7 +9,7 @@
 * The sign-off run sets the parameter ramp for each case.
 
 .include spice/vref_core.sp
-.option gmin=1e-15 reltol=1e-4
+.option gmin=1e-15 reltol=1e-4 method=gear
 
 * ---------------------------------------------------------------------
 * Supply with brown-out, core at code 16 with settle held

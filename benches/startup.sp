@@ -3,8 +3,9 @@
 * startup.sp    Start-up time, static current, dip and brown-out restart
 * ----------------------------------------------------------------------
 * The supply rises at 1.8 V per ramp to the corner supply and stays there
-* for 1 ms, so that the start-up's filter hold (up to 700 us) has released
-* before the static current is read from 900 to 1000 us. It then
+* for 600 us. The start-up's filter hold ends within about 250 us of the
+* ramp, and the bench prints when (hold_us), so the static current is read
+* from 500 to 600 us, after the count. The supply then
 * dips to 0.6 V in 10 us, stays there 50 us, so that the core is dead,
 * and returns in 10 us. 250 us later it falls to 0 V in
 * 10 us, stays there 200 us while the filter capacitor keeps its charge,
@@ -21,10 +22,10 @@
 * ---------------------------------------------------------------------
 * Supply with dip and brown-out
 * ---------------------------------------------------------------------
-vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd} {ramp*vdd/1.8+1000u} {vdd}
-+ {ramp*vdd/1.8+1010u} 0.6 {ramp*vdd/1.8+1060u} 0.6 {ramp*vdd/1.8+1070u} {vdd}
-+ {ramp*vdd/1.8+1320u} {vdd} {ramp*vdd/1.8+1330u} 0 {ramp*vdd/1.8+1530u} 0
-+ {2*ramp*vdd/1.8+1530u} {vdd})
+vsup  vs  0 pwl(0 0 {ramp*vdd/1.8} {vdd} {ramp*vdd/1.8+600u} {vdd}
++ {ramp*vdd/1.8+610u} 0.6 {ramp*vdd/1.8+660u} 0.6 {ramp*vdd/1.8+670u} {vdd}
++ {ramp*vdd/1.8+920u} {vdd} {ramp*vdd/1.8+930u} 0 {ramp*vdd/1.8+1130u} 0
++ {2*ramp*vdd/1.8+1130u} {vdd})
 rsup  vs  vdd 10
 
 * ---------------------------------------------------------------------
@@ -36,8 +37,8 @@ xmirror vdd 0 gp vcas n1 la vptat vref_raw pbias lbuf lrep vdd fd a vref_mirror
 xptat fd 0 a vptat n1 a a vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xctat vref_raw vptat 0 vref_ctat
-xlpf 0 vref_raw vref vdd pbias hold vref_lpf
-xstartup vddsu 0 gp vcas n1 a vref_raw hold vref_startup
+xlpf 0 vref_raw vref vdd pbias hold vptat vref_lpf
+xstartup vddsu 0 gp vcas n1 a vref_raw hold fd vref_startup
 xload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_core_vref_raw vref_raw 0 10f
 cw_core_vptat    vptat    0 10f
@@ -53,7 +54,7 @@ vpvdd  pvdd  0 {vdd}
 set num_threads=1
 op
 let t_top = v(pramp)*v(pvdd)/1.8
-let t_end = 2*t_top+1830e-6
+let t_end = 2*t_top+1430e-6
 tran 0.2u $&t_end 0 1u
 
 let ramp_s = v(pramp)[0]
@@ -70,7 +71,7 @@ let n = length(time)
 * cold start: within 10 % of the current 10 us before the dip
 let t0 = ramp_s*v_cross/1.8
 let k = 0
-while time[k] < t_top+990e-6
+while time[k] < t_top+590e-6
   let k = k+1
 end
 let i_pre = i_core[k]
@@ -89,11 +90,11 @@ end
 
 * start-up current during its filter hold, and once the hold has
 * released; core current
-meas tran i_hold avg i_su from=$&t_top+200e-6 to=$&t_top+300e-6
-meas tran i_static avg i_su from=$&t_top+900e-6 to=$&t_top+1000e-6
+meas tran i_hold avg i_su from=$&t_top+50e-6 to=$&t_top+90e-6
+meas tran i_static avg i_su from=$&t_top+500e-6 to=$&t_top+600e-6
 let k = 0
 let t_hold_off = 0
-while time[k] < t_top+1000e-6
+while time[k] < t_top+600e-6
   if v(hold)[k] > 0.5*vdd_v
     let t_hold_off = time[k]
   end
@@ -110,12 +111,12 @@ echo "leg_a_na = $&leg_a_na"
 
 * dip: core current at the bottom, then restart to the current before
 * the brown-out
-meas tran i_dip avg i_core from=$&t_top+1040e-6 to=$&t_top+1060e-6
+meas tran i_dip avg i_core from=$&t_top+640e-6 to=$&t_top+660e-6
 let dip_leg_a_na = i_dip*1e9
 echo "dip_leg_a_na = $&dip_leg_a_na"
-let t0_dip = t_top+1060e-6+10e-6*(v_cross-0.6)/(vdd_v-0.6)
+let t0_dip = t_top+660e-6+10e-6*(v_cross-0.6)/(vdd_v-0.6)
 let k = 0
-while time[k] < t_top+1310e-6
+while time[k] < t_top+910e-6
   let k = k+1
 end
 let i_fin = i_core[k]
@@ -133,7 +134,7 @@ end
 echo "restart_us = $&restart_us"
 
 * brown-out: within 10 % of the final current
-let t0_brown = t_top+1530e-6+ramp_s*v_cross/1.8
+let t0_brown = t_top+1130e-6+ramp_s*v_cross/1.8
 let i_fin = i_core[n-1]
 let outside = abs(i_core-i_fin)-0.1*i_fin
 let k = n-1

@@ -12,12 +12,14 @@
 *   1100 to 1104 us   command 1000: leave test mode
 *   1350 to 1366 us   wrong key 16'h1234
 * Each reading is held against the core's own node. errors counts every
-* failed expectation. reltol is 1e-4 and trtol 1 here: looser, the kit flip-flops
-* toggled on both clock edges in simulation, an artefact of the step control.
+* failed expectation. The deck integrates with gear: under the trapezoidal
+* rule at the default tolerance the kit flip-flops toggled on both clock
+* edges, an artefact of the step control, and reltol 1e-4 cured that at
+* 2.5 times the CPU time.
 
 .include spice/vref_core.sp
 .include spice/vref_top.sp
-.option gmin=1e-15 reltol=1e-4 trtol=1
+.option gmin=1e-15 method=gear
 
 * ---------------------------------------------------------------------
 * Supply and pins

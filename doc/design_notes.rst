@@ -3,10 +3,11 @@ suwa-vref design notes
 ==========================
 
 Each note records a design failure met while building the first cut at
-typical (notes 1 to 11), while closing the corners (notes 12 to 20) and
-while replacing the current setter and the start-up (notes 21 on), with
-its cause and its fix. Figures are from schematic
-simulations with the kit's models (sky130A, combined library).
+typical (notes 1 to 11), while closing the corners (notes 12 to 20),
+while replacing the current setter and the start-up (notes 21 to 25) and
+while closing supply dips, settling and CI time (notes 26 on), with its
+cause and its fix. Figures are from schematic simulations with the kit's
+models (sky130A, combined library) unless a note says otherwise.
 
 1. Body-tied stack in moderate inversion
 ========================================
@@ -507,3 +508,119 @@ extracted. Two rows met on the schematic failed there.
   release at 250 us against 0.5 mV. The core settles in 195 us at
   slow_cold (settle and brownout_settle rows), the follower starving after
   injection as the review found (SR8). No attempt yet.
+
+
+26. Follower starved after injection and at a low supply
+========================================================
+
+The stack's follower was a substrate nfet_01v8 that needed a to stand
+0.59 V above g at slow_cold. Injection left a only about 0.2 V above g,
+so after it the follower was off and leg A alone charged the 3 pF across
+it: at slow_cold (10 us ramp, fast_settle held) a climbed from 0.56 to
+1.0 V between 35 and 150 us, vptat stayed low and then overshot, and
+VREF was within 1 % only after 181 us. The same gap made the stack fail
+at a low supply. In a 500 us dip to 0.9 V a sat at the rail, g fell to
+0.32 V against 0.415 V, the stack turned off and legs B and C ran vptat
+and vref_raw to the supply (DR25).
+
+Attempts, at slow_cold:
+
+- The assist's two mirror units raised to four: no change (143 us).
+- The assist removed: 34.6 % overshoot. It stays.
+- An lvt follower of 1/1 um in the stack's p-well: 133 us.
+- An lvt follower of 4/0.5 um in the stack's p-well (adopted): 117 us,
+  and a 500 us dip to 0.9 V moves VREF by 0.0003 % or less at the three
+  corners.
+- Compensation of 4.2 pF (32 um MIM squares): 54.8 deg of phase margin
+  but 161 us.
+
+Fix: xf is an nfet_01v8_lvt of 4/0.5 um inside the stack's own p-well, so
+its body sits on its source g and a stands only 0.36 V above g at
+slow_cold. Over 10 mismatch samples at slow_cold the settling spreads
+from 106 to 130 us.
+
+27. Deep n-well of the stack on vref_raw
+========================================
+
+The extracted layout carries about 0.44 pF from the stack's p-well (g)
+to its deep n-well, which sat on vref_raw. With that capacitance added
+to the schematic the follower loop's phase margin fell from 48.4 to
+45.9 deg at slow_cold and from 56.5 to 49.0 deg at fast_hot, close to
+the 5 and 14 deg that extraction had cost. vref_raw is a high-impedance
+node that feeds vptat through the CTAT device, so g was fed back into
+the loop by a second path.
+
+- Deep n-well on pbias: no loss of margin, but pbias now rises slowly at
+  power-up (note 28) while g is already at 0.45 V, which would forward
+  bias the p-well junction. Dropped.
+- Deep n-well on a (adopted): 48.9, 51.6 and 57.3 deg at slow_cold, tt
+  and fast_hot with the capacitance added. a stays above g, and the
+  capacitance lies across the follower like the compensation.
+
+28. Pseudo-resistor pumped on a dip's return
+============================================
+
+With the new follower, a 50 us dip to 0.6 V at tt still left VREF
+15.3 % high even with the hold disabled. At 0.6 V the mirror is nearly
+off and vptat rises to 0.4 V, and when the supply returns vptat and
+vref_raw stay high (1.2 V) for about 10 us while g recovers. pbias
+follows vref_raw through the replica and reached 1.49 V, so the
+pseudo-resistor's gate stood 0.7 V above vref and the filter copied the
+overshoot.
+
+Fix: a MOS capacitor of 0.55 pF on pbias (xpcap), which leg P charges at
+about 10 mV/us. During the dip pbias falls with the supply, and on the
+return it is still below vref when vref_raw overshoots, so the
+pseudo-resistor stays off. With the hold disabled the same dip leaves
+0.03 % or less at the three corners. A first capacitor of 1.7 pF kept
+pbias below the replica's conduction point for about 300 us after a
+power-up, so leg P's current was missing from the CTAT device and the
+hold tied vref to a vref_raw 0.6 % low. 0.55 pF brings pbias up within
+the hold.
+
+29. Hold count drained by a dip
+===============================
+
+The hold's count node hd was charged by a pfet chain from vdd. In a dip
+the chain and the p+ drain on hd conducted back into the falling supply:
+hd fell from 1.69 to 0.68 V in a 50 us dip to 0.6 V, and on the return
+the hold closed again with vref_raw still overshooting, so VREF rose
+28 % at tt. The hold then opened some 100 us later, wherever hd's
+recovery put it.
+
+Fix: the count reaches hd through an lvt nfet diode (xdd), so only gates
+and n+ drains sit on hd and a finished count survives any dip. The hold
+closes again only after an injection, which resets the count. Two
+inverters (hdn, he) end the hold and the supply check's pull-down once
+hd passes an nfet threshold, so nothing is drawn after the count
+(DR28). The count now runs on 1/19 of a mirror unit for 70 to 150 us
+after the supply check, and the check's delay is about 20 us, so the
+hold ends 90 to 190 us after a 10 us ramp and a supply step after that
+reaches vref only through the filter (DR27).
+
+A first version drew the hold gate's pull-ups as 0.42/1 um lvt pfets.
+With the count over and its gate at vdd, one of them leaked 1.14 nA at
+fast_hot through the closed pull-down. Plain pfet_01v8 of 0.42/4 um
+leak picoamperes.
+
+30. Trapezoidal ringing on vref_raw
+===================================
+
+With the hold switch closed, the trapezoidal rule left vref_raw ringing
+by about +-10 mV from one time point to the next at 1 us steps, while
+vref stayed smooth. The brownout bench takes vref_raw at one time point
+as its reference, and a dip probe read VREF 5.5 mV below vref_raw after
+the hold had ended. The settle, brownout, dip and supply_step benches
+integrate with gear, which gives the same settling times within 1 us
+and overshoots within 0.02 % where the trapezoidal run was clean.
+
+31. CPU time of the whole-macro run
+===================================
+
+The system bench took 21 to 22 CPU-minutes a corner on the extracted
+leaves in the CI run of 8610562 (12.5 minutes here alone), against the
+10 minutes that the plan allows, because reltol 1e-4 (note 9) held its
+steps near 0.14 us for the whole 1.45 ms. With gear at the default
+tolerance the kit flip-flops count on rising edges only, every check
+gives the same figure within 0.01 mV, and the run takes 3.2 CPU-minutes
+instead of 8.0 at tt on the schematic.

@@ -14,7 +14,7 @@ xptat    fd vss a vptat n1 a a therm0 therm1 therm2 therm3 therm4 therm5 therm6
 +        therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23
 +        therm24 therm25 therm26 therm27 therm28 therm29 therm30 vref_ptat
 xctat    vref_raw vptat vss vref_ctat
-xlpf     vss vref_raw vref settle pbias hold vref_lpf
-xstartup vdd vss gp vcas n1 a vref_raw hold vref_startup
+xlpf     vss vref_raw vref settle pbias hold vptat vref_lpf
+xstartup vdd vss gp vcas n1 a vref_raw hold fd vref_startup
 
 .ends vref_core

@@ -2,7 +2,7 @@
 * vref_lpf.sp   pseudo-resistor filter with fast-settle switch
 * --------------------------------------------------------------------
 
-.subckt vref_lpf vss vref_raw vref settle pbias hold
+.subckt vref_lpf vss vref_raw vref settle pbias hold vptat
 
 * --------------------------------------------------------------------
 * Pseudo-resistor and replica
@@ -89,5 +89,21 @@ xcap4       vref     vss      sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ as xcap1
 * pbias reaches its level in about 100 us, within the start-up's hold.
 
 xpcap       vss      pbias    vss      vss      sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 0.55 pF in inversion
+
+* --------------------------------------------------------------------
+* Vptat clamp
+* --------------------------------------------------------------------
+* A supply dip to about 0.6 V leaves the stack without gate drive while
+* legs B and C still run, so vptat climbs, and on the supply's return
+* vref_raw overshoots by up to 0.6 V for tens of microseconds (codes 0
+* and 31 worst). vref_raw is the p-well of the pseudo-resistor, and that
+* forward bias pumped vref up 3 to 7 % for good. xdet conducts once
+* vref_raw stands an lvt threshold above vref, and the mirror xkd, xclamp
+* pulls vptat down until it no longer does. Normally vref_raw equals vref
+* and xdet is off; its leakage costs 0.8 mV at fast_hot.
+
+xdet        kd       vref     vref_raw vref_raw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small gate on vref: 1 dB of rejection at 7 MHz
+xkd         kd       kd       vss      vss      sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp      vptat    kd       vss      vss      sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice xkd: holds vptat against legs B and C
 
 .ends vref_lpf

@@ -25,20 +25,22 @@
 * core settles, so that vref follows vref_raw. Three conditions order it.
 * While injecting, s and hd are cleared and the hold is open, so vref
 * keeps its charge through a brown-out. Once the loop runs, s charges
-* through one mirror unit only while vdd clears vref_raw by an lvt
-* threshold, the headroom that the cascodes need, and xokc delays it by
-* about 20 us, so that vref_raw has recovered from a slow or paused
-* supply before vref is tied to it. While s is low, sb keeps the count at
-* zero and the hold open. Then the hold closes, and hd counts up on a
-* fractional copy of the loop current (xdp1 to xdp4) for 70 to 150 us,
-* long enough for the core to settle and short enough that the hold has
-* ended before a sequencer loads the supply. The count reaches hd through
-* the diode xdd, so no p+ junction sits on hd: a supply dip cannot drain
-* a finished count, and the hold never closes again until the next
-* injection. he, two inverters on from hd, releases the hold and ends the
-* supply check's pull-down, so nothing is drawn once the count is over.
+* through one mirror unit only while vdd clears vref_raw by a long lvt
+* device's threshold, the headroom that the cascodes need, and xokc
+* delays it by about 20 us. s's capacitor is on vss, so s starts low on
+* the slowest ramp. While s is low, sb keeps the count from running and
+* the hold open. Then the hold closes, and hd counts up on a fractional
+* copy of the loop current (xdp1 to xdp4) for 70 to 150 us, long enough
+* for the core to settle and short enough that the hold has ended before
+* a sequencer loads the supply. xdr slows the count while vdd barely
+* clears vref_raw, where the hold switch conducts poorly. The count
+* reaches hd through the diode xdd, so no p+ junction sits on hd: a
+* supply dip cannot drain a finished count, and the hold never closes
+* again until the next injection. he, two starved inverters on from hd,
+* releases the hold and ends the supply check's pull-down, so nothing is
+* drawn once the count is over.
 
-.subckt vref_startup vdd vss gp vcas n1 a vref_raw hold
+.subckt vref_startup vdd vss gp vcas n1 a vref_raw hold fd
 
 * ---------------------------------------------------------------------
 * Dead-core pull-up
@@ -54,7 +56,7 @@ xup6   t     n1    yu5   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  nf=1 ad=0
 * ---------------------------------------------------------------------
 * Supply-rise coupling and current sense
 * ---------------------------------------------------------------------
-xkick  vdd   t     vdd   vdd  sky130_fd_pr__pfet_01v8     w=6    l=4   nf=1 ad=1.74   as=1.74   pd=12.58 ps=12.58  $ about 0.2 pF in inversion, 0.85 of t's capacitance
+xkick  vdd   t     vdd   vdd  sky130_fd_pr__pfet_01v8     w=12   l=4   nf=1 ad=3.48   as=3.48   pd=24.58 ps=24.58  $ about 0.4 pF: also fires on a supply that returns over 10 to 20 us from a dip to 0.3 V
 xsen   t     n1    vss   vss  sky130_fd_pr__nfet_01v8     w=3    l=3   nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ eight times m1's W/L: releases t while the loop current is still a fraction of its final value
 
 * ---------------------------------------------------------------------
@@ -86,7 +88,9 @@ xia    a     tb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0
 * ---------------------------------------------------------------------
 xdn2   hd    ti    dn    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ resets the count while injecting
 xdn1   dn    ti    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdp1   dp1   gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 1/19 of a mirror unit: sets the count
+xdg    dp0   sb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ no count until the supply check passes; not lvt, its leakage would outrun the count
+xdr    dpr   vref_raw dp0 vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xok1: the count crawls while vdd barely clears vref_raw
+xdp1   dp1   gp    dpr   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 1/19 of a mirror unit: sets the count
 xdp2   dp2   gp    dp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp3   dp3   gp    dp2   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp4   hc    gp    dp3   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -97,7 +101,8 @@ xhdl   hl    gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   nf=1 ad=0
 xhdp   hdn   hd    hl    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhdn   hdn   hd    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhep   he    hdn   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ he high once the count has ended
-xhen   he    hdn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhen   he    hdn   hel   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhel   hel   n1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hdn moves slowly, so this inverter is starved too
 
 xhp1   hp    he    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ not lvt: off leakage in pA at fast_hot
 xhp2   hold  sb    hp    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -111,14 +116,13 @@ xhn2   hold  sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0
 * flowing. Its capacitor delays the hold by tens of microseconds, so that
 * vref_raw has recovered from a low supply before vref is tied to it.
 xoks   xs1   gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=8   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ one mirror unit charges s
-xok1   s     vref_raw xs1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: clears slow_cold's 1.6 V with margin
+xok1   s     vref_raw xs1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt and long: passes at 1.3 V at slow_cold, not at a 1.0 V pause at fast_hot
 xok2   s     n1    ok2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about half a unit against it
 xok3   ok2   hdn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ draws only until the count ends
 xok4   s     ti    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cleared while injecting
-xokc   vdd   s     vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ to vdd, so that s follows a supply step
+xokc   vss   s     vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ to vss, so that s starts low however slowly the supply rises
 xsbp   sb    s     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: holds the count at zero from a supply of 0.5 V
 xsbn   sb    s     sbl   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsbl   sbl   n1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ s moves slowly, so both inverters are starved
-xdns   hd    sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ no count until then
 
 .ends vref_startup

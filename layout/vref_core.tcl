@@ -653,6 +653,9 @@ device vref_dev_settle sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 0 topc 1 bot
 device vref_dev_hold sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.15 guard 0 topc 1 botc 0}
 device vref_dev_filter sky130_fd_pr__cap_mim_m3_1 {w 24 l 24 nx 1 ny 2}
 device vref_dev_pcap sky130_fd_pr__nfet_01v8 {w 8 l 8 guard 0 topc 0 botc 1 viagate 50}
+device vref_dev_detect sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 1 guard 0 topc 0 botc 1}
+device vref_dev_kd sky130_fd_pr__nfet_01v8 {w 0.42 l 1 guard 0 topc 1 botc 0}
+device vref_dev_clamp sky130_fd_pr__nfet_01v8 {w 0.84 l 1 guard 0 topc 1 botc 0}
 
 load vref_lpf -silent
 
@@ -756,21 +759,62 @@ foreach x [list [expr {$xpcap - 4.145}] [expr {$xpcap + 4.145}]] {
     via via1 $x 5.75
 }
 
+# vptat clamp. The detector stands in the deep n-well's upper ring, whose
+# tap is vref_raw, so that its gate is a short drop from the vref line.
+# xkd and xclamp stand in the substrate right of the deep n-well.
+set xdet  6.0
+set ydet  2.4
+set xkd   18.0
+set ykd   [expr {$ydet + 0.18}]
+set ypair [expr {$ykd - 0.33}]
+
+# The detector's own n-well reaches below the ring, so the ring is
+# widened under it instead of leaving that n-well over the p-well.
+place vref_dev_detect $xdet $ydet
+rect nwell [expr {$xdet - 0.97}] [expr {$ydet - 0.53}] [expr {$xdet + 0.97}] 2.4
+hwire m2 -0.155 [expr {$xhold + 0.22}] $xdet 0.26
+vwire m2 $xdet -0.155 [expr {$ydet - 0.35}] 0.26
+via via1 $xdet [expr {$ydet - 0.35}]
+vwire m1 [expr {$xdet - 0.645}] [expr {$ydet + 0.18}] 3.33 0.23
+via mcon [expr {$xdet - 0.645}] 3.33
+
+# kd across on m2, xkd's drain on its gate, one gate line for the pair
+via via1 [expr {$xdet + 0.645}] $ykd
+hwire m2 $ykd [expr {$xdet + 0.645}] $xkd 0.26
+via via1 $xkd $ykd
+place vref_dev_kd $xkd $ypair
+place vref_dev_clamp [expr {$xkd + 2.2}] [expr {$ypair - 0.21}]
+rect m1 [expr {$xkd - 0.76}] [expr {$ypair - 0.1}] [expr {$xkd - 0.48}] [expr {$ypair + 0.445}]
+hwire m1 $ykd $xkd [expr {$xkd + 2.2}] 0.23
+
+# sources join under the pair and rise to the vss plane
+foreach x [list [expr {$xkd + 0.645}] [expr {$xkd + 1.555}]] {
+    vwire m1 $x [expr {$ypair - 0.9}] [expr {$ypair - 0.2}] 0.23
+}
+hwire m1 [expr {$ypair - 0.9}] [expr {$xkd + 0.645}] [expr {$xkd + 1.555}] 0.23
+via via1 [expr {$xkd + 1.1}] [expr {$ypair - 0.9}]
+vwire m2 [expr {$xkd + 1.1}] [expr {$ypair - 0.9}] 5.75 0.26
+set xvptat [expr {$xkd + 2.845}]
+set yvptat [expr {$ypair - 0.365}]
+
 pin vref_raw m1 15.0 -2.0
 pin pbias    m1 -12.6 -1.0
 pin settle   m1 $xsw 0.33
 pin hold     m1 $xhold 0.33
 pin vref     m1 [expr {$xvref + 0.3}] -0.155
 pin vss      m2 20.0 31.0
+pin vptat    m1 $xvptat $yvptat
 
 # ports drop on m3 below the outer ring
 set yedge -9.0
 via mcon -20.0 -8.0
-foreach {net x y} [list vref_raw 15.0 -2.0 pbias -12.6 -0.8 settle $xsw 0.45 hold $xhold 0.45 vss -20.0 -8.0] {
+foreach {net x y} [list vref_raw 15.0 -2.0 pbias -12.6 -0.8 settle $xsw 0.45 hold $xhold 0.45 vss -20.0 -8.0 \
+                         vptat $xvptat $yvptat] {
     via via1 $x $y
     via via2 $x $y
 }
-foreach {net x y} [list vref_raw 15.0 -2.0 pbias -12.6 -0.8 settle $xsw 0.45 hold $xhold 0.45 vss -20.0 -8.0 vref $xtap -0.155] {
+foreach {net x y} [list vref_raw 15.0 -2.0 pbias -12.6 -0.8 settle $xsw 0.45 hold $xhold 0.45 vss -20.0 -8.0 \
+                         vptat $xvptat $yvptat vref $xtap -0.155] {
     vwire m3 $x $y $yedge 0.3
     stub vref_lpf $net $x $yedge
 }
@@ -919,8 +963,8 @@ finish vref_mirror
 # under their partners at the left of the drive row. In the channel the
 # two rows share, nets that only the drive row reaches lie above vss and
 # the sense row's nets below it, so that their stubs cannot overlap.
-# The count capacitor xdc stands at the end of the sense row, which is
-# already as tall as its 8 um length.
+# The count capacitor xdc and the supply check's capacitor xokc stand at
+# the end of the sense row, which is already as tall as their lengths.
 
 set plvt sky130_fd_pr__pfet_01v8_lvt
 proc dev {type w l top bottom {gate ""}} {
@@ -928,7 +972,7 @@ proc dev {type w l top bottom {gate ""}} {
 }
 
 set logic [list \
-    [dev $pmos 6 4 vdd vdd t] \
+    [dev $pmos 12 4 vdd vdd t] \
     [dev $pmos 0.42 1 vdd ip t]   [dev $pmos 0.42 1 tb ip t] \
     [dev $pmos 0.42 1 vdd jp tb]  [dev $pmos 0.42 1 ti jp tb] \
     [dev $pmos 0.42 4 vdd hp he]  [dev $pmos 0.42 4 hold hp sb] \
@@ -936,17 +980,17 @@ set logic [list \
 set pull [concat [chain $plvt 0.42 20 {y yu1 yu2 yu3 yu4 yu5 t}] [list \
     [dev $plvt 0.42 20 vdd q1 tb] [dev $plvt 0.42 20 q q1 tb] \
     [dev $pmos 0.42 20 vdd a tb]]]
-set delay {}
-foreach column [chain $plvt 0.42 16 {vdd dp1 dp2 dp3 hc}] {
+set delay [list [dev $pmos 0.42 1 vdd dp0 sb] [dev $plvt 0.42 4 dpr dp0 vref_raw]]
+foreach column [chain $plvt 0.42 16 {dpr dp1 dp2 dp3 hc}] {
     lappend delay [lreplace $column 5 5 ^gp]
 }
 lappend delay [dev $plvt 0.42 8 hl vdd gp] [dev $pmos 0.42 4 hl hdn hd] \
-    [dev $plvt 1 8 vdd xs1 gp] [dev $plvt 0.42 4 s xs1 vref_raw] [dev $pmos 4 4 vdd vdd s]
+    [dev $plvt 1 8 vdd xs1 gp] [dev $plvt 0.42 12 s xs1 vref_raw]
 set drive [list \
     [dev $nmos 0.42 1 vss ok2 hdn]  [dev $nmos 0.42 1 sb sbl s] \
-    [dev $nmos 0.42 1 vss hold he]  [dev $nmos 0.42 1 vss hold sb] \
-    [dev $nmos 0.42 1 he vss hdn]   [dev $nmos 0.42 1 hdn vss hd] \
-    [dev $nmos 0.42 1 hd vss sb]    [dev $nmos 0.42 1 s vss ti] \
+    [dev $nmos 0.42 1 he hel hdn]   [dev $nmos 0.42 1 vss hold he] \
+    [dev $nmos 0.42 1 vss hold sb]  [dev $nmos 0.42 1 hdn vss hd] \
+    [dev $nmos 0.42 1 s vss ti] \
     [dev $nmos 0.42 1 hd dn ti]     [dev $nmos 0.42 1 vss dn ti] \
     [list $nlvt 0.42 1 hc hd top] \
     [dev $nmos 0.42 1 ti jn tb]     [dev $nmos 0.42 1 vss jn tb] \
@@ -957,25 +1001,30 @@ set drive [list \
     [dev $nmos 0.42 4 vdd y vcas]]
 set sense [list \
     [dev $nmos 0.42 8 ok2 s]     [dev $nmos 0.42 8 sbl vss] \
-    [dev $nmos 3 3 t vss]        [dev $nmos 4 8 vss vss hd]]
+    [dev $nmos 0.42 8 hel vss]   [dev $nmos 3 3 t vss] \
+    [dev $nmos 4 4 vss vss s]    [dev $nmos 4 8 vss vss hd]]
 
 lassign [rows vref_startup [list $rail $logic $rail $pull $rail $delay $rail $sub $drive $sense $sub] \
-    {{} {} {} n1 {} {} {} {} {} n1 {}} {vdd vss gp vcas n1 a vref_raw hold} \
+    {{} {} {} n1 {} {} {} {} {} n1 {}} {vdd vss gp vcas n1 a vref_raw hold fd} \
     {vdd vss gp n1 hold t tb ti hd s sb hdn q y he hc} {
         {}
         {vdd t tb ti hold he sb s hdn}
         {{vdd ip jp hp} sb he}
         {{y yu2 yu4} t vdd q tb}
         {{yu1 yu3 yu5 q1 a}}
-        {vdd gp s hd hc {dp2 hl vref_raw}}
-        {{dp1 dp3 xs1} vdd hdn}
+        {vdd gp s hd hc {dpr dp2 hl} {sb vref_raw}}
+        {{dp0 dp1 dp3 xs1} vdd hdn}
         {}
         {{hc vcas} hd hdn vss s sb ti tb t q gp vdd he}
-        {{hold dn jn in ig ic} y vss {ok2 sbl} hd t}
+        {{hold dn jn in ig ic} y vss {ok2 sbl hel} hd t s}
         {s vss}
         {}
     }] xmax ybottom centres
 rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 6] - 0.5}]
+
+# a short riser carries fd, which has no device here
+lassign [dict get $stubs vref_startup fd] x y
+vwire m3 $x $y [expr {$y - 1.0}] 0.3
 
 finish vref_startup
 

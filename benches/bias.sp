@@ -25,7 +25,7 @@ xptat fd 0 a vptat n1 a a vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vd
 + vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xctat vref_raw vptat 0 vref_ctat
 xlpf 0 vref_raw vref vdd pbias hold vptat vref_lpf
-xstartup vdd 0 gp vcas n1 a vref_raw hold fd vref_startup
+xstartup vdd 0 gp vcas n1 a vref_raw hold vref_startup
 xload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_core_vref_raw vref_raw 0 10f
 cw_core_vptat    vptat    0 10f
@@ -40,7 +40,7 @@ xptatb fdb 0 ab vptatb n1b ab ab vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xctatb vref_rawb vptatb 0 vref_ctat
 xlpfb 0 vref_rawb vrefb vdd pbiasb holdb vptatb vref_lpf
-xstartupb vdd 0 gpb vcasb n1b ab vref_rawb holdb fdb vref_startup
+xstartupb vdd 0 gpb vcasb n1b ab vref_rawb holdb vref_startup
 xloadb 0 vrefb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_coreb_vref_rawb vref_rawb 0 10f
 cw_coreb_vptatb    vptatb    0 10f

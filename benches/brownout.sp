@@ -39,7 +39,16 @@ vptp   ptp   0 {tp}
 set num_threads=1
 op
 let t_end = 2*(v(pramp)*v(pvdd)/1.8+v(ptp))+1010e-6
-tran 0.2u $&t_end 0 1u
+
+* the step cap follows the ramp, 1 us for 10 us ramps up to 5 us for 5 ms
+let t_max = v(pramp)/1000
+if t_max < 1e-6
+  let t_max = 1e-6
+end
+if t_max > 5e-6
+  let t_max = 5e-6
+end
+tran 0.2u $&t_end 0 $&t_max
 
 * time origins
 let ramp_s = v(pramp)[0]

@@ -20,7 +20,7 @@ xp0  fd0 0 a0 vptat0 n10 af0 a0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref_ptat
 xc0  vraw0 vptat0 0 vref_ctat
 xf0  0 vraw0 vref0 0 pbias0 hold0 vptat0 vref_lpf
-xs0  vdd 0 gp0 vcas0 n10 a0 vraw0 hold0 fd0 vref_startup
+xs0  vdd 0 gp0 vcas0 n10 a0 vraw0 hold0 vref_startup
 lb0  a0 af0 1e9
 cb0  af0 test0 1
 vt0  test0 0 dc 0 ac 1
@@ -34,7 +34,7 @@ xp31 fd31 0 a31 vptat31 n131 af31 a31
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vref_ptat
 xc31 vraw31 vptat31 0 vref_ctat
 xf31 0 vraw31 vref31 0 pbias31 hold31 vptat31 vref_lpf
-xs31 vdd 0 gp31 vcas31 n131 a31 vraw31 hold31 fd31 vref_startup
+xs31 vdd 0 gp31 vcas31 n131 a31 vraw31 hold31 vref_startup
 lb31 a31 af31 1e9
 cb31 af31 test31 1
 vt31 test31 0 dc 0 ac 1

@@ -578,6 +578,26 @@ power-up, so leg P's current was missing from the CTAT device and the
 hold tied vref to a vref_raw 0.6 % low. 0.55 pF brings pbias up within
 the hold.
 
+The slow pbias was not enough at the trim ends (design review, RV1). At
+code 31 and slow_cold a 50 us dip to 0.6 V drove vptat to 0.8 V and
+vref_raw to 1.48 V on the return, 0.63 V above vref. vref_raw is the
+p-well of the pseudo-resistor, so the forward-biased well pumped vref
+7.1 % high through the channel and the junctions, and it stayed there
+(code 0 at tt, 500 us: 3.1 %).
+
+- A pull-down on pbias driven by a detector of vref_raw above vref:
+  with a weak mirror pbias was still pumped up by the well's junctions
+  (3.9 % left); with an 80 times mirror the fault was gone, but the
+  detector's leakage, multiplied, shut the pseudo-resistor off at
+  fast_hot (filter pole 1.8 Hz and lower).
+- A clamp of vref_raw itself to an lvt threshold above vref: vref_raw
+  cannot fall below vptat plus the CTAT device's drop, so 1.9 % was
+  left.
+- The same detector pulling vptat down through a 1 : 4 mirror
+  (adopted): 0.82 % at code 31, slow_cold and 0.05 % at code 0, tt. The
+  detector's leakage lowers VREF by 0.8 mV at fast_hot, and its gate on
+  vref costs about 1 dB of rejection near 7 MHz.
+
 29. Hold count drained by a dip
 ===============================
 
@@ -601,7 +621,49 @@ reaches vref only through the filter (DR27).
 A first version drew the hold gate's pull-ups as 0.42/1 um lvt pfets.
 With the count over and its gate at vdd, one of them leaked 1.14 nA at
 fast_hot through the closed pull-down. Plain pfet_01v8 of 0.42/4 um
-leak picoamperes.
+leak picoamperes. The inverter that gives he crowbarred about 9 uA for
+a few microseconds while hdn crossed, 470 nA over the 40 us around the
+hold's end at fast_hot; it is starved by a copy of n1 like the first
+one, which leaves 6 to 29 nA.
+
+Three more faults came from the design review (RV2, RV3):
+
+- After a dip to 0.2 or 0.3 V whose supply returned over 10 to 20 us,
+  the loop restarted without injection at fast_hot, a climbed from
+  0.25 V for about 100 us, and the hold closed on a vptat 40 % high
+  (VREF +5.3 to +8.7 %). xkick at twice its area fires the injection on
+  such returns (at four times the injection overshot 5.6 % after a
+  brown-out at fast_hot). A pfet in the supply check that copied the
+  follower's current, so that the hold waited for the follower, left
+  4.2 % and lengthened the settling at slow_cold from 117 to 170 us.
+  Dropped.
+- s followed vdd through its capacitor, so below about 0.6 V it looked
+  passed, the count ran at a supply where sb could not hold it, and on
+  a 5 ms ramp at fast_hot the count ended before the hold could close
+  (VREF 1.2 % low for 1.4 ms). s's capacitor is now on vss and the count
+  runs through xdg, which only sb opens, so the count cannot start
+  before the check. A switch between the count's diode and hd instead
+  stored the chain's charge and dumped it into hd when it closed.
+- With that, the hold closed during a 1 ms pause at 1.0 V at fast_hot,
+  where the lvt hold switch barely conducts, and opened with VREF 5 %
+  short. On the extracted leaves s also leaked up below 0.6 V, where the
+  pull-down enabled by hdn was off, and the count ran out on a 5 ms
+  ramp at fast_hot (VREF 6 % low). The check now has a plain pfet with
+  its gate on vss (xokp), so nothing reaches s below about 0.7 V, two
+  long lvt devices in series on vref_raw and a pull-down of two thirds
+  of a unit, so it passes at about 1.35 V at slow_cold but not at the
+  1.0 V pause at fast_hot, and its pull-down is enabled by sb, so that
+  the check latches once it passes and draws nothing after. xdr slows
+  the count while vdd barely clears vref_raw. A smaller delay capacitor
+  let the check pass during the ramp to the 1.0 V pause, before
+  vref_raw had risen, so xokc stays at 4/3 um. With the later check the
+  hold closes at about 155 us at fast_hot on the extracted leaves, and
+  the closing kicks vref_raw by 1.2 % for about 20 us, so the settling
+  there is about 160 us.
+
+With these changes ramps of 10 and 20 ms with fast_settle low also
+settle at fast_hot (0.08 and 0.04 % on the schematic), which the
+review had found 3.5 and 1.5 % low.
 
 30. Trapezoidal ringing on vref_raw
 ===================================

@@ -655,7 +655,7 @@ device vref_dev_filter sky130_fd_pr__cap_mim_m3_1 {w 24 l 24 nx 1 ny 2}
 device vref_dev_pcap sky130_fd_pr__nfet_01v8 {w 8 l 8 guard 0 topc 0 botc 1 viagate 50}
 device vref_dev_detect sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 1 guard 0 topc 0 botc 1}
 device vref_dev_kd sky130_fd_pr__nfet_01v8 {w 0.42 l 1 guard 0 topc 1 botc 0}
-device vref_dev_clamp sky130_fd_pr__nfet_01v8 {w 0.84 l 1 guard 0 topc 1 botc 0}
+device vref_dev_clamp sky130_fd_pr__nfet_01v8 {w 1.68 l 1 guard 0 topc 1 botc 0}
 
 load vref_lpf -silent
 
@@ -783,7 +783,7 @@ via via1 [expr {$xdet + 0.645}] $ykd
 hwire m2 $ykd [expr {$xdet + 0.645}] $xkd 0.26
 via via1 $xkd $ykd
 place vref_dev_kd $xkd $ypair
-place vref_dev_clamp [expr {$xkd + 2.2}] [expr {$ypair - 0.21}]
+place vref_dev_clamp [expr {$xkd + 2.2}] [expr {$ypair - 0.63}]
 rect m1 [expr {$xkd - 0.76}] [expr {$ypair - 0.1}] [expr {$xkd - 0.48}] [expr {$ypair + 0.445}]
 hwire m1 $ykd $xkd [expr {$xkd + 2.2}] 0.23
 
@@ -985,9 +985,10 @@ foreach column [chain $plvt 0.42 16 {dpr dp1 dp2 dp3 hc}] {
     lappend delay [lreplace $column 5 5 ^gp]
 }
 lappend delay [dev $plvt 0.42 8 hl vdd gp] [dev $pmos 0.42 4 hl hdn hd] \
-    [dev $plvt 1 8 vdd xs1 gp] [dev $plvt 0.42 12 s xs1 vref_raw]
+    [dev $plvt 1 8 vdd xs1 gp] [dev $pmos 0.42 1 xs2 xs1 vss] \
+    [dev $plvt 0.42 12 xs2 xs3 vref_raw] [dev $plvt 0.42 12 s xs3 vref_raw]
 set drive [list \
-    [dev $nmos 0.42 1 vss ok2 hdn]  [dev $nmos 0.42 1 sb sbl s] \
+    [dev $nmos 0.42 1 vss ok2 sb]  [dev $nmos 0.42 1 sb sbl s] \
     [dev $nmos 0.42 1 he hel hdn]   [dev $nmos 0.42 1 vss hold he] \
     [dev $nmos 0.42 1 vss hold sb]  [dev $nmos 0.42 1 hdn vss hd] \
     [dev $nmos 0.42 1 s vss ti] \
@@ -1000,20 +1001,20 @@ set drive [list \
     [dev $nmos 0.42 2 vss ic q]     [dev $nmos 0.42 1 vcas ic ti] \
     [dev $nmos 0.42 4 vdd y vcas]]
 set sense [list \
-    [dev $nmos 0.42 8 ok2 s]     [dev $nmos 0.42 8 sbl vss] \
+    [dev $nmos 0.42 5 ok2 s]     [dev $nmos 0.42 8 sbl vss] \
     [dev $nmos 0.42 8 hel vss]   [dev $nmos 3 3 t vss] \
-    [dev $nmos 4 4 vss vss s]    [dev $nmos 4 8 vss vss hd]]
+    [dev $nmos 4 3 vss vss s]    [dev $nmos 4 5 vss vss hd]]
 
 lassign [rows vref_startup [list $rail $logic $rail $pull $rail $delay $rail $sub $drive $sense $sub] \
-    {{} {} {} n1 {} {} {} {} {} n1 {}} {vdd vss gp vcas n1 a vref_raw hold fd} \
+    {{} {} {} n1 {} {} {} {} {} n1 {}} {vdd vss gp vcas n1 a vref_raw hold} \
     {vdd vss gp n1 hold t tb ti hd s sb hdn q y he hc} {
         {}
         {vdd t tb ti hold he sb s hdn}
         {{vdd ip jp hp} sb he}
         {{y yu2 yu4} t vdd q tb}
         {{yu1 yu3 yu5 q1 a}}
-        {vdd gp s hd hc {dpr dp2 hl} {sb vref_raw}}
-        {{dp0 dp1 dp3 xs1} vdd hdn}
+        {vdd gp s hd hc {dpr dp2 hl} {sb vref_raw} xs2 vss}
+        {{dp0 dp1 dp3 xs1} vdd hdn xs3}
         {}
         {{hc vcas} hd hdn vss s sb ti tb t q gp vdd he}
         {{hold dn jn in ig ic} y vss {ok2 sbl hel} hd t s}
@@ -1021,10 +1022,6 @@ lassign [rows vref_startup [list $rail $logic $rail $pull $rail $delay $rail $su
         {}
     }] xmax ybottom centres
 rect nwell -0.3 [expr {[lindex $centres 0] + 0.6}] [expr {$xmax + 0.3}] [expr {[lindex $centres 6] - 0.5}]
-
-# a short riser carries fd, which has no device here
-lassign [dict get $stubs vref_startup fd] x y
-vwire m3 $x $y [expr {$y - 1.0}] 0.3
 
 finish vref_startup
 

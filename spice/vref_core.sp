@@ -15,6 +15,6 @@ xptat    fd vss a vptat n1 a a therm0 therm1 therm2 therm3 therm4 therm5 therm6
 +        therm24 therm25 therm26 therm27 therm28 therm29 therm30 vref_ptat
 xctat    vref_raw vptat vss vref_ctat
 xlpf     vss vref_raw vref settle pbias hold vptat vref_lpf
-xstartup vdd vss gp vcas n1 a vref_raw hold fd vref_startup
+xstartup vdd vss gp vcas n1 a vref_raw hold vref_startup
 
 .ends vref_core

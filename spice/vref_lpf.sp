@@ -100,10 +100,10 @@ xpcap       vss      pbias    vss      vss      sky130_fd_pr__nfet_01v8 w=8 l=8 
 * forward bias pumped vref up 3 to 7 % for good. xdet conducts once
 * vref_raw stands an lvt threshold above vref, and the mirror xkd, xclamp
 * pulls vptat down until it no longer does. Normally vref_raw equals vref
-* and xdet is off; its leakage costs 0.8 mV at fast_hot.
+* and xdet is off; its leakage costs 1 mV at fast_hot.
 
 xdet        kd       vref     vref_raw vref_raw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small gate on vref: 1 dB of rejection at 7 MHz
 xkd         kd       kd       vss      vss      sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp      vptat    kd       vss      vss      sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice xkd: holds vptat against legs B and C
+xclamp      vptat    kd       vss      vss      sky130_fd_pr__nfet_01v8 w=1.68 l=1 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ four times xkd: holds vptat against legs B and C
 
 .ends vref_lpf

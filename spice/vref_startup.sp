@@ -25,11 +25,12 @@
 * core settles, so that vref follows vref_raw. Three conditions order it.
 * While injecting, s and hd are cleared and the hold is open, so vref
 * keeps its charge through a brown-out. Once the loop runs, s charges
-* through one mirror unit only while vdd clears vref_raw by a long lvt
-* device's threshold, the headroom that the cascodes need, and xokc
-* delays it by about 20 us. s's capacitor is on vss, so s starts low on
-* the slowest ramp. While s is low, sb keeps the count from running and
-* the hold open. Then the hold closes, and hd counts up on a fractional
+* through one mirror unit only while vdd clears vref_raw by two long lvt
+* devices' threshold, the headroom that the cascodes need, and xokc
+* delays it by tens of microseconds. s's capacitor is on vss, so s
+* starts low on the slowest ramp, and once s passes, sb ends its
+* pull-down, so the check latches until the next injection. While s is
+* low, sb keeps the count from running and the hold open. Then the hold closes, and hd counts up on a fractional
 * copy of the loop current (xdp1 to xdp4) for 70 to 150 us, long enough
 * for the core to settle and short enough that the hold has ended before
 * a sequencer loads the supply. xdr slows the count while vdd barely
@@ -40,7 +41,7 @@
 * releases the hold and ends the supply check's pull-down, so nothing is
 * drawn once the count is over.
 
-.subckt vref_startup vdd vss gp vcas n1 a vref_raw hold fd
+.subckt vref_startup vdd vss gp vcas n1 a vref_raw hold
 
 * ---------------------------------------------------------------------
 * Dead-core pull-up
@@ -95,7 +96,7 @@ xdp2   dp2   gp    dp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0
 xdp3   dp3   gp    dp2   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp4   hc    gp    dp3   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdd    hc    hc    hd    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hd has no p+ junction, so a dip cannot drain a finished count
-xdc    vss   hd    vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=8   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ sets the count
+xdc    vss   hd    vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=5   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ sets the count
 
 xhdl   hl    gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ under half a unit: hd trips near an nfet threshold
 xhdp   hdn   hd    hl    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -116,11 +117,13 @@ xhn2   hold  sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0
 * flowing. Its capacitor delays the hold by tens of microseconds, so that
 * vref_raw has recovered from a low supply before vref is tied to it.
 xoks   xs1   gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=8   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ one mirror unit charges s
-xok1   s     vref_raw xs1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt and long: passes at 1.3 V at slow_cold, not at a 1.0 V pause at fast_hot
-xok2   s     n1    ok2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about half a unit against it
-xok3   ok2   hdn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ draws only until the count ends
+xokp   xs2   vss   xs1   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ not lvt: s cannot leak up below about 0.7 V
+xok1   xs3   vref_raw xs2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two long lvt: pass at 1.35 V at slow_cold, not at a 1.0 V pause at fast_hot
+xok1b  s     vref_raw xs3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok2   s     n1    ok2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=5   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two thirds of a unit against it
+xok3   ok2   sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ draws only until the check passes, which then latches
 xok4   s     ti    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cleared while injecting
-xokc   vss   s     vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ to vss, so that s starts low however slowly the supply rises
+xokc   vss   s     vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=3   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ to vss, so that s starts low however slowly the supply rises
 xsbp   sb    s     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: holds the count at zero from a supply of 0.5 V
 xsbn   sb    s     sbl   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsbl   sbl   n1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ s moves slowly, so both inverters are starved

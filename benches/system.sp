@@ -12,14 +12,14 @@
 *   1100 to 1104 us   command 1000: leave test mode
 *   1350 to 1366 us   wrong key 16'h1234
 * Each reading is held against the core's own node. errors counts every
-* failed expectation. The deck integrates with gear: under the trapezoidal
-* rule at the default tolerance the kit flip-flops toggled on both clock
-* edges, an artefact of the step control, and reltol 1e-4 cured that at
-* 2.5 times the CPU time.
+* failed expectation. The deck integrates with gear at reltol 3e-4: under
+* the trapezoidal rule at the default tolerance the kit flip-flops toggled
+* on both clock edges, an artefact of the step control, and gear at the
+* default tolerance missed the key at fast_hot.
 
 .include spice/vref_core.sp
 .include spice/vref_top.sp
-.option gmin=1e-15 method=gear
+.option gmin=1e-15 method=gear reltol=3e-4
 
 * ---------------------------------------------------------------------
 * Supply and pins

@@ -683,6 +683,38 @@ The system bench took 21 to 22 CPU-minutes a corner on the extracted
 leaves in the CI run of 8610562 (12.5 minutes here alone), against the
 10 minutes that the plan allows, because reltol 1e-4 (note 9) held its
 steps near 0.14 us for the whole 1.45 ms. With gear at the default
-tolerance the kit flip-flops count on rising edges only, every check
-gives the same figure within 0.01 mV, and the run takes 3.2 CPU-minutes
-instead of 8.0 at tt on the schematic.
+tolerance the run took 3.2 CPU-minutes at tt on the schematic and 4.6
+on the extracted leaves at slow_cold, with every check within 0.01 mV of
+the trapezoidal run, but in the CI run of 8bb2be4 the key was not taken
+at fast_hot (5 errors): the flip-flops' artefact returned. Gear at
+reltol 3e-4 takes the key at every corner, at about 8 CPU-minutes a
+corner on the extracted leaves.
+
+32. VREF moving across the fast_settle release
+==============================================
+
+In the CI run of 8bb2be4 the whole-macro run counted 2 errors at tt:
+VREF moved 0.82 mV between 240 and 295 us, across the fast_settle
+release at 250 us, against 0.5 mV (0.78 mV at fast_hot, 0.16 mV at
+slow_cold), and 1.06 mV by the end. On the extracted leaves the hold's
+own edges kick the core. At fast_hot, when the hold closes at about
+140 us, n1 jumps 13.5 mV within a microsecond and vref_raw rises 1.2 %;
+when it opens (190 us at tt, 200 us at fast_hot) vref_raw falls 0.85 %
+and recovers over about 50 us, so the core is still moving at 240 us.
+The schematic shows neither kick. Attempts, each on the extracted
+leaves with the settle bench at fast_hot and a copy of the system bench
+at tt:
+
+- The hold's pull-down starved by a copy of n1, so that the hold opens
+  over about 10 us: the same 0.85 % dip at the opening.
+- The hold's track in the core moved from beside pbias and fd to
+  beside the rails: 1.19 % at the closing, settling 218 us at fast_hot.
+- The count chain at a quarter of its gate area on gp (0.42/7 um units
+  for 1/8 of a unit, with hd's capacitor scaled up): 1.19 %, the kick
+  unchanged, so the chain is not its path.
+- xok2 placed under its switch xok3, so that its source no longer
+  swings against n1: 0.99 % at the closing, settling 188 us.
+
+None removed the kick, so none was kept. The path from the hold's edge
+into n1 is not found yet, and function and function_typical stand in
+signoff/pending.

@@ -372,3 +372,145 @@ The extracted layout and the crossings were not part of that review.
      - low
      - Restated from the bias bench runs of this change.
      - vref_mirror.sp header; signoff/vref.toml.
+
+7. Findings on dips, settling and CI time
+=========================================
+
+The fourth review round worked the landed setter and start-up on the
+extracted leaves. The table keeps each finding with the fix made for it
+and the row that now covers it. Figures after a fix come from the CI run
+named in the README (extracted leaves) unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - DR25
+     - A supply dip while the core runs, fast_settle low: to 0.9 V for
+       500 us VREF stayed 27.9 % high at slow_cold, to 0.6 V it peaked
+       at 23.6 to 42.6 %. The stack lost its gate drive at the low
+       supply, vref_raw ran to the rail, the pseudo-resistor copied its
+       overshoot and the hold never re-closed.
+     - high
+     - A wide lvt follower in the stack's own p-well, so the stack keeps
+       g at 0.9 V (design notes, note 26); a slow pbias and a clamp of
+       vptat while vref_raw stands above vref (note 28); a count that a
+       dip cannot drain, so the hold never closes on a disturbed
+       vref_raw (note 29).
+     - rows dip_settle and dip_excess (0.6 and 0.9 V, 50 and 500 us,
+       every corner): DIP_FIG. ``make dips`` records 0.3 to 1.2 V by 10
+       to 500 us (doc/dips.rst).
+   * - DR26
+     - Settling 194.6 us at slow_cold, two of 14 mismatch draws over
+       200 us: the follower gate a climbed 0.45 V across the
+       compensation on leg A's current.
+     - high
+     - The lvt follower in the stack's p-well stands 0.36 V above g
+       instead of 0.59 V (note 26).
+     - settle, brownout_settle and the rows settle_mismatch and
+       overshoot_mismatch (10 samples at slow_cold): SETTLE_FIG.
+   * - DR27
+     - A supply step 300 us after a power-up moved VREF 3 %, because the
+       hold stayed closed for 500 us and more.
+     - medium
+     - A count of 70 to 150 us on 1/19 of a unit (note 29).
+     - row supply_step at ts = 300 us, 700 us and 1.5 ms: STEP_FIG.
+   * - DR28
+     - Static start-up current 7.4 to 15.5 nA on the extracted leaves:
+       the supply check's pull-down stayed enabled until hd neared vdd.
+     - medium
+     - The check's pull-down ends when the check passes, and the hold's
+       inverters are starved (note 29).
+     - startup_static: STATIC_FIG; the fault startup_pullup_gates is
+       caught again.
+   * - DR29
+     - CI took 43.6 minutes, the whole-macro run 21 to 22 CPU-minutes a
+       corner.
+     - medium
+     - The whole-macro run integrates with gear at the default
+       tolerance (note 31); the brownout bench's step cap follows its
+       ramp.
+     - CI_FIG.
+
+8. Review of the new follower, slow pbias and count
+===================================================
+
+The follower in the stack's p-well, the slow pbias and the diode-fed
+count changed the architecture, so one reviewer who did not design them
+worked dips at every depth, width, edge and trim end, supply steps,
+slow and paused ramps, mismatch and the loop's stability, on the
+schematic. The extracted layout, the whole-macro run at slow_cold and
+fast_hot and a key sent during the count were not part of that review.
+The fixes after it were checked on the schematic by the cases that
+found each fault and on the extracted leaves by the rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - RV1
+     - A 50 us dip to 0.6 V at code 31, slow_cold: vref_raw reached
+       1.52 V on the return, the forward-biased well of the
+       pseudo-resistor pumped VREF 7.1 % high and it stayed there; code
+       0 at tt, 500 us: 3.1 %.
+     - high
+     - A detector of vref_raw above vref that pulls vptat down through a
+       1 : 4 mirror (note 28).
+     - The reviewer's cases (schematic): 0.82 % at code 31, 0.05 % at
+       code 0. dip_excess at code 16 on the extracted leaves.
+   * - RV2
+     - Dips to 0.2 and 0.3 V for 500 us whose supply returned over 10 or
+       20 us, fast_hot: the loop restarted without injection, the hold
+       closed while a climbed, VREF +5.3 to +8.7 %.
+     - high
+     - xkick at twice its area fires the injection on such returns
+       (note 29).
+     - The reviewer's cases (schematic): 0.03 % or less. ``make dips``
+       covers 1 us edges only.
+   * - RV3
+     - Ramps of 10 and 20 ms at fast_hot with fast_settle low: the count
+       ran at a supply too low for sb, and VREF was 1.44 % low after the
+       ramp.
+     - medium
+     - s's capacitor on vss, a count that only sb opens, and a check that
+       cannot pass or leak up at a low supply (note 29).
+     - The reviewer's cases (schematic): 0.08 and 0.04 %; 0.16 and 0.07 % on the
+       extracted leaves (brownout bench at 10 and 20 ms ramps, run by
+       ``signoff sim``). The brownout rows stop at 5 ms.
+   * - RV4
+     - A supply step 150 us after a 10 us ramp at slow_cold moved VREF
+       1.57 %, and a step inside a 1 ms ramp ended the count early and
+       left VREF +0.53 %.
+     - medium
+     - None for the first: the hold must outlast the settling, about
+       130 us at slow_cold, so a step inside it reaches VREF. The second
+       case, rerun after the fixes of RV1 to RV3 (schematic): 0.002 %
+       at tt and slow_cold, but +1.2 % at fast_hot, where the step still
+       ends the count early. No fix yet.
+     - supply_step at 300 us and later. Not covered: steps inside the
+       hold; listed in signoff/pending.
+   * - RV5
+     - Follower loop phase margin at code 0 below 45 deg at ff, 0 C
+       (41.0 deg), inside the temperature range.
+     - medium
+     - None: 4.2 pF of compensation gave 54.8 deg but 161 us of
+       settling at slow_cold. ff, 0 C, 1.98 V is a crossing.
+     - ``make crossings`` (ff_cold_passives_high), not run on this
+       design; 45.3 deg there on the schematic. Listed in
+       signoff/pending.
+   * - RV6
+     - Overshoot over 10 mismatch samples at slow_cold up to 4.63 %
+       against 5 %, with no row.
+     - low
+     - A row of the project's own.
+     - overshoot_mismatch (10 samples at slow_cold): OVER_FIG.

@@ -696,7 +696,10 @@ corner on the extracted leaves.
 In the CI run of 8bb2be4 the whole-macro run counted 2 errors at tt:
 VREF moved 0.82 mV between 240 and 295 us, across the fast_settle
 release at 250 us, against 0.5 mV (0.78 mV at fast_hot, 0.16 mV at
-slow_cold), and 1.06 mV by the end. On the extracted leaves the hold's
+slow_cold), and 1.06 mV by the end. In the CI run of 123adbb (reltol
+3e-4) it counted 1 error at each corner: 1.25 mV across the release at
+tt, 0.78 mV at fast_hot, and at slow_cold vref_raw moved 0.17 % at test
+entry against 0.1 %. On the extracted leaves the hold's
 own edges kick the core. At fast_hot, when the hold closes at about
 140 us, n1 jumps 13.5 mV within a microsecond and vref_raw rises 1.2 %;
 when it opens (190 us at tt, 200 us at fast_hot) vref_raw falls 0.85 %

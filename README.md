@@ -8,17 +8,18 @@ most 300 nA), held from 1.6 to 1.98 V and 0 to 70 C.
 
 A cascode PMOS mirror, self-biased by a resistor-less current setter,
 feeds a PTAT stack of two unequal nfet_01v8 whose bodies are tied to their
-common gate in an isolated p-well inside deep n-well. A follower drives
-that gate, and a capacitor across it keeps the loop stable at every trim
-code. A diode-connected CTAT device on the stack's middle node adds VGS,
-a MOS pseudo-resistor into a MIM capacitor filters the result, and a
-five-bit thermometer trim switches fingers of the stack's upper device.
-A start-up that senses the loop current injects a bounded current into
-the mirror, and a switch across the pseudo-resistor holds vref to
-vref_raw once a supply check passes. A sense diode in the follower's
-drain lets the mirror speed the follower up while it starves at
-power-up. A test buffer,
-entered by a serial key, reads the core's nodes for production trim.
+common gate in an isolated p-well inside deep n-well. A wide lvt follower
+in the same p-well drives that gate, and a capacitor across it keeps the
+loop stable at every trim code. A diode-connected CTAT device on the
+stack's middle node adds VGS, a MOS pseudo-resistor with a slowly biased
+gate filters the result into a MIM capacitor, and a five-bit thermometer
+trim switches fingers of the stack's upper device. A start-up that senses
+the loop current injects a bounded current into the mirror. After a
+supply check that latches, it closes a switch across the pseudo-resistor
+for a count of 70 to 150 us, and no supply dip can reopen that count. A
+clamp pulls vptat down whenever vref_raw stands an lvt threshold above
+vref, so a dip's return cannot pump the filter. A test buffer, entered by
+a serial key, reads the core's nodes for production trim.
 
 The core (start-up, mirror, PTAT stack, CTAT device and filter) is drawn
 in Magic (doc/layout.png, made from the built GDS by `make pictures`),
@@ -60,35 +61,34 @@ macro's datasheet.
 ## 2. Results at the corners
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of
-commit a19e8e8 (both sign-off configurations). The drawn core's leaves
-(start-up, mirror, PTAT stack, CTAT device, filter) are simulated from
-their extracted layouts, and the core's wiring, the mux, the buffer and the
-test logic from their schematics. The last column says which. The corners
-are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C) and fast_hot (ff,
-1.98 V, 70 C). A row judged at one corner shows its figure under tt, a row over
-several ramps or samples its worst figure (or its range) at each corner.
-doc/datasheet.rst was not brought up to this design in the same change
-(section 5).
+commit 123adbb with an empty HOME (both sign-off configurations). The
+drawn core's leaves (start-up, mirror, PTAT stack, CTAT device, filter)
+are simulated from their extracted layouts, and the core's wiring, the
+mux, the buffer and the test logic from their schematics. The last column
+says which. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C)
+and fast_hot (ff, 1.98 V, 70 C). A row over several ramps, cases or
+samples shows its worst figure (or its range) at each corner.
+doc/datasheet.rst was not brought up to this design (section 5).
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 121.5 | 136.3 | 74.9 | extracted leaves, schematic buffer |
-| line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.001517 | 0.1378 | 0.001029 | extracted leaves |
-| vref_min | VREF at code 16, corner supply | at least 400 mV | 763.5 | 785 | 741.8 | extracted leaves |
-| psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 69.22 | 65.76 | 68.55 | extracted leaves |
-| psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 73.21 | 68.99 | 73.64 | extracted leaves |
-| idd | supply current, whole macro, normal mode | at most 300 nA | 233.6 |  |  | extracted leaves, schematic logic |
-| settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 109 | 194.6 | 48.45 | extracted leaves |
-| trim | VREF error after trim, 30 samples | within 1 % | -0.4528 to 0.3247 |  |  | extracted leaves, schematic buffer |
-| trim_span_low | VREF at code 0 against code 16 | -7.5 % | -9.109 | -8.109 | -9.697 | extracted leaves, schematic logic |
-| trim_span_high | VREF at code 31 against code 16 | +7.5 % | 8.637 | 7.662 | 9.942 | extracted leaves, schematic logic |
-| trim_step_max | largest step | 0.75 % | 0.652 | 0.5801 | 0.6902 | as above |
-| trim_step_min | smallest step | 0.25 % | 0.4658 | 0.4159 | 0.475 | as above |
-| function_typical | errors in the whole-macro run at tt | 0 | 0 |  |  | extracted leaves, schematic rest |
-| function | errors in the whole-macro run | 0 | 0 | 1 | 0 | extracted leaves, schematic rest |
-| startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 29.15 | 30.82 | 22.85 | extracted leaves |
-| startup_static | start-up current once running | at most 1 nA | 10.87 | 7.434 | 15.51 | extracted leaves |
-| model | gap between the model's VREF and the extracted core's, 0 to 70 C | at most 1.5 mV | 0.2406 | 0.4161 | 0.1423 | model against extracted leaves |
+| tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 114.3 | 138.5 | 96.53 | extracted leaves, schematic buffer |
+| line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.009444 | 0.01107 | 0.005203 | extracted leaves |
+| vref_min | VREF at code 16, corner supply | at least 400 mV | 760.7 | 782.4 | 738.4 | extracted leaves |
+| psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 69.2 | 69.03 | 69.29 | extracted leaves |
+| psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 73.55 | 71.34 | 74.74 | extracted leaves |
+| idd | supply current, whole macro, normal mode | at most 300 nA | 223.3 |  |  | extracted leaves, schematic logic |
+| settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 61.61 | 126.5 | 156.0 | extracted leaves |
+| trim | VREF error after trim, 30 samples | within 1 % | -0.406 to 0.2267 |  |  | extracted leaves, schematic buffer |
+| trim_span_low | VREF at code 0 against code 16 | -7.5 % | -9.135 | -8.192 | -9.665 | extracted leaves, schematic logic |
+| trim_span_high | VREF at code 31 against code 16 | +7.5 % | 8.669 | 7.691 | 9.966 | extracted leaves, schematic logic |
+| trim_step_max | largest step | 0.75 % | 0.6538 | 0.5925 | 0.6876 | as above |
+| trim_step_min | smallest step | 0.25 % | 0.4668 | 0.4212 | 0.4718 | as above |
+| function_typical | errors in the whole-macro run at tt | 0 | 1 |  |  | extracted leaves, schematic rest |
+| function | errors in the whole-macro run | 0 | 1 | 1 | 1 | extracted leaves, schematic rest |
+| startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 27.03 | 37.13 | 23.0 | extracted leaves |
+| startup_static | start-up current once running | at most 1 nA | 0.09927 | 0.2376 | 0.4141 | extracted leaves |
+| model | gap between the model's VREF and the extracted core's, 0 to 70 C | at most 1.5 mV | 0.2491 | 0.3879 | 0.0714 | model against extracted leaves |
 | logic_bench | failed checks of the logic's self-checking bench | 0 | 0 |  |  | RTL in Icarus |
 | logic_reset | outputs unknown after reset | 0 | 0 |  |  | RTL in Icarus |
 | flow_route | route violations, stock OpenROAD flow | 0 | 0 |  |  | routed logic |
@@ -98,44 +98,46 @@ doc/datasheet.rst was not brought up to this design in the same change
 | flow_slew (own) | max-transition violations of the routed logic, 1 ns input edges | 0 | 0 |  |  | routed logic |
 | flow_cap (own) | max-capacitance violations | 0 | 0 |  |  | routed logic |
 | flow_fanout (own) | max-fanout violations (SDC limit 10) | 0 | 0 |  |  | routed logic |
-| setter_relax (own) | time constant of leg A after a 0.2 nA step into gp | at most 25 us | 10.15 | 10.26 | 22.63 | extracted leaves |
-| startup_overshoot (own) | VREF's largest excess after the supply passes 1.6 V, fast_settle held | at most 5 % | 2.814 | 3.713 | 4.075 | extracted leaves |
-| brownout_overshoot (own) | the same with fast_settle low, ramps of 10 us, 1 ms, 5 ms, plain or paused at 1.0 V | at most 5 % | 0.2547 | 2.309 | 0.3942 | extracted leaves |
-| brownout_settle (own) | fast_settle low, settling to 1 %, the same ramps | at most 200 us | 116.9 | 195.2 | 122 | extracted leaves |
-| supply_step (own) | VREF's move within 1 ms of a 1.6 to 1.98 V step in 1 us and back | at most 0.38 % | not run (see below) |  |  | extracted leaves |
-| startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 22.82 | 18.34 | 23.86 | extracted leaves |
+| setter_relax (own) | time constant of leg A after a 0.2 nA step into gp | at most 25 us | 10.76 | 11.29 | 10.71 | extracted leaves |
+| startup_overshoot (own) | VREF's largest excess after the supply passes 1.6 V, fast_settle held | at most 5 % | 2.574 | 2.405 | 2.279 | extracted leaves |
+| settle_mismatch (own) | settle, 10 us ramp, 10 mismatch samples | at most 200 us |  | 116.4 to 133.7 |  | extracted leaves |
+| overshoot_mismatch (own) | startup_overshoot over the same samples | at most 5 % |  | 1.77 to 4.00 |  | extracted leaves |
+| brownout_overshoot (own) | the same with fast_settle low, ramps of 10 us, 1 ms, 5 ms, plain or paused at 1.0 V | at most 5 % | 1.039 | 2.219 | 1.264 | extracted leaves |
+| brownout_settle (own) | fast_settle low, settling to 1 %, the same ramps | at most 200 us | 90.57 | 131.1 | 165.9 | extracted leaves |
+| supply_step (own) | VREF's move within 500 us of steps across 1.6 to 1.98 V in 1 us, 300 us, 700 us and 1.5 ms after a power-up | at most 0.38 % | 0.01203 | 0.01181 | 0.01301 | extracted leaves |
+| dip_settle (own) | settling after a dip to 0.6 or 0.9 V of 50 or 500 us, fast_settle low | at most 200 us | 0 | 0 | 0 | extracted leaves |
+| dip_excess (own) | VREF's largest rise after the same dips | at most 5 % | 0.1592 | 0.9185 | 0.05365 | extracted leaves |
+| startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 20.85 | 18.16 | 21.34 | extracted leaves |
 | bias_ratio (own) | leg A current, 70 C against 0 C | 1.0 to 1.2 | 1.084 | 1.099 | 1.074 | extracted leaves |
 | bias_current (own) | leg A current | 9.69 to 14.53 nA at tt | 11.21 |  |  | extracted leaves |
-| bias_unique (own) | gap between two start states | at most 1 % | 0.03768 | 0.9327 | 0.1194 | extracted leaves |
-| follower_stability (own) | follower loop phase margin, codes 0 and 31 | at least 45 deg | 46.7 | 45.96 | 46 | extracted leaves |
-| idd_mismatch (own) | supply current, worst of 30 samples | at most 300 nA | 206.5 to 276.4 |  |  | extracted leaves, schematic logic |
+| bias_unique (own) | gap between two start states | at most 1 % | 0.0002676 | 0.004812 | 0.001178 | extracted leaves |
+| follower_stability (own) | follower loop phase margin, codes 0 and 31 | at least 45 deg | 49.18 | 46.56 | 51.6 | extracted leaves |
+| idd_mismatch (own) | supply current, worst of 30 samples | at most 300 nA | 197.9 to 261.8 |  |  | extracted leaves, schematic logic |
 | buffer_follow_low (own) | follower error at 0.1 V | within 2 mV | 0.3976 | 0.4528 | 0.3514 | schematic |
 | buffer_follow_high (own) | follower error at 0.9 V | within 2 mV | 0.2561 | 0.3196 | 0.1926 | schematic |
 | buffer_settle (own) | buffer settling to 0.05 % | at most 200 us | 67.63 | 80.92 | 65.7 | schematic |
 | buffer_off (own) | buffer and mux current, test mode off | at most 1 nA | 0.01247 | 0.01251 | 0.02153 | schematic |
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules)
-and LVS for every leaf and for vref_core, and its area is 46,640 um^2.
-The stretch rows tc_stretch (60 ppm/C, missed at every corner) and
-psrr_10k_stretch (68.99 dB at slow_cold) are missed.
+and LVS for every leaf and for vref_core, and its area is 47,183 um^2.
+The stretch row tc_stretch (60 ppm/C) is missed at every corner.
 
-That run ended SIGNOFF FAIL for signoff/vref.toml and SIGNOFF PASS for
-signoff/vref_core.toml. Three rows failed: startup_static and function
-(both listed in signoff/pending since, with the fault startup_pullup_gates
-that hangs on startup_static), and supply_step, whose row stopped with an
-error because its bench does not use the corner supply; the row now says
-why, and the bench has not been run by CI since. On the schematic,
-supply_step gives 0.0055 to 0.0066 % at the three corners.
+That run ended SIGNOFF OPEN for signoff/vref.toml, with the fault check
+passing (3 of 3 faults caught, startup_pullup_gates among them), and
+SIGNOFF PASS for signoff/vref_core.toml. Only function_typical and
+function failed, both listed in signoff/pending: VREF moves 1.25 mV
+across the fast_settle release at tt against the bench's 0.5 mV, because
+the start-up's hold kicks the core when it opens (design notes, note 32).
 
 ### 2.1 Mismatch at tt
 
 The same run drew 30 mismatch samples at tt. After the trim procedure
-every sample ends from -0.45 % to +0.32 % of the target, and the supply
-current of the 30 samples lies from 206.5 to 276.4 nA.
+every sample ends from -0.41 % to +0.23 % of the target, and the supply
+current of the 30 samples lies from 197.9 to 261.8 nA.
 
 `make trim-model` (doc/trim_model.rst) and `make mismatch` were run at
-commits 84d98dc and 2b01599 on the previous current setter and have not
-been run again on this design; their records describe that design.
+commits 84d98dc and 2b01599 on an earlier design and have not been run
+again; their records describe that design.
 
 ## 3. Pins
 
@@ -184,6 +186,7 @@ are too long for CI.
 | `make signoff` | `signoff run` on every configuration in signoff/, as CI runs them |
 | `make sim BENCH=line CORNER=tt` | one bench at one corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst |
+| `make dips` | the dip bench at 0.3 to 1.2 V by 10 to 500 us at the three corners, written to doc/dips.rst |
 | `make mismatch` | the tc bench over 30 mismatch samples at tt, on the extracted leaves |
 | `make trim-model` | the trim procedure on the model for 300 mismatch parts at tt, written to doc/trim_model.rst |
 | `make pictures` | doc/layout.png from the built GDS (needs the klayout Python module, $PYTHON_EXE) |
@@ -196,44 +199,54 @@ prints signoff/pending.
 
 ### 4.1 Benches and CPU time
 
-The CPU table of the previous README came from the CI run of commit
-0266793 on the previous design and is not repeated here. The clean-clone
-run of a19e8e8 finished within 26 minutes on 8 cores; its spec check reported
-990 s and its fault check 182 s. A table per bench was not taken from it.
+The clean-clone CI run of 123adbb took 34.5 minutes on 8 cores (232
+CPU-minutes), over the 30 minutes aimed at. Its spec check took 1709 s
+and its fault check 226 s. The table below sums the run time of each deck
+bench's runs, taken from the run folders, with eight runs at a time on
+the 8 cores, so each figure includes the sharing. The command benches
+(tc, trim, model, logic, flow) keep no per-run times in their folders
+and are not listed.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| system | 3 | 27.9 |
+| trim_range | 3 | 26.2 |
+| idd | 31 | 23.7 |
+| brownout | 18 | 22.9 |
+| settle | 16 | 13.4 |
+| startup | 9 | 9.6 |
+| bias | 3 | 8.0 |
+| psrr | 3 | 7.8 |
+| supply_step | 9 | 7.2 |
+| dip | 12 | 7.0 |
+| line | 3 | 2.8 |
+| loop | 3 | 2.5 |
 
 ## 5. Open items
 
 signoff/pending lists every row that is not met yet and every part that
 is not built yet, each with its reason and figure.
 
-- startup_static and function fail on the extracted leaves (the CI run
-  of a19e8e8): the start-up draws 7.4 to 15.5 nA once running, because
-  the extracted count node rises slowly and the supply check still draws
-  a mirror unit when the static current is read, and vref moves 1.60 mV
-  across the fast_settle release at slow_cold, because the core settles
-  in about 195 us there. Both were met on the schematic (design notes,
-  note 25). The fault startup_pullup_gates cannot be caught until
-  startup_static is met.
-- The review of the new setter and start-up (design review, section 6)
-  found two faults with no fix yet: a supply dip to 0.6 or 0.9 V while
-  the core runs leaves VREF 21 to 43 % high (SR7), and the settle case at
-  slow_cold over 14 mismatch draws reaches 211.7 and 231.9 us against
-  200 us (SR8), both on the schematic. No row holds either yet.
-- `make crossings` has not been run on this design; doc/crossings.rst
-  still holds the run of commit aa9915e on the previous setter.
-- doc/datasheet.rst and its curves still describe the previous design
-  (the CI run of commit 0266793); they were not made again in this
-  change. The datasheet does not yet state the 1 ns input transition
-  that the SDC and the whole-macro run now use.
+- function_typical and function: the start-up's hold kicks the core when
+  it closes and opens on the extracted leaves, and VREF still moves by
+  up to 1.25 mV across the fast_settle release at 250 us. Four attempts
+  are recorded (design notes, note 32).
+- CI took 34.5 minutes, over the 30 minutes aimed at.
+- The design review of this change (section 8) left two findings open:
+  a supply step inside a slow ramp at fast_hot (RV4) and the follower
+  loop's margin at ff, 0 C (RV5).
+- `make crossings` and `make dips` have not been run on this design;
+  doc/crossings.rst still holds the run of commit aa9915e, and
+  doc/dips.rst is not written yet.
+- doc/datasheet.rst and its curves still describe an earlier design
+  (the CI run of commit 0266793).
 - The core's zero TC and the model's fit over trim codes (design review,
-  DR23 and DR24) are not done.
-- The layout script is about 1,000 lines, more than the one short script
-  that the plan asks for. Its placement and wiring are given by
-  coordinates and tables; it computes only the positions that follow
-  from them.
+  DR23 and DR24) are not done, and the mux, the buffer and a top cell are
+  not drawn.
+- The layout script is about 1,100 lines, more than the one short script
+  that the plan asks for.
 - Leg P's cascode keeps 90 mV over its VDSsat at slow_cold, code 31,
-  short of the 100 mV that the plan asks of every mirror device (stated
-  in vref_mirror.sp).
+  short of the 100 mV that the plan asks of every mirror device.
 
 ## 6. Documents
 
@@ -244,4 +257,5 @@ is not built yet, each with its reason and figure.
 - doc/design_review.rst: the review findings and what covers each.
 - doc/design_notes.rst: design failures met so far, with cause and fix.
 - doc/crossings.rst: every figure of the last `make crossings` run.
+- doc/dips.rst: every figure of the last `make dips` run, once written.
 - doc/layout.png: the drawn core (`make pictures`).

@@ -718,6 +718,18 @@ at tt:
 - xok2 placed under its switch xok3, so that its source no longer
   swings against n1: 0.99 % at the closing, settling 188 us.
 
-None removed the kick, so none was kept. The path from the hold's edge
-into n1 is not found yet, and function and function_typical stand in
-signoff/pending.
+None removed the kick, so none was kept.
+
+The fifth attempt changed the drawing after a probe of the cause. The
+extracted start-up's coupling capacitors show that hold and n1 ran on
+neighbouring m3 spines down the cell's height, 0.4 um apart: 8.0 fF from
+a net that swings the whole supply into the mirror's gate, against a few
+hundred femtofarads on n1, which is the 13.5 mV jump. No other switching
+net couples more than 2.3 fF into n1. The spines now run vdd, gp, n1,
+vss, hold, so n1 lies between two quiet nets and vss shields it from
+hold; the extracted start-up then shows no capacitor between hold and
+n1. With `signoff sim` on the extracted leaves the whole-macro run
+counts no error at any corner (release 0.17, 0.18 and 0.11 mV at tt,
+fast_hot and slow_cold, entry 0.002 % at slow_cold), and settle at
+fast_hot falls from 156 to 21 us, since the 1.2 % kick at the hold's
+closing was what set it.

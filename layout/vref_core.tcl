@@ -965,6 +965,9 @@ finish vref_mirror
 # the sense row's nets below it, so that their stubs cannot overlap.
 # The count capacitor xdc and the supply check's capacitor xokc stand at
 # the end of the sense row, which is already as tall as their lengths.
+# The spines run the cell's height side by side, so n1 stands between gp
+# and vss and never beside hold: beside it, 8 fF from hold's full swing
+# moved n1 by 13 mV at each of the hold's edges.
 
 set plvt sky130_fd_pr__pfet_01v8_lvt
 proc dev {type w l top bottom {gate ""}} {
@@ -1007,7 +1010,7 @@ set sense [list \
 
 lassign [rows vref_startup [list $rail $logic $rail $pull $rail $delay $rail $sub $drive $sense $sub] \
     {{} {} {} n1 {} {} {} {} {} n1 {}} {vdd vss gp vcas n1 a vref_raw hold} \
-    {vdd vss gp n1 hold t tb ti hd s sb hdn q y he hc} {
+    {vdd gp n1 vss hold t tb ti hd s sb hdn q y he hc} {
         {}
         {vdd t tb ti hold he sb s hdn}
         {{vdd ip jp hp} sb he}

@@ -92,7 +92,7 @@ CROSSINGS_OUT     := build/signoff/crossings
 
 crossings: all
 	-signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) \
-	    --corner $(CROSSINGS_CORNERS) -j 4 --out $(CROSSINGS_OUT) \
+	    --corner $(CROSSINGS_CORNERS) -j $(JOBS) --out $(CROSSINGS_OUT) \
 	    > build/crossings.log 2>&1
 	$(PYTHON) scripts/crossings_doc.py $(CROSSINGS_OUT)/spec \
 	    $$(git rev-parse --short HEAD) doc/crossings.rst

@@ -8,7 +8,10 @@
 
 * The off current is tens of pA, and the default gmin passes about 2 pA
 * through every reverse-biased junction, so gmin is lowered.
-.option gmin=1e-15
+* noopiter: from zero, the direct Newton attempt never converged on this
+* circuit before gmin stepping; skipping it saves about a fifth of
+* each operating point (design notes, note 33)
+.option gmin=1e-15 noopiter
 
 * ------------------------------------------------------------------
 * Supply and meters

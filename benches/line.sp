@@ -3,7 +3,10 @@
 * line.sp    Line sensitivity, VREF and PTAT/CTAT slopes
 * ----------------------------------------------------------------------
 .include spice/vref_core.sp
-.option gmin=1e-15
+* noopiter: from zero, the direct Newton attempt never converged on this
+* circuit before gmin stepping; skipping it saves about a fifth of
+* each operating point (design notes, note 33)
+.option gmin=1e-15 noopiter
 
 * ---------------------------------------------------------------------
 * Supply and core at code 16, normal mode

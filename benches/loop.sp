@@ -7,7 +7,10 @@
 * gate af, a high-impedance gate, by a large inductor that keeps the DC
 * path and a large capacitor that carries the test signal.
 
-.option gmin=1e-15
+* noopiter: from zero, the direct Newton attempt never converged on this
+* circuit before gmin stepping; skipping it saves about a fifth of
+* each operating point (design notes, note 33)
+.option gmin=1e-15 noopiter
 vsup  vs  0 {vdd}
 rsup  vs  vdd 10
 

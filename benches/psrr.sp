@@ -6,7 +6,10 @@
 * one .ac run gives the least rejection over the trim range.
 
 .include spice/vref_core.sp
-.option gmin=1e-15
+* noopiter: from zero, the direct Newton attempt never converged on this
+* circuit before gmin stepping; skipping it saves about a fifth of
+* each operating point (design notes, note 33)
+.option gmin=1e-15 noopiter
 
 * ---------------------------------------------------------------------
 * Supply with AC drive, normal mode

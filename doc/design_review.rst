@@ -355,17 +355,21 @@ The extracted layout and the crossings were not part of that review.
        at slow_cold still 21 % after 1.3 ms. The design before this
        change gave 56 to 67 % at tt in the same case.
      - high
-     - None yet. The review proposes a supply-low reset of the check and
-       the count, and the pseudo-resistor off while the check fails.
-     - None yet; listed in signoff/pending. Dips under the overshoot rows
-       would cover it.
+     - As DR25: the follower in the stack's p-well keeps the stack on at
+       0.9 V, a slow pbias and a vptat clamp keep the pseudo-resistor
+       from copying vref_raw's overshoot, and the count cannot be
+       drained (design notes, notes 26, 28 and 29).
+     - As DR25: rows dip_settle and dip_excess, and ``make dips``
+       (doc/dips.rst).
    * - SR8
      - Settle at slow_cold, 10 us ramp, over 14 mismatch draws: 169.8 to
        231.9 us, two above 200 us, because the follower starves for up to
        150 us after injection. A four times stronger assist did not help.
      - medium
-     - None yet.
-     - None yet; listed in signoff/pending.
+     - As DR26: the lvt follower in the stack's p-well (note 26), and
+       the hold's kick removed from n1 (note 32).
+     - As DR26: row settle_mismatch (10 samples at slow_cold, 10 us
+       ramp, at most 200 us).
    * - SR9
      - The mirror's comments and the bias_current row's reason quoted
        figures of earlier versions.
@@ -507,12 +511,27 @@ found each fault and on the extracted leaves by the rows named.
      - medium
      - None: 4.2 pF of compensation gave 54.8 deg but 161 us of
        settling at slow_cold. ff, 0 C, 1.98 V is a crossing.
-     - ``make crossings`` (ff_cold_passives_high), not run on this
-       design; 45.3 deg there on the schematic. Listed in
-       signoff/pending.
+     - ``make crossings`` at a9758bf (doc/crossings.rst): 43.2 deg at
+       ff_cold_passives_high on the extracted leaves, missed; 45.3 deg
+       there on the schematic. Listed in signoff/pending.
    * - RV6
      - Overshoot over 10 mismatch samples at slow_cold up to 4.63 %
        against 5 %, with no row.
      - low
      - A row of the project's own.
      - overshoot_mismatch (10 samples at slow_cold): 1.77 to 4.00 %.
+   * - RV7
+     - ``make crossings`` at a9758bf, extracted leaves: the start-up
+       draws 3.6 nA once running at ss, 70 C, 1.98 V
+       (ss_hot_passives_low), against the 1 nA of startup_static.
+     - medium
+     - None yet; the cause is not probed.
+     - doc/crossings.rst only; no sign-off corner sees it.
+   * - RV8
+     - ``make crossings`` at a9758bf, extracted leaves: the settle
+       bench's overshoot over 10 mismatch samples reaches 8.0 % at ff,
+       0 C, 1.98 V (ff_cold_passives_high, sample 6), against 5 %.
+     - medium
+     - None yet; the same samples keep within 4.8 % at fast_hot and
+       slow_cold.
+     - doc/crossings.rst only; overshoot_mismatch holds slow_cold.

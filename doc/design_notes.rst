@@ -733,3 +733,35 @@ counts no error at any corner (release 0.17, 0.18 and 0.11 mV at tt,
 fast_hot and slow_cold, entry 0.002 % at slow_cold), and settle at
 fast_hot falls from 156 to 21 us, since the 1.2 % kick at the hold's
 closing was what set it.
+
+33. CI time
+===========
+
+The clean-clone CI run of 64dd7d6 took 33.6 minutes on 8 cores, with all
+eight cores busy through its 1540 s spec check, then 236 s of fault
+check and the drawn core's configuration after that. Most of the CPU
+went into operating points: trim_range's 96, the trim command's 6 runs
+a sample over 30 samples, tc, model and psrr. Each of them fell from
+the direct Newton attempt to gmin stepping down to the benches' gmin of
+1e-15, about 1,100 to 1,600 iterations and 4.5 s on the extracted core.
+Attempts, with ngspice run as signoff runs it:
+
+- One DC sweep of the code in trim_range instead of 32 operating
+  points: each point still needed gmin stepping (some the slower true
+  gmin stepping), and the run took 10 minutes against about 8.
+- Smooth thermometer steps (eight sweep points a code): gmin stepping
+  at most points, slower again.
+- Nodesets of the core's nodes: two of four codes converged without
+  stepping, but code 3 landed 63 uV from the stepped answer, which the
+  step rows would read. Not kept.
+- gminfactor 30, 100 and 1000, and 400 Newton iterations: no faster.
+- trtol = 1 or reltol 5e-4 in the whole-macro run in place of reltol
+  3e-4: no faster at fast_hot.
+
+Kept: the operating-point decks (trim_range, psrr, line, loop, buffer,
+and the decks of the trim, tc and model commands) skip the direct
+Newton attempt with noopiter, which never converged on these circuits
+from zero: four trim_range codes took 22.3 s instead of 27.3 s with the
+same values to the last digit printed. .ci/run starts both sign-off runs
+together and prints each run's output when it ends. The clean-clone CI
+run of 3a0b321 took 22.5 minutes, with a 1173 s spec check.

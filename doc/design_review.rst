@@ -383,7 +383,7 @@ The extracted layout and the crossings were not part of that review.
 The fourth review round worked the landed setter and start-up on the
 extracted leaves. The table keeps each finding with the fix made for it
 and the row that now covers it. Figures after a fix come from the CI run
-named in the README (extracted leaves) unless marked schematic.
+of 3a0b321 named in the README (extracted leaves) unless marked schematic.
 
 .. list-table::
    :header-rows: 1
@@ -407,17 +407,21 @@ named in the README (extracted leaves) unless marked schematic.
        dip cannot drain, so the hold never closes on a disturbed
        vref_raw (note 29).
      - rows dip_settle and dip_excess (0.6 and 0.9 V, 50 and 500 us,
-       every corner): 0 us and at most 0.92 % (slow_cold, 0.6 V for 500 us). ``make dips`` records 0.3 to 1.2 V by 10
-       to 500 us (doc/dips.rst).
+       every corner): 0 us and at most 0.84 % (slow_cold, 0.6 V for 500 us). ``make dips`` at a9758bf records 0.3 to 1.2 V by 10
+       to 500 us, all met (doc/dips.rst).
    * - DR26
      - Settling 194.6 us at slow_cold, two of 14 mismatch draws over
        200 us: the follower gate a climbed 0.45 V across the
        compensation on leg A's current.
      - high
      - The lvt follower in the stack's p-well stands 0.36 V above g
-       instead of 0.59 V (note 26).
+       instead of 0.59 V (note 26); the hold's edges no longer kick n1
+       (note 32).
      - settle, brownout_settle and the rows settle_mismatch and
-       overshoot_mismatch (10 samples at slow_cold): settle 61.6, 126.5 and 156.0 us at tt, slow_cold and fast_hot, brownout_settle at most 165.9 us, 116.4 to 133.7 us and at most 4.0 % over the samples.
+       overshoot_mismatch (10 samples at slow_cold): settle 61.7, 130.7
+       and 21.1 us at tt, slow_cold and fast_hot, brownout_settle at
+       most 166.3 us (fast_hot, over the 150 us aimed at), 120.7 to
+       138.1 us and at most 3.76 % over the samples.
    * - DR27
      - A supply step 300 us after a power-up moved VREF 3 %, because the
        hold stayed closed for 500 us and more.
@@ -425,23 +429,25 @@ named in the README (extracted leaves) unless marked schematic.
      - A count of 70 to 150 us on 1/19 of a unit after a latched supply
        check (note 29). The hold now ends 100 to 200 us after a 10 us
        ramp on the extracted leaves.
-     - row supply_step at ts = 300 us, 700 us and 1.5 ms: 0.013 % or less at every corner.
+     - row supply_step at ts = 300 us, 700 us and 1.5 ms: 0.0122 % or less at every corner.
    * - DR28
      - Static start-up current 7.4 to 15.5 nA on the extracted leaves:
        the supply check's pull-down stayed enabled until hd neared vdd.
      - medium
      - The check's pull-down ends when the check passes, and the hold's
        inverters are starved (note 29).
-     - startup_static: 0.10, 0.24 and 0.41 nA; the fault startup_pullup_gates is
+     - startup_static: 0.10, 0.25 and 0.43 nA; the fault startup_pullup_gates is
        caught again.
    * - DR29
      - CI took 43.6 minutes, the whole-macro run 21 to 22 CPU-minutes a
        corner.
      - medium
-     - The whole-macro run integrates with gear at the default
-       tolerance (note 31); the brownout bench's step cap follows its
-       ramp.
-     - README's CPU table from the clean-clone CI run of 123adbb: 34.5 minutes, still over the 30 minutes aimed at (signoff/pending); the whole-macro run takes 9.3 CPU-minutes a corner.
+     - The whole-macro run integrates with gear at reltol 3e-4 (note
+       31); the brownout bench's step cap follows its ramp; the
+       operating-point decks skip the direct Newton attempt and CI
+       starts both sign-off runs together (note 33).
+     - README's CPU table from the clean-clone CI run of 3a0b321: 22.5
+       minutes; the whole-macro run takes 6.6 minutes a corner there.
 
 8. Review of the new follower, slow pbias and count
 ===================================================

@@ -61,7 +61,7 @@ macro's datasheet.
 ## 2. Results at the corners
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of
-commit 123adbb with an empty HOME (both sign-off configurations). The
+commit 3a0b321 with an empty HOME (both sign-off configurations). The
 drawn core's leaves (start-up, mirror, PTAT stack, CTAT device, filter)
 are simulated from their extracted layouts, and the core's wiring, the
 mux, the buffer and the test logic from their schematics. The last column
@@ -75,19 +75,19 @@ doc/datasheet.rst was not brought up to this design (section 5).
 | tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 114.3 | 138.5 | 96.53 | extracted leaves, schematic buffer |
 | line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.009444 | 0.01107 | 0.005203 | extracted leaves |
 | vref_min | VREF at code 16, corner supply | at least 400 mV | 760.7 | 782.4 | 738.4 | extracted leaves |
-| psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 69.2 | 69.03 | 69.29 | extracted leaves |
-| psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 73.55 | 71.34 | 74.74 | extracted leaves |
-| idd | supply current, whole macro, normal mode | at most 300 nA | 223.3 |  |  | extracted leaves, schematic logic |
-| settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 61.61 | 126.5 | 156.0 | extracted leaves |
+| psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 69.89 | 69.56 | 69.92 | extracted leaves |
+| psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 74.02 | 71.85 | 75.35 | extracted leaves |
+| idd | supply current, whole macro, normal mode | at most 300 nA | 223.2 |  |  | extracted leaves, schematic logic |
+| settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 61.67 | 130.7 | 21.09 | extracted leaves |
 | trim | VREF error after trim, 30 samples | within 1 % | -0.406 to 0.2267 |  |  | extracted leaves, schematic buffer |
 | trim_span_low | VREF at code 0 against code 16 | -7.5 % | -9.135 | -8.192 | -9.665 | extracted leaves, schematic logic |
 | trim_span_high | VREF at code 31 against code 16 | +7.5 % | 8.669 | 7.691 | 9.966 | extracted leaves, schematic logic |
 | trim_step_max | largest step | 0.75 % | 0.6538 | 0.5925 | 0.6876 | as above |
 | trim_step_min | smallest step | 0.25 % | 0.4668 | 0.4212 | 0.4718 | as above |
-| function_typical | errors in the whole-macro run at tt | 0 | 1 |  |  | extracted leaves, schematic rest |
-| function | errors in the whole-macro run | 0 | 1 | 1 | 1 | extracted leaves, schematic rest |
-| startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 27.03 | 37.13 | 23.0 | extracted leaves |
-| startup_static | start-up current once running | at most 1 nA | 0.09927 | 0.2376 | 0.4141 | extracted leaves |
+| function_typical | errors in the whole-macro run at tt | 0 | 0 |  |  | extracted leaves, schematic rest |
+| function | errors in the whole-macro run | 0 | 0 | 0 | 0 | extracted leaves, schematic rest |
+| startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 27.37 | 38.77 | 23.24 | extracted leaves |
+| startup_static | start-up current once running | at most 1 nA | 0.1028 | 0.2487 | 0.4281 | extracted leaves |
 | model | gap between the model's VREF and the extracted core's, 0 to 70 C | at most 1.5 mV | 0.2491 | 0.3879 | 0.0714 | model against extracted leaves |
 | logic_bench | failed checks of the logic's self-checking bench | 0 | 0 |  |  | RTL in Icarus |
 | logic_reset | outputs unknown after reset | 0 | 0 |  |  | RTL in Icarus |
@@ -99,20 +99,20 @@ doc/datasheet.rst was not brought up to this design (section 5).
 | flow_cap (own) | max-capacitance violations | 0 | 0 |  |  | routed logic |
 | flow_fanout (own) | max-fanout violations (SDC limit 10) | 0 | 0 |  |  | routed logic |
 | setter_relax (own) | time constant of leg A after a 0.2 nA step into gp | at most 25 us | 10.76 | 11.29 | 10.71 | extracted leaves |
-| startup_overshoot (own) | VREF's largest excess after the supply passes 1.6 V, fast_settle held | at most 5 % | 2.574 | 2.405 | 2.279 | extracted leaves |
-| settle_mismatch (own) | settle, 10 us ramp, 10 mismatch samples | at most 200 us |  | 116.4 to 133.7 |  | extracted leaves |
-| overshoot_mismatch (own) | startup_overshoot over the same samples | at most 5 % |  | 1.77 to 4.00 |  | extracted leaves |
-| brownout_overshoot (own) | the same with fast_settle low, ramps of 10 us, 1 ms, 5 ms, plain or paused at 1.0 V | at most 5 % | 1.039 | 2.219 | 1.264 | extracted leaves |
-| brownout_settle (own) | fast_settle low, settling to 1 %, the same ramps | at most 200 us | 90.57 | 131.1 | 165.9 | extracted leaves |
-| supply_step (own) | VREF's move within 500 us of steps across 1.6 to 1.98 V in 1 us, 300 us, 700 us and 1.5 ms after a power-up | at most 0.38 % | 0.01203 | 0.01181 | 0.01301 | extracted leaves |
+| startup_overshoot (own) | VREF's largest excess after the supply passes 1.6 V, fast_settle held | at most 5 % | 2.6 | 2.76 | 2.095 | extracted leaves |
+| settle_mismatch (own) | settle, 10 us ramp, 10 mismatch samples | at most 200 us |  | 120.7 to 138.1 |  | extracted leaves |
+| overshoot_mismatch (own) | startup_overshoot over the same samples | at most 5 % |  | 1.872 to 3.758 |  | extracted leaves |
+| brownout_overshoot (own) | the same with fast_settle low, ramps of 10 us, 1 ms, 5 ms, plain or paused at 1.0 V | at most 5 % | 0.4771 | 2.669 | 0.6864 | extracted leaves |
+| brownout_settle (own) | fast_settle low, settling to 1 %, the same ramps | at most 200 us | 92.07 | 135.2 | 166.3 | extracted leaves |
+| supply_step (own) | VREF's move within 500 us of steps across 1.6 to 1.98 V in 1 us, 300 us, 700 us and 1.5 ms after a power-up | at most 0.38 % | 0.01129 | 0.0103 | 0.0122 | extracted leaves |
 | dip_settle (own) | settling after a dip to 0.6 or 0.9 V of 50 or 500 us, fast_settle low | at most 200 us | 0 | 0 | 0 | extracted leaves |
-| dip_excess (own) | VREF's largest rise after the same dips | at most 5 % | 0.1592 | 0.9185 | 0.05365 | extracted leaves |
-| startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 20.85 | 18.16 | 21.34 | extracted leaves |
+| dip_excess (own) | VREF's largest rise after the same dips | at most 5 % | 0.1487 | 0.8409 | 0.04857 | extracted leaves |
+| startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 20.83 | 18.16 | 21.6 | extracted leaves |
 | bias_ratio (own) | leg A current, 70 C against 0 C | 1.0 to 1.2 | 1.084 | 1.099 | 1.074 | extracted leaves |
 | bias_current (own) | leg A current | 9.69 to 14.53 nA at tt | 11.21 |  |  | extracted leaves |
-| bias_unique (own) | gap between two start states | at most 1 % | 0.0002676 | 0.004812 | 0.001178 | extracted leaves |
+| bias_unique (own) | gap between two start states | at most 1 % | 0.0002676 | 0.004498 | 0.000957 | extracted leaves |
 | follower_stability (own) | follower loop phase margin, codes 0 and 31 | at least 45 deg | 49.18 | 46.56 | 51.6 | extracted leaves |
-| idd_mismatch (own) | supply current, worst of 30 samples | at most 300 nA | 197.9 to 261.8 |  |  | extracted leaves, schematic logic |
+| idd_mismatch (own) | supply current, worst of 30 samples | at most 300 nA | 197.9 to 261.9 |  |  | extracted leaves, schematic logic |
 | buffer_follow_low (own) | follower error at 0.1 V | within 2 mV | 0.3976 | 0.4528 | 0.3514 | schematic |
 | buffer_follow_high (own) | follower error at 0.9 V | within 2 mV | 0.2561 | 0.3196 | 0.1926 | schematic |
 | buffer_settle (own) | buffer settling to 0.05 % | at most 200 us | 67.63 | 80.92 | 65.7 | schematic |
@@ -122,18 +122,32 @@ The drawn core passes DRC (the kit's KLayout deck and Magic's full rules)
 and LVS for every leaf and for vref_core, and its area is 47,183 um^2.
 The stretch row tc_stretch (60 ppm/C) is missed at every corner.
 
-That run ended SIGNOFF OPEN for signoff/vref.toml, with the fault check
+That run ended SIGNOFF PASS for signoff/vref.toml, with the fault check
 passing (3 of 3 faults caught, startup_pullup_gates among them), and
-SIGNOFF PASS for signoff/vref_core.toml. Only function_typical and
-function failed, both listed in signoff/pending: VREF moves 1.25 mV
-across the fast_settle release at tt against the bench's 0.5 mV, because
-the start-up's hold kicks the core when it opens (design notes, note 32).
+SIGNOFF PASS for signoff/vref_core.toml (DRC, LVS, extraction, the
+psrr bench on the extracted core and its layout fault). The parts not
+built yet stand in signoff/pending (section 5).
+
+The change that closed the supply dips, the settling and the CI time
+aimed settle and brownout_settle at 150 us or less at every corner.
+settle now stays at 130.7 us or less, but brownout_settle (fast_settle
+low) reaches 162.0 and 166.3 us at fast_hot after a 10 us ramp, plain
+and paused; its cause is not probed yet (section 5).
+
+`make dips` at a9758bf (doc/dips.rst) ran dips to 0.3, 0.6, 0.9 and
+1.2 V for 10, 50 and 500 us at the three corners on the extracted
+leaves: every case settled within 125.8 us and rose at most 0.84 %.
+`make crossings` at a9758bf (doc/crossings.rst) missed four rows at
+crossings of the ranges: follower_stability (43.2 deg at ff, 0 C,
+1.98 V), startup_static (3.6 nA at ss, 70 C, 1.98 V), the overshoot over
+mismatch (8.0 % at ff, 0 C, 1.98 V) and bias_current at ss, 0 C, 1.5 V
+(a tt-only row judged there for the record).
 
 ### 2.1 Mismatch at tt
 
 The same run drew 30 mismatch samples at tt. After the trim procedure
 every sample ends from -0.41 % to +0.23 % of the target, and the supply
-current of the 30 samples lies from 197.9 to 261.8 nA.
+current of the 30 samples lies from 197.9 to 261.9 nA.
 
 `make trim-model` (doc/trim_model.rst) and `make mismatch` were run at
 commits 84d98dc and 2b01599 on an earlier design and have not been run
@@ -199,45 +213,48 @@ prints signoff/pending.
 
 ### 4.1 Benches and CPU time
 
-The clean-clone CI run of 123adbb took 34.5 minutes on 8 cores (232
-CPU-minutes), over the 30 minutes aimed at. Its spec check took 1709 s
-and its fault check 226 s. The table below sums the run time of each deck
-bench's runs, taken from the run folders, with eight runs at a time on
-the 8 cores, so each figure includes the sharing. The command benches
-(tc, trim, model, logic, flow) keep no per-run times in their folders
-and are not listed.
+The clean-clone CI run of 3a0b321 took 22.5 minutes (1352 s) on 8
+cores. The two sign-off runs start together: signoff/vref.toml's spec
+check took 1173 s and its fault check 170 s, and signoff/vref_core.toml
+ran beside it. The table below sums the run time of each bench's runs,
+taken from the run folders (a command bench's folder from its first to
+its last file), with up to eight runs at a time on the 8 cores, so each
+figure includes the sharing. In all, the benches of signoff/vref.toml
+took 152.5 minutes and the drawn core's psrr runs 7.5.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| system | 3 | 27.9 |
-| trim_range | 3 | 26.2 |
-| idd | 31 | 23.7 |
-| brownout | 18 | 22.9 |
-| settle | 16 | 13.4 |
-| startup | 9 | 9.6 |
-| bias | 3 | 8.0 |
-| psrr | 3 | 7.8 |
-| supply_step | 9 | 7.2 |
-| dip | 12 | 7.0 |
-| line | 3 | 2.8 |
-| loop | 3 | 2.5 |
+| trim (command) | 30 | 24.8 |
+| system | 3 | 19.7 |
+| idd | 31 | 18.1 |
+| brownout | 18 | 15.0 |
+| trim_range | 3 | 14.6 |
+| settle | 16 | 10.3 |
+| tc (command) | 3 | 9.0 |
+| startup | 9 | 6.9 |
+| model (command) | 3 | 6.3 |
+| psrr | 3 | 5.8 |
+| bias | 3 | 5.8 |
+| supply_step | 9 | 4.9 |
+| dip | 12 | 4.7 |
+| line | 3 | 2.6 |
+| loop | 3 | 2.3 |
+| flow (command) | 1 | 1.3 |
+| logic (command) | 1 | 0.4 |
+| buffer | 3 | under 0.1 |
+| psrr of vref_core | 3 | 7.5 |
 
 ## 5. Open items
 
 signoff/pending lists every row that is not met yet and every part that
 is not built yet, each with its reason and figure.
 
-- function_typical and function: the start-up's hold kicks the core when
-  it closes and opens on the extracted leaves, and VREF still moves by
-  up to 1.25 mV across the fast_settle release at 250 us. Four attempts
-  are recorded (design notes, note 32).
-- CI took 34.5 minutes, over the 30 minutes aimed at.
-- The design review of this change (section 8) left two findings open:
-  a supply step inside a slow ramp at fast_hot (RV4) and the follower
-  loop's margin at ff, 0 C (RV5).
-- `make crossings` and `make dips` have not been run on this design;
-  doc/crossings.rst still holds the run of commit aa9915e, and
-  doc/dips.rst is not written yet.
+- The design review (section 8) leaves four findings open: a supply
+  step inside a slow ramp at fast_hot (RV4), the follower loop's margin
+  at ff, 0 C (RV5, 43.2 deg extracted), the start-up's 3.6 nA at ss,
+  70 C, 1.98 V (RV7) and the overshoot over mismatch at ff, 0 C (RV8).
+- brownout_settle at fast_hot (162.0 to 166.3 us) is over the 150 us
+  aimed at, within the 200 us limit; not probed yet.
 - doc/datasheet.rst and its curves still describe an earlier design
   (the CI run of commit 0266793).
 - The core's zero TC and the model's fit over trim codes (design review,
@@ -257,5 +274,5 @@ is not built yet, each with its reason and figure.
 - doc/design_review.rst: the review findings and what covers each.
 - doc/design_notes.rst: design failures met so far, with cause and fix.
 - doc/crossings.rst: every figure of the last `make crossings` run.
-- doc/dips.rst: every figure of the last `make dips` run, once written.
+- doc/dips.rst: every figure of the last `make dips` run.
 - doc/layout.png: the drawn core (`make pictures`).

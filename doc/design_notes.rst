@@ -765,3 +765,62 @@ from zero: four trim_range codes took 22.3 s instead of 27.3 s with the
 same values to the last digit printed. .ci/run starts both sign-off runs
 together and prints each run's output when it ends. The clean-clone CI
 run of 3a0b321 took 22.5 minutes, with a 1173 s spec check.
+
+34. Zero TC at code 24 on the extracted core
+============================================
+
+On the extracted core the CTAT device (0.8/2.2 um) balanced the stack's
+vptat slope only near code 24 (design review, DR24): at tt VREF fell by
+115 uV/K at code 16 and 33 uV/K at code 24 over 0 to 70 C, so a typical
+part trimmed to code 20 and a part trimmed to code 12 or below exceeded
+150 ppm/C. The trim target had come from the first-cut schematic.
+
+Analysis: the CTAT device runs near the onset of moderate inversion,
+where a longer device (higher inversion level) loses less VGS with
+temperature; halving W/L in weak inversion moves its slope by about
+n (k/q) ln 2, +80 uV/K. A probe on the extracted leaves with the CTAT
+device as a schematic device of 0.8 um by L, at tt, codes 16 and 24:
+
+- L = 2.2 um: -115 and -33 uV/K (box TC 152 and 49 ppm/C).
+- L = 3.3 um: -28.5 and +52 uV/K (60 and 66 ppm/C).
+- L = 4.4 um: +25 and +106 uV/K (53 and 128 ppm/C).
+- L = 5.5 um: +60 and +141 uV/K (82 and 169 ppm/C).
+
+Zero slope at code 16 falls at L = 3.9 um. Drawn at 0.8/3.9 um (LVS and
+DRC clean, the core's area unchanged), the extracted core at code 16
+gives +4.5 uV/K and 39.7 ppm/C at tt, VREF 782.5 mV at 30 C. At the
+other corners the zero moves with the process: at slow_cold the slope
+is +26.7 uV/K at code 16 and about +11 uV/K at codes 8 and 12, at
+fast_hot -18.6 uV/K at code 16 and +25 at code 20. The target in
+spice/vref_target.sp is now the extracted core's VREF at code 16, tt,
+1.8 V, 27 C in normal mode, 782.62 mV, from the trim command's normal
+reading. The tc command then picks codes 16, 12 and 20 and gives 39.7,
+73.5 and 38.2 ppm/C at tt, slow_cold and fast_hot (`signoff sim`, this
+design). tc_stretch (60 ppm/C) is missed at slow_cold by 13.5 ppm/C:
+the ss process raises VREF, the trim takes it down to code 12, and
+there the curvature of the box over 0 to 70 C is larger than at code 16.
+
+35. Model off at codes away from 16
+===================================
+
+The model carried the trim only through ln K, with one slope factor and
+one CTAT coupling fitted at code 16, so away from code 16 it was off by
+up to 10.2 mV (design review, DR23). A first refit over codes 0, 8, 16,
+24 and 31 at 0, 27 and 70 C, with a slope factor linear in x = ln of
+the upper device's size and drifts linear in x, left 3 to 4.8 mV at
+0 and 70 C: at 70 C vptat / UT bends against x (by 0.034 x^2), and at
+code 0 it stands 8.7 % above the weak-inversion law, as the smallest
+upper device runs nearest moderate inversion. A cubic in x at each fit
+temperature leaves under 0.1 mV over the five codes, and each of its
+coefficients (and those of the CTAT device's VGS against vptat's move)
+drifts as a parabola through the three fit temperatures. On the tt
+block runs of this design that form stays within 1.2 mV of the core at
+codes 0, 16 and 31 over 0 to 70 C with the fit at 0, 27 and 70 C. The
+fit temperatures are now 0, 35 and 70 C, and the model bench compares
+model and core at codes 0, 16, 31 and the code that the trim procedure
+picks on the core, at 10, 20, 30, 40, 50 and 60 C, none of which the fit
+used. With a 5 C grid (`signoff sim`, this design) the worst gaps were
+0.86, 0.93 and 0.65 mV at tt, slow_cold and fast_hot, each at code 0,
+and 0.03 to 0.41 mV at the picked codes 16, 12 and 20. The check's
+sweeps run on a 10 C grid and side by side, since on the 5 C grid they
+took four of its eight minutes a corner.

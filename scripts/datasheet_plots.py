@@ -150,6 +150,44 @@ def plot_startup(spec, run, out_dir):
     save(figure, out_dir, "startup.png")
 
 
+def plot_codes(spec, run, out_dir):
+    """VREF against temperature at fixed codes 0, 16 and 31 at tt.
+
+    The model check sweeps the extracted core at those codes, one file a
+    code, written by ngspice's wrdata.
+    """
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for code, colour in ((0, "tab:purple"), (16, "tab:blue"), (31, "tab:orange")):
+        rows = read_table(os.path.join(spec, "model", "tt", f"sweep_{code}.txt"), 1)
+        axes.plot([r[0] for r in rows], [r[1] * 1e3 for r in rows], "o-", ms=3,
+                  color=colour, label=f"code {code}")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("VREF at fixed trim codes, tt, 1.8 V")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    footnote(figure, run)
+    save(figure, out_dir, "vref_codes.png")
+
+
+def plot_noise(spec, run, out_dir):
+    """Output noise density of the filtered VREF, 0.1 Hz to 10 MHz."""
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        folder = os.path.join(spec, "noise", corner)
+        rows = (read_table(os.path.join(folder, "noise_low.txt"), 1)
+                + read_table(os.path.join(folder, "noise_high.txt"), 1)[1:])
+        axes.loglog([r[0] for r in rows], [r[1] * 1e9 for r in rows],
+                    color=COLOURS[corner], label=corner)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Noise density (nV/sqrt(Hz))")
+    axes.set_title("VREF output noise, code 16, fast_settle low")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8)
+    footnote(figure, run)
+    save(figure, out_dir, "noise.png")
+
+
 def main(argv):
     if len(argv) != 4:
         print(__doc__.splitlines()[2], file=sys.stderr)
@@ -157,7 +195,8 @@ def main(argv):
     spec, run, out_dir = argv[1:]
     os.makedirs(out_dir, exist_ok=True)
     try:
-        for plot in (plot_temperature, plot_psrr, plot_trim, plot_startup):
+        for plot in (plot_temperature, plot_codes, plot_psrr, plot_trim, plot_startup,
+                     plot_noise):
             plot(spec, run, out_dir)
     except PlotError as failure:
         print(f"datasheet_plots.py: {failure}", file=sys.stderr)

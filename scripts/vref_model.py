@@ -4,23 +4,38 @@
 # ----------------------------------------------------------------------
 """Fit the Verilog-A model of suwa-vref to block runs, and use it.
 
-The parameters of model/vref.va come from two short runs of the core's
-leaves at the corner: a temperature sweep at code 16 (0, 35 and 70 C)
-and five operating points at 27 C (codes 16 and 31, both ends of the
-supply range, and the buffered reading in test mode). The filter pole
-comes from an .ac run of the core.
+The parameters of model/vref.va come from short runs of the core's
+leaves at the corner: operating points at codes 0, 8, 16, 24 and 31,
+each at 0, 35 and 70 C (vptat and vref_raw), and three more at 27 C
+(both ends of the supply range, and the buffered reading in test mode).
+The filter pole comes from an .ac run of the core.
+
+The fit follows the model's equations. At each fit temperature,
+vptat / UT against x = ln(S_upper / S_upper16) is the stack's law
+n (ln_k16 + x) with the upper device's moderate-inversion bend
+k2 x^2 + k3 x^3, fitted over the five codes; the CTAT device's VGS
+(vref_raw - vptat) is vgs_ct + eta dp + eta2 dp^2, with dp the move of
+vptat from code 16. Each coefficient's drift is the parabola in
+T - 27 C through its values at the three fit temperatures.
 
 Modes, run as sign-off command benches from the project's root:
-  check  fits the model, sweeps it and the core over 0 to 70 C at code
-         16 and prints vref_error_mv, the largest gap between them
+  check  fits the model, runs the trim procedure on the core, sweeps
+         model and core over 0 to 70 C at codes 0, 16, 31 and the
+         picked code, and prints the gap at each code over the
+         temperatures that the fit did not use, and vref_error_mv, the
+         largest of them
   trim   fits the model of one mismatch part, runs the trim procedure
          of vref_trim.py on the model and prints the code it picks, the
          errors against the target and the model's TC after trim
 """
 
+import concurrent.futures
 import math
 import os
+import re
 import sys
+
+import numpy
 
 import vref_trim
 from vref_trim import TrimError
@@ -28,6 +43,9 @@ from vref_trim import TrimError
 OSDI = "build/model/vref.osdi"
 TNOM = 27.0
 FIT_TEMPS = (0.0, 35.0, 70.0)
+FIT_CODES = (0, 8, 16, 24, 31)
+CHECK_CODES = (0, 16, 31)
+CHECK_STEP = 10
 VDD_LOW, VDD_HIGH = 1.6, 1.98
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
@@ -48,50 +66,93 @@ def thermal_voltage(temp_c):
 # Fitting
 # ----------------------------------------------------------------------
 
-def fit_quadratic(xs, ys):
-    """Least-squares c1, c2 of y = c1 x + c2 x^2 (the curve passes 0, 0)."""
-    s11 = sum(x * x for x in xs)
-    s12 = sum(x ** 3 for x in xs)
-    s22 = sum(x ** 4 for x in xs)
-    b1 = sum(x * y for x, y in zip(xs, ys))
-    b2 = sum(x * x * y for x, y in zip(xs, ys))
-    det = s11 * s22 - s12 * s12
-    if len(xs) < 2 or abs(det) < 1e-12 * s11 * s22:
-        raise TrimError("a quadratic needs two distinct nonzero points")
-    return (b1 * s22 - b2 * s12) / det, (s11 * b2 - s12 * b1) / det
+def ln_size(code):
+    """x: ln of the upper device's size against code 16."""
+    return math.log(upper_units(code) / upper_units(16))
 
 
-def fit_parameters(sweep, points, vdd_nom):
+def least_squares(rows, values):
+    """Coefficients of the linear least-squares fit values ~ rows."""
+    matrix = numpy.array(rows, dtype=float)
+    if matrix.shape[0] < matrix.shape[1] or numpy.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise TrimError("the fit points do not determine the model's terms")
+    solution = numpy.linalg.lstsq(matrix, numpy.array(values, dtype=float), rcond=None)[0]
+    return [float(c) for c in solution]
+
+
+def through_three(temps, values):
+    """c0, c1, c2 of c0 + c1 dt + c2 dt^2 through three points, dt = T - TNOM."""
+    if len(temps) != 3 or len(set(temps)) != 3:
+        raise TrimError(f"a drift needs three distinct temperatures, not {temps}")
+    matrix = [[1.0, t - TNOM, (t - TNOM) ** 2] for t in temps]
+    return [float(c) for c in numpy.linalg.solve(matrix, values)]
+
+
+def model_vptat(p, code, temp_c):
+    """vptat by the model's equations (model/vref.va)."""
+    x, dt = ln_size(code), temp_c - p["t_ref"]
+    n_t = p["n_eff"] * (1 + p["tc_n1"] * dt + p["tc_n2"] * dt * dt)
+    nk_t = p["n_eff"] * p["ln_k16"] * (1 + p["tc_k1"] * dt + p["tc_k2"] * dt * dt)
+    k2_t = p["k2"] + p["k2_t1"] * dt + p["k2_t2"] * dt * dt
+    k3_t = p["k3"] + p["k3_t1"] * dt + p["k3_t2"] * dt * dt
+    return thermal_voltage(temp_c) * (nk_t + n_t * x + k2_t * x * x + k3_t * x ** 3)
+
+
+def model_vctat(p, code, temp_c):
+    """VGS of the CTAT device by the model's equations."""
+    dt = temp_c - p["t_ref"]
+    dp = model_vptat(p, code, temp_c) - model_vptat(p, 16, temp_c)
+    return (p["vgs_ct"] + p["tc_c1"] * dt + p["tc_c2"] * dt * dt
+            + (p["eta"] + p["eta_t1"] * dt + p["eta_t2"] * dt * dt) * dp
+            + (p["eta2"] + p["eta2_t1"] * dt + p["eta2_t2"] * dt * dt) * dp * dp)
+
+
+def fit_parameters(grid, points, vdd_nom):
     """Model parameters from the block runs.
 
-    sweep is {temp_c: (vptat, vref_raw)} at code 16; points holds
-    (vptat, vref_raw) for 'normal16' and 'normal31', vref_raw for
-    'vdd_low' and 'vdd_high', and (test_out, vref_raw) for 'test16',
-    all at 27 C.
+    grid is {(code, temp_c): (vptat, vref_raw)} over FIT_CODES and
+    FIT_TEMPS; points holds vref_raw for 'vdd_low' and 'vdd_high', and
+    (test_out, vref_raw) for 'test16', at code 16 and 27 C.
     """
-    vp16, raw16 = points["normal16"]
-    vp31, raw31 = points["normal31"]
-    if not vp31 > vp16 > 0:
-        raise TrimError(f"vptat {vp16} V at code 16 and {vp31} V at code 31 do not rise")
-    ut = thermal_voltage(TNOM)
-    n_eff = (vp31 - vp16) / (ut * math.log(upper_units(31) / upper_units(16)))
-    ln_k16 = vp16 / (n_eff * ut)
-    eta = (raw31 - raw16) / (vp31 - vp16) - 1.0
-    vgs_ct = raw16 - vp16
+    temps = sorted({temp for _, temp in grid})
+    codes = sorted({code for code, _ in grid})
+    if len(codes) < 5 or any((code, temp) not in grid for code in codes for temp in temps):
+        raise TrimError(f"the fit grid needs five or more codes at every temperature, not {sorted(grid)}")
 
-    temps = sorted(sweep)
-    dts = [t - TNOM for t in temps]
-    n_ratio = [sweep[t][0] / (thermal_voltage(t) * ln_k16 * n_eff) - 1.0 for t in temps]
-    vct = [sweep[t][1] - sweep[t][0] - vgs_ct for t in temps]
-    tc_n1, tc_n2 = fit_quadratic(dts, n_ratio)
-    tc_c1, tc_c2 = fit_quadratic(dts, vct)
+    # vptat / UT against x at each temperature: a cubic, rising with x
+    cubics = []
+    for temp in temps:
+        vptats = [grid[(code, temp)][0] for code in codes]
+        if any(b <= a for a, b in zip(vptats, vptats[1:])):
+            raise TrimError(f"vptat {vptats} at {temp} C does not rise with the code")
+        ut = thermal_voltage(temp)
+        cubics.append(least_squares([[1.0, ln_size(c), ln_size(c) ** 2, ln_size(c) ** 3] for c in codes],
+                                    [v / ut for v in vptats]))
+    nk, n, k2, k3 = (through_three(temps, [cubic[i] for cubic in cubics]) for i in range(4))
+    if n[0] <= 0 or nk[0] <= 0:
+        raise TrimError("vptat against ln K is not the stack's law")
+    p = {"t_ref": TNOM, "n_eff": n[0], "tc_n1": n[1] / n[0], "tc_n2": n[2] / n[0],
+         "ln_k16": nk[0] / n[0], "tc_k1": nk[1] / nk[0], "tc_k2": nk[2] / nk[0],
+         "k2": k2[0], "k2_t1": k2[1], "k2_t2": k2[2],
+         "k3": k3[0], "k3_t1": k3[1], "k3_t2": k3[2]}
 
-    line = (points["vdd_high"] - points["vdd_low"]) / (VDD_HIGH - VDD_LOW) / raw16
+    # CTAT device: vref_raw - vptat against dp at each temperature
+    quads = []
+    for temp in temps:
+        dps = [model_vptat(p, c, temp) - model_vptat(p, 16, temp) for c in codes]
+        quads.append(least_squares([[1.0, dp, dp * dp] for dp in dps],
+                                   [grid[(c, temp)][1] - grid[(c, temp)][0] for c in codes]))
+    vgs, eta, eta2 = (through_three(temps, [quad[i] for quad in quads]) for i in range(3))
+    p.update({"vgs_ct": vgs[0], "tc_c1": vgs[1], "tc_c2": vgs[2],
+              "eta": eta[0], "eta_t1": eta[1], "eta_t2": eta[2],
+              "eta2": eta2[0], "eta2_t1": eta2[1], "eta2_t2": eta2[2]})
+
+    raw16 = model_vptat(p, 16, TNOM) + model_vctat(p, 16, TNOM)
+    p["vdd_nom"] = vdd_nom
+    p["line"] = (points["vdd_high"] - points["vdd_low"]) / (VDD_HIGH - VDD_LOW) / raw16
     test_out, test_raw = points["test16"]
-    return {"t_ref": TNOM, "n_eff": n_eff, "tc_n1": tc_n1, "tc_n2": tc_n2,
-            "ln_k16": ln_k16, "vgs_ct": vgs_ct, "tc_c1": tc_c1, "tc_c2": tc_c2,
-            "eta": eta, "vdd_nom": vdd_nom, "line": line,
-            "read_offset": test_out - test_raw}
+    p["read_offset"] = test_out - test_raw
+    return p
 
 
 def pole_frequency(freqs, gains):
@@ -135,37 +196,40 @@ def read_columns(path, columns):
     return rows
 
 
-def run_sweep(header, netlist, workdir):
-    deck = (vref_trim.deck_head(header, netlist, "suwa-vref model fit sweep")
-            + vref_trim.bench_circuit(16, 0) + f"""
-.control
-set num_threads=1
-dc temp {FIT_TEMPS[0]} {FIT_TEMPS[2]} {FIT_TEMPS[1] - FIT_TEMPS[0]}
-wrdata fit_sweep.txt v(vptat) v(vref_raw)
-.endc
-.end
-""")
-    vref_trim.run_ngspice(deck, "fit_sweep", workdir)
-    rows = read_columns(os.path.join(workdir, "fit_sweep.txt"), 2)
-    sweep = {round(row[0], 6): (row[1], row[2]) for row in rows}
-    if sorted(sweep) != list(FIT_TEMPS):
-        raise TrimError(f"fit sweep at {sorted(sweep)} C instead of {list(FIT_TEMPS)}")
-    return sweep
+def run_grid(header, netlist, workdir):
+    """vptat and vref_raw at every fit code and fit temperature."""
+    lines = ["set num_threads=1"]
+    count = 0
+    for index, code in enumerate(FIT_CODES):
+        if index:
+            lines += [f"alterparam code={code}", "reset"]
+        for temp in FIT_TEMPS:
+            lines += [f"option temp={temp:g}", "op",
+                      f'echo "point c{code}t{temp:g} $&v(vptat) $&v(vref_raw)"']
+            count += 1
+    deck = (vref_trim.deck_head(header, netlist, "suwa-vref model fit grid")
+            + vref_trim.bench_circuit(FIT_CODES[0], 0)
+            + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    log = vref_trim.run_ngspice(deck, "fit_grid", workdir)
+    temps = [float(t) for t in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
+    wanted = [temp for _ in FIT_CODES for temp in FIT_TEMPS]
+    if len(temps) != count or any(abs(a - b) > 1e-6 for a, b in zip(temps, wanted)):
+        raise TrimError(f"fit grid ran at {temps} C instead of {wanted}")
+    tags = [f"c{code}t{temp:g}" for code in FIT_CODES for temp in FIT_TEMPS]
+    points = parse_points(log, tags)
+    return {(code, temp): points[f"c{code}t{temp:g}"] for code in FIT_CODES for temp in FIT_TEMPS}
 
 
 def run_points(header, netlist, workdir, vdd_nom):
     steps = [
-        ("normal16", {"code": 16, "mode": 0, "vdd": vdd_nom}, "vptat"),
-        ("normal31", {"code": 31}, "vptat"),
-        ("vdd_low", {"code": 16, "vdd": VDD_LOW}, None),
+        ("vdd_low", {"code": 16, "mode": 0, "vdd": VDD_LOW}, None),
         ("vdd_high", {"vdd": VDD_HIGH}, None),
         ("test16", {"vdd": vdd_nom, "mode": 1}, "test_out"),
     ]
-    lines = ["set num_threads=1", "option temp=27"]
+    lines = ["set num_threads=1"]
     for index, (tag, changes, probe) in enumerate(steps):
-        if index:
-            lines += [f"alterparam {name}={value}" for name, value in changes.items()]
-            lines += ["reset", "option temp=27"]
+        lines += [f"alterparam {name}={value}" for name, value in changes.items()]
+        lines += ["reset", "option temp=27"]
         values = "$&v(vref_raw)" if probe is None else f"$&v({probe}) $&v(vref_raw)"
         lines += ["op", f'echo "point {tag} {values}"']
     deck = (vref_trim.deck_head(header, netlist, "suwa-vref model fit points")
@@ -214,9 +278,9 @@ wrdata fit_pole.txt gain
 
 
 def fit_part(header, netlist, workdir, vdd_nom, with_pole=True):
-    sweep = run_sweep(header, netlist, workdir)
+    grid = run_grid(header, netlist, workdir)
     points = run_points(header, netlist, workdir, vdd_nom)
-    params = fit_parameters(sweep, points, vdd_nom)
+    params = fit_parameters(grid, points, vdd_nom)
     if with_pole:
         params["f_lpf"] = run_pole(header, netlist, workdir)
     return params
@@ -251,11 +315,11 @@ def model_deck(title, params, code, mode, vdd, control):
             + "\n.endc\n.end\n")
 
 
-def model_sweep(params, code, vdd, workdir, name):
+def model_sweep(params, code, vdd, workdir, name, step=5):
     deck = model_deck("suwa-vref model sweep", params, code, 0, vdd,
-                      f"set num_threads=1\ndc temp 0 70 5\nwrdata {name}.txt v(vref)")
+                      f"set num_threads=1\ndc temp 0 70 {step}\nwrdata {name}.txt v(vref)")
     vref_trim.run_ngspice(deck, name, workdir)
-    return vref_trim.read_sweep(os.path.join(workdir, name + ".txt"))
+    return vref_trim.read_sweep(os.path.join(workdir, name + ".txt"), 70 // step + 1)
 
 
 class ModelPart(vref_trim.Part):
@@ -277,17 +341,37 @@ class ModelPart(vref_trim.Part):
 
 def check(header, netlist, workdir, vdd):
     params = fit_part(header, netlist, workdir, vdd)
-    vref_trim.run_ngspice(vref_trim.sweep_deck(header, netlist, 16), "sweep", workdir)
-    temps, core = vref_trim.read_sweep(os.path.join(workdir, "sweep.txt"))
-    model_temps, model = model_sweep(params, 16, vdd, workdir, "model_sweep")
-    if [round(t, 6) for t in temps] != [round(t, 6) for t in model_temps]:
-        raise TrimError("the model and core sweeps have different temperatures")
-    gap = max(abs(m - c) for m, c in zip(model, core))
-    for name in ("n_eff", "ln_k16", "eta", "f_lpf"):
+    part = vref_trim.Part(header, netlist, workdir)
+    picked = vref_trim.trim(part, vref_trim.read_target())
+    codes = list(CHECK_CODES) + ([picked] if picked not in CHECK_CODES else [])
+    # the core's sweeps run side by side, one ngspice run a code
+    def compare(code):
+        name = f"sweep_{code}"
+        vref_trim.run_ngspice(vref_trim.sweep_deck(header, netlist, code, CHECK_STEP, name),
+                              name, workdir)
+        temps, core = vref_trim.read_sweep(os.path.join(workdir, name + ".txt"),
+                                           70 // CHECK_STEP + 1)
+        model_temps, model = model_sweep(params, code, vdd, workdir,
+                                         f"model_sweep_{code}", CHECK_STEP)
+        if [round(t, 6) for t in temps] != [round(t, 6) for t in model_temps]:
+            raise TrimError("the model and core sweeps have different temperatures")
+        unused = [(m, c) for t, m, c in zip(temps, model, core)
+                  if all(abs(t - f) > 1e-6 for f in FIT_TEMPS)]
+        if not unused:
+            raise TrimError("no sweep temperature lies outside the fit's")
+        return max(abs(m - c) for m, c in unused)
+
+    with concurrent.futures.ThreadPoolExecutor(len(codes)) as pool:
+        gaps = dict(zip(codes, pool.map(compare, codes)))
+    for name in ("n_eff", "ln_k16", "k2", "k3", "eta", "eta2", "f_lpf"):
         print(f"{name} = {params[name]:.6g}")
     print(f"vgs_ct_mv = {params['vgs_ct'] * 1e3:.3f}")
     print(f"line_ppm_per_v = {params['line'] * 1e6:.3f}")
-    print(f"vref_error_mv = {gap * 1e3:.4f}")
+    print(f"trim_code = {picked}")
+    for code in CHECK_CODES:
+        print(f"vref_error_code{code}_mv = {gaps[code] * 1e3:.4f}")
+    print(f"vref_error_picked_mv = {gaps[picked] * 1e3:.4f}")
+    print(f"vref_error_mv = {max(gaps.values()) * 1e3:.4f}")
 
 
 def trim_on_model(header, netlist, workdir, vdd):

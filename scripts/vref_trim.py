@@ -244,13 +244,13 @@ def signoff_environment():
         raise TrimError(f"{missing} is not set") from None
 
 
-def sweep_deck(header, netlist, code):
-    """VREF in normal mode at one code, from 0 to 70 C."""
-    return deck_head(header, netlist, "suwa-vref temperature sweep") + bench_circuit(code, 0) + """
+def sweep_deck(header, netlist, code, step=5, name="sweep"):
+    """VREF in normal mode at one code, from 0 to 70 C, into NAME.txt."""
+    return deck_head(header, netlist, "suwa-vref temperature sweep") + bench_circuit(code, 0) + f"""
 .control
 set num_threads=1
-dc temp 0 70 5
-wrdata sweep.txt v(vref)
+dc temp 0 70 {step}
+wrdata {name}.txt v(vref)
 .endc
 .end
 """

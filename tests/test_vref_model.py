@@ -21,42 +21,47 @@ from vref_trim import TrimError  # noqa: E402
 # Fit of the model's equations
 # ----------------------------------------------------------------------
 
-def test_quadratic_through_the_origin():
-    xs = [-27.0, 8.0, 43.0]
-    c1, c2 = vref_model.fit_quadratic(xs, [-2e-3 * x + 3e-6 * x * x for x in xs])
-    assert c1 == pytest.approx(-2e-3)
-    assert c2 == pytest.approx(3e-6)
+TRUTH = dict(t_ref=27.0, n_eff=1.15, tc_n1=2e-4, tc_n2=-1e-6, ln_k16=5.25,
+             tc_k1=1e-4, tc_k2=2e-7, k2=-0.01, k2_t1=1e-4, k2_t2=1e-6,
+             k3=0.002, k3_t1=-1e-5, k3_t2=1e-7, vgs_ct=0.601, tc_c1=-5.8e-4,
+             tc_c2=1e-7, eta=0.22, eta_t1=1e-4, eta_t2=-1e-6, eta2=0.4,
+             eta2_t1=1e-3, eta2_t2=1e-5)
 
 
-def stack(n_eff, ln_k16, eta, vgs_ct, tc_c1, temp_c, code=16):
-    """vptat and vref_raw by the model's own equations (no n_eff drift)."""
-    ut = vref_model.thermal_voltage(temp_c)
-    vptat = n_eff * ut * (ln_k16 + math.log(vref_model.upper_units(code) / 91.0))
-    vptat16 = n_eff * ut * ln_k16
-    dt = temp_c - 27.0
-    return vptat, vgs_ct + tc_c1 * dt + eta * (vptat - vptat16) + vptat
+def stack(truth, code, temp_c):
+    """vptat and vref_raw by the model's own equations."""
+    vptat = vref_model.model_vptat(truth, code, temp_c)
+    return vptat, vptat + vref_model.model_vctat(truth, code, temp_c)
+
+
+def grid_of(truth):
+    return {(c, t): stack(truth, c, t)
+            for c in vref_model.FIT_CODES for t in vref_model.FIT_TEMPS}
 
 
 def test_fit_recovers_the_stack_and_ctat_terms():
-    truth = dict(n_eff=1.15, ln_k16=5.25, eta=0.22, vgs_ct=0.601, tc_c1=-5.8e-4)
-    sweep = {t: stack(temp_c=t, **truth) for t in (0.0, 35.0, 70.0)}
-    vp16, raw16 = stack(temp_c=27.0, **truth)
-    vp31, raw31 = stack(temp_c=27.0, code=31, **truth)
-    points = {"normal16": (vp16, raw16), "normal31": (vp31, raw31),
-              "vdd_low": raw16 * (1 - 0.2 * 1e-4), "vdd_high": raw16 * (1 + 0.18 * 1e-4),
+    grid = grid_of(TRUTH)
+    raw16 = stack(TRUTH, 16, 27.0)[1]
+    points = {"vdd_low": raw16 * (1 - 0.2 * 1e-4), "vdd_high": raw16 * (1 + 0.18 * 1e-4),
               "test16": (raw16 + 0.5e-3, raw16)}
-    params = vref_model.fit_parameters(sweep, points, 1.8)
-    for name in ("n_eff", "ln_k16", "eta", "vgs_ct", "tc_c1"):
-        assert params[name] == pytest.approx(truth[name], rel=1e-6)
-    assert params["tc_n1"] == pytest.approx(0.0, abs=1e-9)
+    params = vref_model.fit_parameters(grid, points, 1.8)
+    for name, value in TRUTH.items():
+        assert params[name] == pytest.approx(value, rel=1e-5, abs=1e-12), name
     assert params["line"] == pytest.approx(1e-4, rel=1e-6)
     assert params["read_offset"] == pytest.approx(0.5e-3)
 
 
 def test_fit_rejects_a_stack_that_does_not_rise_with_the_code():
-    points = {"normal16": (0.156, 0.757), "normal31": (0.150, 0.75)}
+    grid = grid_of(TRUTH)
+    grid[(24, 35.0)] = (grid[(8, 35.0)][0], grid[(24, 35.0)][1])
     with pytest.raises(TrimError):
-        vref_model.fit_parameters({}, points, 1.8)
+        vref_model.fit_parameters(grid, {}, 1.8)
+
+
+def test_fit_needs_five_codes_at_every_temperature():
+    grid = {key: value for key, value in grid_of(TRUTH).items() if key[0] != 8}
+    with pytest.raises(TrimError):
+        vref_model.fit_parameters(grid, {}, 1.8)
 
 
 def test_unit_count_of_the_upper_device():

@@ -55,8 +55,12 @@ pictures: build/layout/vref_core.gds scripts/layout_png.py
 PLOT_SPEC ?= build/signoff/vref/spec
 PLOT_RUN  ?= sign-off run at commit $(shell git rev-parse --short HEAD)
 
+NOISE_SPEC ?= build/signoff/vref.sim.noise/spec
+NOISE_RUN  ?= signoff sim of the noise bench at commit $(shell git rev-parse --short HEAD)
+
 plots:
-	$(PYTHON) scripts/datasheet_plots.py $(PLOT_SPEC) "$(PLOT_RUN)" doc/plots
+	$(PYTHON) scripts/datasheet_plots.py $(PLOT_SPEC) "$(PLOT_RUN)" doc/plots \
+	    $(NOISE_SPEC) "$(NOISE_RUN)"
 
 # ---------------------------------------------------------------------
 # Test logic through the stock OpenROAD flow, about 1.5 minutes

@@ -26,8 +26,11 @@ in Magic. The mux, buffer and test logic are delivered as schematics and
 RTL.
 
 Unless a figure names another run, every figure in this datasheet comes
-from one run of the project's CI in a fresh clone of commit 0266793, and
-every curve is drawn from that run's folders by scripts/datasheet_plots.py.
+from one run of the project's CI in a fresh clone of commit 2906fc8, and
+every curve is drawn from that run's folders by scripts/datasheet_plots.py
+(``make plots``). The noise figures come from ``signoff sim`` of the
+noise bench at the same commit, since no row judges them and a sign-off
+run leaves that bench out.
 
 2. Pins
 =======
@@ -102,11 +105,12 @@ corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C) and fast_hot
 =============================
 
 The table below gives every figure at the three corners. Figures come
-from one run of the project's CI in a fresh clone of commit 0266793
-(``signoff run`` on both configurations), except where the source
-column names another run. The drawn leaves are simulated from their
-extracted layouts; the mux, buffer and test logic from their schematics.
-A figure marked open misses its limit and stands in signoff/pending.
+from one run of the project's CI in a fresh clone of commit 2906fc8
+(``signoff run`` on both configurations; both ended SIGNOFF PASS), except
+the noise figures (``signoff sim`` of the noise bench at the same
+commit). The drawn leaves are simulated from their extracted layouts;
+the mux, buffer and test logic from their schematics. Every limit is
+met; no row judges the noise figures.
 
 .. list-table::
    :header-rows: 1
@@ -120,93 +124,117 @@ A figure marked open misses its limit and stands in signoff/pending.
      - Source
    * - VREF at code 16 (mV)
      - at least 400
-     - 757.6
-     - 778.7
-     - 737.1
+     - 782.6
+     - 800.0
+     - 766.7
      - extracted leaves
    * - TC after trim, box 0 to 70 C (ppm/C)
      - at most 150 (stretch 60)
-     - 70.6
-     - 90.0
-     - 28.9
+     - 39.7
+     - 73.5
+     - 38.2
      - extracted leaves, schematic mux and buffer
+   * - Code picked by the trim at the corner
+     -
+     - 16
+     - 12
+     - 20
+     - as above
    * - Line sensitivity, 1.6 to 1.98 V (%/V)
      - at most 1
-     - 0.0062
-     - 0.092
-     - 0.013
+     - 0.0085
+     - 0.010
+     - 0.0042
      - extracted leaves
    * - Least supply rejection, 10 kHz to 10 MHz, codes 0, 16, 31 (dB)
      - at least 50
-     - 73.2
-     - 69.9
-     - 72.3
-     - extracted leaves
-   * - The same on the whole extracted core, code 16 (dB)
-     - at least 50
-     - 72.8
      - 69.5
-     - 71.9
-     - extracted core
+     - 69.3
+     - 69.6
+     - extracted leaves
    * - Supply rejection at 10 kHz (dB)
      - stretch, 70
-     - 76.1
-     - 71.9
-     - 76.3
+     - 73.8
+     - 71.6
+     - 74.9
      - extracted leaves
    * - Supply current, normal mode (nA)
      - at most 300 at tt
-     - 185.8
+     - 223.2
      -
      -
      - extracted leaves, schematic rest
-   * - Settling to 1 %, fast_settle held, 10 us ramp (us)
+   * - Settling to 1 %, fast_settle held, 10 us and 1 ms ramps (us)
      - at most 200
-     - 121.5
-     - 124.0
-     - 120.7
+     - 61.4
+     - 131.0
+     - 22.9
      - extracted leaves
-   * - Settling to 1 %, fast_settle low, 10 us ramp (us)
+   * - Settling to 1 %, fast_settle low, ramps of 10 us to 5 ms, plain or paused (us)
      - at most 200
-     - 121.6
-     - 124.0
-     - 120.9
+     - 92.8
+     - 134.8
+     - 165.4
      - extracted leaves
-   * - Core current within 10 % after power-up, 10 us ramp (us)
+   * - Overshoot after the supply passes 1.6 V, fast_settle held / low (%)
+     - at most 5
+     - 2.49 / 0.51
+     - 2.64 / 2.40
+     - 3.01 / 0.61
+     - extracted leaves
+   * - Core current within 10 % after power-up (us)
      - at most 100
-     - 155.9 (open)
-     - 166.4 (open)
-     - 138.4 (open)
+     - 26.5
+     - 38.2
+     - 23.2
      - extracted leaves
    * - Restart after a dip to 0.6 V (us)
      - at most 100
-     - 158.3 (open)
-     - 174.5 (open)
-     - 129.1 (open)
+     - 21.2
+     - 18.2
+     - 20.7
+     - extracted leaves
+   * - Settling after dips to 0.6 or 0.9 V of 50 or 500 us (us)
+     - at most 200
+     - 0
+     - 0
+     - 0
+     - extracted leaves
+   * - Largest rise of VREF after those dips (%)
+     - at most 5
+     - 0.14
+     - 0.81
+     - 0.037
+     - extracted leaves
+   * - Move of VREF after a 1.6 to 1.98 V step in 1 us (%)
+     - at most 0.38
+     - 0.0114
+     - 0.0105
+     - 0.0123
      - extracted leaves
    * - Start-up current once running (nA)
      - at most 1
-     - 0.11
-     - 0.15
-     - 0.33
+     - 0.12
+     - 0.26
+     - 0.42
      - extracted leaves
    * - Trim span at code 0 and 31 (%)
      - beyond -7.5 and +7.5
-     - -9.15, +8.69
-     - -8.17, +7.71
-     - -9.74, +9.99
+     - -8.87, +8.42
+     - -8.01, +7.53
+     - -9.29, +9.59
      - extracted leaves, schematic logic
    * - Largest and smallest trim step (%)
      - at most 0.75, at least 0.25
-     - 0.655, 0.468
-     - 0.585, 0.419
-     - 0.693, 0.477
+     - 0.635, 0.453
+     - 0.580, 0.412
+     - 0.661, 0.453
      - extracted leaves, schematic logic
    * - Follower loop phase margin, codes 0 and 31 (deg)
      - at least 45
-     - 48.8
-     - 48.4
-     - 48.4
+     - 49.2
+     - 46.6
+     - 51.6
      - extracted leaves
    * - Buffer phase margin into 10 pF (deg)
      - at least 60
@@ -234,49 +262,73 @@ A figure marked open misses its limit and stands in signoff/pending.
      - schematic
    * - Leg A current (nA)
      - 9.69 to 14.53 at tt
-     - 10.06
+     - 11.21
      -
      -
      - extracted leaves
    * - Leg A current, 70 C against 0 C
      - 1.0 to 1.2
-     - 1.154
-     - 1.175
-     - 1.145
-     - extracted leaves
-   * - Gap between two start states (%)
-     - at most 1
-     - 0.0005
-     - 0
-     - 0.17
+     - 1.084
+     - 1.099
+     - 1.074
      - extracted leaves
    * - Errors in the whole-macro run
      - 0
-     - 1 (open)
-     - 2 (open)
-     - 3 (open)
+     - 0
+     - 0
+     - 0
      - extracted leaves, schematic rest
-   * - Gap between the model's VREF and the core's, 0 to 70 C (mV)
+   * - Gap between the model's VREF and the core's, codes 0, 16, 31 and the picked code (mV)
      - at most 1.5
-     - 0.29
-     - 0.44
-     - 0.22
+     - 0.79
+     - 0.85
+     - 0.62
      - model against extracted leaves
+   * - Output noise density at 10 Hz, 1 kHz, 100 kHz (nV/sqrt(Hz))
+     - none
+     - 6228, 75.3, 1.35
+     - 5691, 59.0, 1.21
+     - 6763, 97.3, 1.80
+     - extracted leaves, noise bench
+   * - Integrated output noise, 0.1 to 10 Hz and 10 Hz to 10 MHz (uV rms)
+     - none
+     - 35.4, 23.5
+     - 35.4, 19.7
+     - 36.2, 28.1
+     - extracted leaves, noise bench
 
 The settling and start-up figures with a 1 ms ramp are 0 at every
 corner, because VREF and the core current are already within their
 bands when the supply passes 1.6 V. Over 30 mismatch samples at tt the
-supply current lies from 138.4 to 225.0 nA (every sample within
-300 nA) and the VREF error after trim from -0.50 % to +0.57 % (every
-sample within 1 %). Rows marked tt alone are judged at tt.
+supply current lies from 198.4 to 261.8 nA (every sample within
+300 nA) and the VREF error after trim from -0.42 % to +0.39 % (sigma
+0.20 %, every sample within 1 %). Over 10 mismatch samples at slow_cold
+with a 10 us ramp, settling takes 120.1 to 139.0 us and the overshoot
+is 1.80 to 3.61 %. Rows marked tt alone are judged at tt. ``make dips``
+(doc/dips.rst) and ``make crossings`` (doc/crossings.rst) record the
+wider cases; the crossings miss four rows, listed in section 9.
+
+Below 13.6 Hz, the filter's pole at tt, the pseudo-resistor's own
+noise dominates: the 0.1 to 10 Hz figure is of the order of the kT/C
+of the 4.7 pF filter capacitor (30 uV rms at 27 C). Above the pole the filter
+removes vref_raw's noise at 20 dB a decade.
 
 .. figure:: plots/vref_temperature.png
 
    VREF against temperature at the code picked at 27 C, tc bench.
 
+.. figure:: plots/vref_codes.png
+
+   VREF against temperature at fixed codes 0, 16 and 31 at tt, from the
+   model bench's sweeps of the extracted core.
+
 .. figure:: plots/psrr.png
 
    Supply rejection at VREF, the least of codes 0, 16 and 31, psrr bench.
+
+.. figure:: plots/noise.png
+
+   Output noise density of VREF at code 16, fast_settle low, noise bench.
 
 5. Trim and test mode
 =====================
@@ -324,45 +376,22 @@ slow (ss, 100 C, 1.6 V) and fast (ff, -40 C, 1.95 V) Liberty corners are
 5.2 Trim procedure
 ------------------
 
-The trim target is 772.5 mV, the typical VREF at code 16 of the first
-cut's schematic. The procedure reads test_out (mux on vref_raw, buffer
-into 10 pF) at 27 C and finds the code by successive approximation over
-the five bits, then takes the nearer of the two codes that bracket the
-target. It needs five readings a part.
+The trim target is 782.62 mV, the extracted core's VREF in normal mode
+at code 16, tt, 1.8 V and 27 C (spice/vref_target.sp). The core is
+centred so that its zero TC at tt falls at code 16 (0.8/3.9 um CTAT
+device, design notes, note 34), so a typical part trims to code 16. The
+procedure reads test_out (mux on vref_raw, buffer into 10 pF) at 27 C
+and finds the code by successive approximation over the five bits, then
+takes the nearer of the two codes that bracket the target. It needs
+five or six readings a part.
 
-The table below gives the trim of 30 mismatch samples at tt on
-transistors (trim bench of the same CI run) and of 300 samples on the
-model (``make trim-model`` at commit 84d98dc, doc/trim_model.rst). On
-the model each part's parameters are fitted to its own block runs on the
-extracted leaves, and the same procedure picks the code from the model's
-buffered reading. The record compares the codes with the trim bench of
-the CI run of commit 79d8eb9, which picked the same code for every
-sample as this run: of the 30 samples that both drew, 29 pick the same
-code on the model as on transistors, and sample 23 picks 19 on the
-model and 20 on transistors.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Figure
-     - 30 samples, transistors
-     - 300 samples, model
-   * - VREF error before trim (%)
-     - -3.92 to -0.50 (sigma 0.83)
-     - -4.16 to +0.32 (sigma 0.87)
-   * - Codes picked
-     - 16 to 23
-     - 15 to 23
-   * - VREF error after trim (%)
-     - -0.50 to +0.57 (sigma 0.24)
-     - -0.51 to +0.45 (sigma 0.19)
-   * - TC after trim (ppm/C)
-     - 25.3 to 116.2 (sigma 21.5), ``make mismatch`` at commit 2b01599
-     - 32.7 to 117.1 (sigma 18.1), from the model
-
-The extracted core sits about 1.9 % below the target at code 16, so
-most parts pick a code above 16.
+Over the CI run's 30 mismatch samples at tt (trim bench, transistors)
+the error before trim lies from -0.94 % to +1.53 % (sigma 0.60 %), the
+codes picked from 13 to 18, and the error after trim from -0.42 % to
++0.39 % (sigma 0.20 %). The TC after trim over 30 samples (``make
+mismatch``) and the trim of 300 parts on the model (``make trim-model``,
+doc/trim_model.rst) were not run again on this design; the record in
+doc/trim_model.rst describes the design of commit 84d98dc.
 
 .. figure:: plots/trim_transfer.png
 
@@ -371,22 +400,23 @@ most parts pick a code above 16.
 6. Start-up and settling
 ========================
 
-With fast_settle held, VREF follows vref_raw through the closed switch
-and is within 1 % of its final value about 120 us after the supply
-passes 1.6 V, at every corner and after a 200 us brown-out as well.
-During injection vref_raw and VREF rise well above their final value
-(about 1.35 V at tt with a 10 us ramp) before the loop takes over, as
-the curve below shows. With fast_settle low, the start-up closes the
-same switch while it injects and holds it for a short time after, with
-the same settling.
+A current-sensing start-up injects into the mirror through bounded
+injectors until the loop conducts. While the core settles, a hold
+switch ties VREF to vref_raw across the pseudo-resistor; it closes once
+a supply check has latched and opens after a count on a fraction of the
+loop current, 100 to 200 us after a 10 us ramp, and the start-up then
+draws nothing but leakage. With fast_settle held, VREF is within 1 % of
+its final value 61, 131 and 23 us after the supply passes 1.6 V at tt,
+slow_cold and fast_hot; with fast_settle low, 93, 135 and 165 us over
+ramps of 10 us to 5 ms, plain or paused at 1.0 V. The core current is
+within 10 % 23 to 38 us after the supply passes 1.6 V.
 
-The core current comes within 10 % of its final value only 138 to
-166 us after the supply passes 1.6 V, and 129 to 175 us after a dip to
-0.6 V, against 100 us. The enlarged current setter settles with a time
-constant of about 47 us after injection, set by the gate capacitance on
-its gate line. The whole-macro run counts 1 to 3 errors for the same
-reason: VREF still moves 0.67 to 0.88 mV across the fast_settle release.
-Both are open, each with three recorded attempts.
+Supply dips while the core runs, to 0.3, 0.6, 0.9 or 1.2 V for 10, 50 or
+500 us with fast_settle low, leave VREF within 1 % of its value before
+the dip within 126 us of the supply's return, and raise it by at most
+0.84 % (``make dips`` at commit a9758bf, doc/dips.rst). A supply step
+from 1.6 to 1.98 V in 1 us, 300 us to 1.5 ms after a power-up, moves
+VREF by at most 0.013 %.
 
 .. figure:: plots/startup.png
 
@@ -396,19 +426,26 @@ Both are open, each with three recorded attempts.
 ====================
 
 model/vref.va is a Verilog-A model of the normal-mode output and the
-buffered test reading, compiled with OpenVAF. Its equations are
+buffered test reading, compiled with OpenVAF. With x = ln(S(code) /
+S(16)), S the upper device's unit count, and dT = T - 27 C, its
+equations are
 
-* vptat = n_eff(T) UT ln K(code), with ln K(code) = ln_k16 +
-  ln(S(code) / S(16)) and S the upper device's unit count,
-* VCTAT = vgs_ct + tc_c1 dT + tc_c2 dT^2 + eta (vptat - vptat(16)),
+* vptat = UT (n ln_k16 + n x + k2 x^2 + k3 x^3): the stack's law
+  n ln K, bent by k2 and k3 as a smaller upper device nears moderate
+  inversion,
+* VCTAT = vgs_ct + eta dp + eta2 dp^2, with dp = vptat - vptat(16)
+  the move that raises the CTAT device's threshold through its body,
+* each of n, n ln_k16, k2, k3, vgs_ct, eta and eta2 a parabola in dT,
 * vref_raw = (VCTAT + vptat)(1 + line (vdd - vdd_nom)),
 * VREF = vref_raw through a single pole at f_lpf.
 
 The model bench fits the parameters at each corner to short runs of the
-extracted leaves (a sweep at 0, 35 and 70 C, codes 16 and 31, both
-supply ends, a test-mode reading and an .ac run), runs the compiled
-model and compares its VREF from 0 to 70 C with the extracted core's.
-The table below gives the fitted parameters of the same CI run.
+extracted leaves (operating points at codes 0, 8, 16, 24 and 31, each at
+0, 35 and 70 C, both supply ends, a test-mode reading and an .ac run),
+runs the trim procedure on the core, and compares the compiled model's
+VREF with the extracted core's at codes 0, 16, 31 and the picked code,
+at 10 to 60 C by 10 C, temperatures that the fit did not use. The table
+below gives the fitted terms at 27 C and the gaps of the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -419,29 +456,41 @@ The table below gives the fitted parameters of the same CI run.
      - slow_cold
      - fast_hot
    * - n_eff
-     - 1.152
-     - 1.142
-     - 1.161
+     - 1.169
+     - 1.157
+     - 1.179
    * - ln_k16
-     - 5.252
-     - 5.355
-     - 5.162
+     - 5.119
+     - 5.217
+     - 5.037
+   * - k2, k3
+     - -0.0062, -0.00075
+     - -0.0033, -0.0016
+     - -0.0079, -0.00027
    * - eta
-     - 0.217
-     - 0.217
-     - 0.217
+     - 0.220
+     - 0.220
+     - 0.219
    * - vgs_ct (mV)
-     - 601.1
-     - 617.3
-     - 584.5
+     - 627.7
+     - 642.1
+     - 612.6
    * - line (ppm/V)
-     - 59
-     - 193
-     - 71
+     - -87
+     - -119
+     - -48
    * - f_lpf (Hz)
-     - 12.5
-     - 11.3
-     - 16.4
+     - 13.6
+     - 10.5
+     - 17.7
+   * - Gap at codes 0, 16, 31 (mV)
+     - 0.79, 0.12, 0.02
+     - 0.85, 0.21, 0.04
+     - 0.62, 0.03, 0.07
+   * - Picked code and its gap (mV)
+     - 16, 0.12
+     - 12, 0.38
+     - 20, 0.03
 
 8. Layout and views
 ===================
@@ -454,7 +503,7 @@ symmetrically about the array's centre. The mirror legs and the current
 setter are common-centroid rows with dummies. The MIM capacitor sits
 over a vss shield away from vdd wiring. The core passes DRC (the kit's
 KLayout deck and Magic's rules) and LVS for every leaf and for
-vref_core, and measures 43,391 um^2.
+vref_core, and measures 47,183 um^2.
 
 .. figure:: layout.png
 
@@ -479,28 +528,13 @@ is committed.
 9. Rows not met
 ===============
 
-The rows below are missed and stand in signoff/pending with their best
-figures. Each has three recorded attempts in the design notes.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 20 56
-
-   * - Row
-     - Limit
-     - Best figure
-   * - startup
-     - 100 us
-     - 166.4 us at slow_cold, 10 us ramp (extracted leaves)
-   * - startup_dip
-     - 100 us
-     - 174.5 us at slow_cold (129.1 to 174.5 us over the corners)
-   * - function_typical
-     - 0 errors
-     - 1 error at tt
-   * - function
-     - 0 errors
-     - 3 errors at fast_hot (1 to 3 over the corners)
-
-The stretch row tc_stretch (60 ppm/C) is missed at tt (70.6) and
-slow_cold (90.0).
+Every row of the specification is met at the three sign-off corners.
+The stretch row tc_stretch (60 ppm/C) is missed at slow_cold (73.5
+ppm/C): the ss process raises VREF, the trim takes it down to code 12,
+and there the box over 0 to 70 C holds more curvature (design notes,
+note 34). ``make crossings`` at commit a9758bf (doc/crossings.rst)
+missed four rows at crossings of the ranges: the follower loop's phase
+margin (43.2 deg at ff, 0 C, 1.98 V), the start-up current once running
+(3.6 nA at ss, 70 C, 1.98 V), the overshoot over mismatch (8.0 % at ff,
+0 C, 1.98 V) and the leg A current at ss, 0 C, 1.5 V (a tt-only row
+judged there for the record). They stand in signoff/pending.

@@ -320,13 +320,21 @@ samples, on the schematic. The table keeps each finding and what was done.
    * - DR23
      - The model was checked at code 16 only.
      - high
-     - None yet; the model's fit over trim codes follows this change.
-     - None yet.
+     - The model's PTAT law bends with the trim code (k2, k3) and every
+       term drifts as a parabola, fitted from operating points at codes
+       0, 8, 16, 24 and 31 at 0, 35 and 70 C (design notes, note 35).
+     - model row: the worst gap at codes 0, 16, 31 and the picked code,
+       10 to 60 C: 0.79, 0.85 and 0.62 mV (CI run of 2906fc8); the fault
+       model_base_units is caught. The 300-part trim on the model is not
+       run on this design.
    * - DR24
      - Zero TC of the drawn core fell near code 24.
      - medium
-     - None yet; the core's centring follows this change.
-     - tc bench at every corner; the centring is not done.
+     - CTAT device 0.8/3.9 um, zero TC at code 16 at tt on the extracted
+       core, and the target set to its VREF there, 782.62 mV (note 34).
+     - tc row (CI run of 2906fc8): 39.7, 73.5 and 38.2 ppm/C at codes 16,
+       12 and 20; tc_stretch missed at slow_cold. ``make mismatch`` not
+       run on this design.
 
 6. Review of the new current setter and start-up
 =================================================

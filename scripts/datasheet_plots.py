@@ -4,12 +4,15 @@
 # ----------------------------------------------------------------------
 """Draw the datasheet's curves from the run folders of a sign-off run.
 
-Usage: datasheet_plots.py SPEC_DIR RUN OUT_DIR
+Usage: datasheet_plots.py SPEC_DIR RUN OUT_DIR [NOISE_SPEC_DIR NOISE_RUN]
 
 SPEC_DIR is the spec folder of a run of signoff/vref.toml (for example
 build/signoff/vref/spec after make signoff), RUN names that run in each
 picture's footnote. Every curve comes from the drawn leaves' extracted
 netlists, as the benches simulate them. A missing or garbled file fails.
+No row judges the noise bench, so a sign-off run leaves it out; its
+curve comes from the spec folder of a `signoff sim` run of it, named by
+NOISE_RUN, or from SPEC_DIR when that holds it.
 """
 
 import math
@@ -189,15 +192,16 @@ def plot_noise(spec, run, out_dir):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) not in (4, 6):
         print(__doc__.splitlines()[2], file=sys.stderr)
         return 2
-    spec, run, out_dir = argv[1:]
+    spec, run, out_dir = argv[1:4]
+    noise_spec, noise_run = argv[4:6] if len(argv) == 6 else (spec, run)
     os.makedirs(out_dir, exist_ok=True)
     try:
-        for plot in (plot_temperature, plot_codes, plot_psrr, plot_trim, plot_startup,
-                     plot_noise):
+        for plot in (plot_temperature, plot_codes, plot_psrr, plot_trim, plot_startup):
             plot(spec, run, out_dir)
+        plot_noise(noise_spec, noise_run, out_dir)
     except PlotError as failure:
         print(f"datasheet_plots.py: {failure}", file=sys.stderr)
         return 1

@@ -197,7 +197,11 @@ def read_columns(path, columns):
 
 
 def run_grid(header, netlist, workdir):
-    """vptat and vref_raw at every fit code and fit temperature."""
+    """vptat and vref_raw at every fit code and fit temperature.
+
+    One ngspice run steps through the codes with alterparam and reset;
+    fit_parameters rejects a vptat that does not rise with the code.
+    """
     lines = ["set num_threads=1"]
     count = 0
     for index, code in enumerate(FIT_CODES):
@@ -278,11 +282,14 @@ wrdata fit_pole.txt gain
 
 
 def fit_part(header, netlist, workdir, vdd_nom, with_pole=True):
-    grid = run_grid(header, netlist, workdir)
-    points = run_points(header, netlist, workdir, vdd_nom)
-    params = fit_parameters(grid, points, vdd_nom)
-    if with_pole:
-        params["f_lpf"] = run_pole(header, netlist, workdir)
+    """Fit one part; its block runs go side by side, one ngspice run each."""
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        grid = pool.submit(run_grid, header, netlist, workdir)
+        points = pool.submit(run_points, header, netlist, workdir, vdd_nom)
+        pole = pool.submit(run_pole, header, netlist, workdir) if with_pole else None
+        params = fit_parameters(grid.result(), points.result(), vdd_nom)
+        if pole is not None:
+            params["f_lpf"] = pole.result()
     return params
 
 
@@ -340,9 +347,11 @@ class ModelPart(vref_trim.Part):
 # ----------------------------------------------------------------------
 
 def check(header, netlist, workdir, vdd):
-    params = fit_part(header, netlist, workdir, vdd)
     part = vref_trim.Part(header, netlist, workdir)
-    picked = vref_trim.trim(part, vref_trim.read_target())
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        fitted = pool.submit(fit_part, header, netlist, workdir, vdd)
+        trimmed = pool.submit(vref_trim.trim, part, vref_trim.read_target())
+        params, picked = fitted.result(), trimmed.result()
     codes = list(CHECK_CODES) + ([picked] if picked not in CHECK_CODES else [])
     # the core's sweeps run side by side, one ngspice run a code
     def compare(code):

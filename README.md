@@ -61,34 +61,34 @@ macro's datasheet.
 ## 2. Results at the corners
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of
-commit 3a0b321 with an empty HOME (both sign-off configurations). The
+commit 2906fc8 with an empty HOME (both sign-off configurations). The
 drawn core's leaves (start-up, mirror, PTAT stack, CTAT device, filter)
 are simulated from their extracted layouts, and the core's wiring, the
 mux, the buffer and the test logic from their schematics. The last column
 says which. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C)
 and fast_hot (ff, 1.98 V, 70 C). A row over several ramps, cases or
 samples shows its worst figure (or its range) at each corner.
-doc/datasheet.rst was not brought up to this design (section 5).
+doc/datasheet.rst gives the same run's figures with its curves.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 114.3 | 138.5 | 96.53 | extracted leaves, schematic buffer |
-| line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.009444 | 0.01107 | 0.005203 | extracted leaves |
-| vref_min | VREF at code 16, corner supply | at least 400 mV | 760.7 | 782.4 | 738.4 | extracted leaves |
-| psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 69.89 | 69.56 | 69.92 | extracted leaves |
-| psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 74.02 | 71.85 | 75.35 | extracted leaves |
+| tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 39.67 | 73.46 | 38.19 | extracted leaves, schematic buffer |
+| line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.008474 | 0.0101 | 0.004153 | extracted leaves |
+| vref_min | VREF at code 16, corner supply | at least 400 mV | 782.6 | 800 | 766.7 | extracted leaves |
+| psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 69.54 | 69.29 | 69.56 | extracted leaves |
+| psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 73.76 | 71.58 | 74.9 | extracted leaves |
 | idd | supply current, whole macro, normal mode | at most 300 nA | 223.2 |  |  | extracted leaves, schematic logic |
-| settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 61.67 | 130.7 | 21.09 | extracted leaves |
-| trim | VREF error after trim, 30 samples | within 1 % | -0.406 to 0.2267 |  |  | extracted leaves, schematic buffer |
-| trim_span_low | VREF at code 0 against code 16 | -7.5 % | -9.135 | -8.192 | -9.665 | extracted leaves, schematic logic |
-| trim_span_high | VREF at code 31 against code 16 | +7.5 % | 8.669 | 7.691 | 9.966 | extracted leaves, schematic logic |
-| trim_step_max | largest step | 0.75 % | 0.6538 | 0.5925 | 0.6876 | as above |
-| trim_step_min | smallest step | 0.25 % | 0.4668 | 0.4212 | 0.4718 | as above |
+| settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 61.4 | 131 | 22.89 | extracted leaves |
+| trim | VREF error after trim, 30 samples | within 1 % | -0.4199 to 0.3881 |  |  | extracted leaves, schematic buffer |
+| trim_span_low | VREF at code 0 against code 16 | -7.5 % | -8.872 | -8.013 | -9.289 | extracted leaves, schematic logic |
+| trim_span_high | VREF at code 31 against code 16 | +7.5 % | 8.424 | 7.526 | 9.585 | extracted leaves, schematic logic |
+| trim_step_max | largest step | 0.75 % | 0.635 | 0.5795 | 0.6607 | as above |
+| trim_step_min | smallest step | 0.25 % | 0.4533 | 0.412 | 0.4533 | as above |
 | function_typical | errors in the whole-macro run at tt | 0 | 0 |  |  | extracted leaves, schematic rest |
 | function | errors in the whole-macro run | 0 | 0 | 0 | 0 | extracted leaves, schematic rest |
-| startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 27.37 | 38.77 | 23.24 | extracted leaves |
-| startup_static | start-up current once running | at most 1 nA | 0.1028 | 0.2487 | 0.4281 | extracted leaves |
-| model | gap between the model's VREF and the extracted core's, 0 to 70 C | at most 1.5 mV | 0.2491 | 0.3879 | 0.0714 | model against extracted leaves |
+| startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 26.47 | 38.16 | 23.17 | extracted leaves |
+| startup_static | start-up current once running | at most 1 nA | 0.1214 | 0.2623 | 0.4178 | extracted leaves |
+| model | worst gap between the model's VREF and the extracted core's, codes 0, 16, 31 and the picked code, 10 to 60 C | at most 1.5 mV | 0.7939 | 0.8508 | 0.6154 | model against extracted leaves |
 | logic_bench | failed checks of the logic's self-checking bench | 0 | 0 |  |  | RTL in Icarus |
 | logic_reset | outputs unknown after reset | 0 | 0 |  |  | RTL in Icarus |
 | flow_route | route violations, stock OpenROAD flow | 0 | 0 |  |  | routed logic |
@@ -99,20 +99,20 @@ doc/datasheet.rst was not brought up to this design (section 5).
 | flow_cap (own) | max-capacitance violations | 0 | 0 |  |  | routed logic |
 | flow_fanout (own) | max-fanout violations (SDC limit 10) | 0 | 0 |  |  | routed logic |
 | setter_relax (own) | time constant of leg A after a 0.2 nA step into gp | at most 25 us | 10.76 | 11.29 | 10.71 | extracted leaves |
-| startup_overshoot (own) | VREF's largest excess after the supply passes 1.6 V, fast_settle held | at most 5 % | 2.6 | 2.76 | 2.095 | extracted leaves |
-| settle_mismatch (own) | settle, 10 us ramp, 10 mismatch samples | at most 200 us |  | 120.7 to 138.1 |  | extracted leaves |
-| overshoot_mismatch (own) | startup_overshoot over the same samples | at most 5 % |  | 1.872 to 3.758 |  | extracted leaves |
-| brownout_overshoot (own) | the same with fast_settle low, ramps of 10 us, 1 ms, 5 ms, plain or paused at 1.0 V | at most 5 % | 0.4771 | 2.669 | 0.6864 | extracted leaves |
-| brownout_settle (own) | fast_settle low, settling to 1 %, the same ramps | at most 200 us | 92.07 | 135.2 | 166.3 | extracted leaves |
-| supply_step (own) | VREF's move within 500 us of steps across 1.6 to 1.98 V in 1 us, 300 us, 700 us and 1.5 ms after a power-up | at most 0.38 % | 0.01129 | 0.0103 | 0.0122 | extracted leaves |
+| startup_overshoot (own) | VREF's largest excess after the supply passes 1.6 V, fast_settle held | at most 5 % | 2.494 | 2.644 | 3.012 | extracted leaves |
+| settle_mismatch (own) | settle, 10 us ramp, 10 mismatch samples | at most 200 us |  | 120.1 to 139 |  | extracted leaves |
+| overshoot_mismatch (own) | startup_overshoot over the same samples | at most 5 % |  | 1.803 to 3.608 |  | extracted leaves |
+| brownout_overshoot (own) | the same with fast_settle low, ramps of 10 us, 1 ms, 5 ms, plain or paused at 1.0 V | at most 5 % | 0.5089 | 2.401 | 0.6117 | extracted leaves |
+| brownout_settle (own) | fast_settle low, settling to 1 %, the same ramps | at most 200 us | 92.81 | 134.8 | 165.4 | extracted leaves |
+| supply_step (own) | VREF's move within 500 us of steps across 1.6 to 1.98 V in 1 us, 300 us, 700 us and 1.5 ms after a power-up | at most 0.38 % | 0.01143 | 0.01052 | 0.01226 | extracted leaves |
 | dip_settle (own) | settling after a dip to 0.6 or 0.9 V of 50 or 500 us, fast_settle low | at most 200 us | 0 | 0 | 0 | extracted leaves |
-| dip_excess (own) | VREF's largest rise after the same dips | at most 5 % | 0.1487 | 0.8409 | 0.04857 | extracted leaves |
-| startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 20.83 | 18.16 | 21.6 | extracted leaves |
+| dip_excess (own) | VREF's largest rise after the same dips | at most 5 % | 0.1412 | 0.8122 | 0.03681 | extracted leaves |
+| startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 21.16 | 18.16 | 20.7 | extracted leaves |
 | bias_ratio (own) | leg A current, 70 C against 0 C | 1.0 to 1.2 | 1.084 | 1.099 | 1.074 | extracted leaves |
 | bias_current (own) | leg A current | 9.69 to 14.53 nA at tt | 11.21 |  |  | extracted leaves |
-| bias_unique (own) | gap between two start states | at most 1 % | 0.0002676 | 0.004498 | 0.000957 | extracted leaves |
-| follower_stability (own) | follower loop phase margin, codes 0 and 31 | at least 45 deg | 49.18 | 46.56 | 51.6 | extracted leaves |
-| idd_mismatch (own) | supply current, worst of 30 samples | at most 300 nA | 197.9 to 261.9 |  |  | extracted leaves, schematic logic |
+| bias_unique (own) | gap between two start states | at most 1 % | 0.0005352 | 0.004509 | 0.001031 | extracted leaves |
+| follower_stability (own) | follower loop phase margin, codes 0 and 31 | at least 45 deg | 49.18 | 46.56 | 51.61 | extracted leaves |
+| idd_mismatch (own) | supply current, worst of 30 samples | at most 300 nA | 198.4 to 261.8 |  |  | extracted leaves, schematic logic |
 | buffer_follow_low (own) | follower error at 0.1 V | within 2 mV | 0.3976 | 0.4528 | 0.3514 | schematic |
 | buffer_follow_high (own) | follower error at 0.9 V | within 2 mV | 0.2561 | 0.3196 | 0.1926 | schematic |
 | buffer_settle (own) | buffer settling to 0.05 % | at most 200 us | 67.63 | 80.92 | 65.7 | schematic |
@@ -120,19 +120,37 @@ doc/datasheet.rst was not brought up to this design (section 5).
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules)
 and LVS for every leaf and for vref_core, and its area is 47,183 um^2.
-The stretch row tc_stretch (60 ppm/C) is missed at every corner.
+The stretch row tc_stretch (60 ppm/C) is met at tt (39.7 ppm/C at code
+16) and fast_hot (38.2 at code 20) and missed at slow_cold by 13.5 ppm/C
+(73.5 at code 12): the ss process raises VREF, the trim takes it down to
+code 12, and there the box over 0 to 70 C holds more curvature (design
+notes, note 34).
+
+### 2.0 Centring and TC at fixed codes
+
+The core is centred so that zero TC at tt falls at code 16 (CTAT device
+0.8/3.9 um, note 34), and the trim target is the extracted core's VREF
+at code 16, tt, 27 C: 782.62 mV. The model bench of the same run swept
+the extracted core at fixed codes (10 C steps, 0 to 70 C): box TC of
+157.6, 39.7 and 197.9 ppm/C at codes 0, 16 and 31 at tt (230.5, 63.6 and
+194.7 at slow_cold, 203.1, 38.6 and 191.1 at fast_hot). The datasheet
+draws the three tt curves. Its model
+gaps at codes 0, 16 and 31 are 0.79, 0.12 and 0.02 mV at tt, 0.85, 0.21
+and 0.04 at slow_cold and 0.62, 0.03 and 0.07 at fast_hot, and 0.12,
+0.38 and 0.03 mV at the codes that the trim picked on the core (16, 12
+and 20).
 
 That run ended SIGNOFF PASS for signoff/vref.toml, with the fault check
-passing (3 of 3 faults caught, startup_pullup_gates among them), and
+passing (4 of 4 faults caught, the model's model_base_units among them), and
 SIGNOFF PASS for signoff/vref_core.toml (DRC, LVS, extraction, the
 psrr bench on the extracted core and its layout fault). The parts not
 built yet stand in signoff/pending (section 5).
 
 The change that closed the supply dips, the settling and the CI time
 aimed settle and brownout_settle at 150 us or less at every corner.
-settle now stays at 130.7 us or less, but brownout_settle (fast_settle
-low) reaches 162.0 and 166.3 us at fast_hot after a 10 us ramp, plain
-and paused; its cause is not probed yet (section 5).
+settle now stays at 131.0 us or less, but brownout_settle (fast_settle
+low) reaches 165.4 us at fast_hot after a 10 us ramp; its cause is not
+probed yet (section 5).
 
 `make dips` at a9758bf (doc/dips.rst) ran dips to 0.3, 0.6, 0.9 and
 1.2 V for 10, 50 and 500 us at the three corners on the extracted
@@ -143,15 +161,28 @@ crossings of the ranges: follower_stability (43.2 deg at ff, 0 C,
 mismatch (8.0 % at ff, 0 C, 1.98 V) and bias_current at ss, 0 C, 1.5 V
 (a tt-only row judged there for the record).
 
+The noise bench (benches/noise.sp, a plain .noise deck of the core at
+code 16 with fast_settle low; no row judges it, so `signoff run` leaves
+it out) ran by `signoff sim` at 2906fc8 on the extracted leaves: the
+output noise is 35.4, 35.4 and 36.2 uV rms from 0.1 to 10 Hz and 23.5,
+19.7 and 28.1 uV rms from 10 Hz to 10 MHz at tt, slow_cold and
+fast_hot, with 75.3 nV/sqrt(Hz) at 1 kHz at tt (datasheet, section 4).
+
 ### 2.1 Mismatch at tt
 
-The same run drew 30 mismatch samples at tt. After the trim procedure
-every sample ends from -0.41 % to +0.23 % of the target, and the supply
-current of the 30 samples lies from 197.9 to 261.9 nA.
+The same run drew 30 mismatch samples at tt. Before trim VREF lies from
+-0.94 % to +1.53 % of the target (sigma 0.60 %); the procedure picks
+codes 13 to 18, and every sample then ends from -0.42 % to +0.39 % of
+the target (sigma 0.20 %). The supply current of the 30 samples lies
+from 198.4 to 261.8 nA.
 
-`make trim-model` (doc/trim_model.rst) and `make mismatch` were run at
-commits 84d98dc and 2b01599 on an earlier design and have not been run
-again; their records describe that design.
+`make mismatch` (TC after trim over 30 samples) and `make trim-model`
+(300 parts on the model, doc/trim_model.rst) were not run on this
+design: the model's fit now takes 15 operating points a part, about
+1.5 CPU-minutes, so the 300 parts need some 7 CPU-hours. Their records
+describe the design of commits 2b01599 and 84d98dc, and the comparison
+of model and transistor codes over the CI run's 30 samples is not made
+yet.
 
 ## 3. Pins
 
@@ -253,13 +284,11 @@ is not built yet, each with its reason and figure.
   step inside a slow ramp at fast_hot (RV4), the follower loop's margin
   at ff, 0 C (RV5, 43.2 deg extracted), the start-up's 3.6 nA at ss,
   70 C, 1.98 V (RV7) and the overshoot over mismatch at ff, 0 C (RV8).
-- brownout_settle at fast_hot (162.0 to 166.3 us) is over the 150 us
-  aimed at, within the 200 us limit; not probed yet.
-- doc/datasheet.rst and its curves still describe an earlier design
-  (the CI run of commit 0266793).
-- The core's zero TC and the model's fit over trim codes (design review,
-  DR23 and DR24) are not done, and the mux, the buffer and a top cell are
-  not drawn.
+- brownout_settle at fast_hot (165.4 us) is over the 150 us aimed at,
+  within the 200 us limit; not probed yet.
+- `make mismatch` and `make trim-model` have not been run on the
+  centred core and the new model (section 2.1).
+- The mux, the buffer and a top cell are not drawn (the next issue).
 - The layout script is about 1,100 lines, more than the one short script
   that the plan asks for.
 - Leg P's cascode keeps 90 mV over its VDSsat at slow_cold, code 31,

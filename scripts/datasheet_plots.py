@@ -85,19 +85,28 @@ def save(figure, out_dir, name):
     plt.close(figure)
 
 
-def plot_temperature(spec, run, out_dir):
+def plot_sweeps(curves, title, name, run, out_dir):
+    """VREF against temperature: one (wrdata file, colour, label) a curve."""
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for corner in CORNERS:
-        rows = read_table(os.path.join(spec, "tc", corner, "sweep.txt"), 1)
+    for path, colour, label in curves:
+        rows = read_table(path, 1)
         axes.plot([r[0] for r in rows], [r[1] * 1e3 for r in rows], "o-", ms=3,
-                  color=COLOURS[corner], label=corner)
+                  color=colour, label=label)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF against temperature, trimmed at 27 C")
+    axes.set_title(title)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     footnote(figure, run)
-    save(figure, out_dir, "vref_temperature.png")
+    save(figure, out_dir, name)
+
+
+def plot_temperature(spec, run, out_dir):
+    """VREF against temperature at the code that the trim picks, each corner."""
+    curves = [(os.path.join(spec, "tc", corner, "sweep.txt"), COLOURS[corner], corner)
+              for corner in CORNERS]
+    plot_sweeps(curves, "VREF against temperature, trimmed at 27 C",
+                "vref_temperature.png", run, out_dir)
 
 
 def plot_psrr(spec, run, out_dir):
@@ -159,18 +168,9 @@ def plot_codes(spec, run, out_dir):
     The model check sweeps the extracted core at those codes, one file a
     code, written by ngspice's wrdata.
     """
-    figure, axes = plt.subplots(figsize=(6, 3.6))
-    for code, colour in ((0, "tab:purple"), (16, "tab:blue"), (31, "tab:orange")):
-        rows = read_table(os.path.join(spec, "model", "tt", f"sweep_{code}.txt"), 1)
-        axes.plot([r[0] for r in rows], [r[1] * 1e3 for r in rows], "o-", ms=3,
-                  color=colour, label=f"code {code}")
-    axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF at fixed trim codes, tt, 1.8 V")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    footnote(figure, run)
-    save(figure, out_dir, "vref_codes.png")
+    curves = [(os.path.join(spec, "model", "tt", f"sweep_{code}.txt"), colour, f"code {code}")
+              for code, colour in ((0, "tab:purple"), (16, "tab:blue"), (31, "tab:orange"))]
+    plot_sweeps(curves, "VREF at fixed trim codes, tt, 1.8 V", "vref_codes.png", run, out_dir)
 
 
 def plot_noise(spec, run, out_dir):

@@ -824,3 +824,15 @@ used. With a 5 C grid (`signoff sim`, this design) the worst gaps were
 and 0.03 to 0.41 mV at the picked codes 16, 12 and 20. The check's
 sweeps run on a 10 C grid and side by side, since on the 5 C grid they
 took four of its eight minutes a corner.
+
+The centring change (notes 34 and 35) added a model check that fits 15
+operating points and sweeps the core at four codes, and a planted fault
+that runs it again at every corner. Run one step after another, the
+check took about 7 minutes a corner and ended both the spec check and
+the fault check: the clean-clone CI run of 2906fc8 took 32.5 minutes
+(spec check 1462 s, fault check 444 s). The check's block runs, its
+trim on the core and its sweeps now run side by side (2.2 minutes a
+corner alone), but the clean-clone CI run of feed5f7 took 34.5 minutes,
+with every bench, trim_range and the whole-macro run among them, about
+40 % slower than in the run of 3a0b321. CI time stands open in
+signoff/pending.

@@ -454,8 +454,11 @@ of 3a0b321 named in the README (extracted leaves) unless marked schematic.
        31); the brownout bench's step cap follows its ramp; the
        operating-point decks skip the direct Newton attempt and CI
        starts both sign-off runs together (note 33).
-     - README's CPU table from the clean-clone CI run of 3a0b321: 22.5
-       minutes; the whole-macro run takes 6.6 minutes a corner there.
+     - The clean-clone CI run of 3a0b321: 22.5 minutes, the whole-macro
+       run 6.6 minutes a corner. After the model check over four codes
+       and its planted fault were added, the run of feed5f7 took 34.5
+       minutes (README's CPU table), with every bench about 40 % slower
+       than in the run of 3a0b321; open again in signoff/pending.
 
 8. Review of the new follower, slow pbias and count
 ===================================================

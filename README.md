@@ -244,36 +244,41 @@ prints signoff/pending.
 
 ### 4.1 Benches and CPU time
 
-The clean-clone CI run of 3a0b321 took 22.5 minutes (1352 s) on 8
-cores. The two sign-off runs start together: signoff/vref.toml's spec
-check took 1173 s and its fault check 170 s, and signoff/vref_core.toml
-ran beside it. The table below sums the run time of each bench's runs,
-taken from the run folders (a command bench's folder from its first to
-its last file), with up to eight runs at a time on the 8 cores, so each
-figure includes the sharing. In all, the benches of signoff/vref.toml
-took 152.5 minutes and the drawn core's psrr runs 7.5.
+The clean-clone CI run of feed5f7 (the design of 2906fc8, with the model
+check's runs side by side) took 34.5 minutes (2069 s) on 8 cores, over
+the 30 minutes aimed at; its figures equal those of the run of 2906fc8
+above. The two sign-off runs start together: signoff/vref.toml's spec
+check took 1699 s and its fault check 348 s, and signoff/vref_core.toml
+ran beside it. The same benches took about 40 % longer in this run than
+in the run of 3a0b321 (22.5 minutes, spec check 1173 s), trim_range and
+system among them, whose decks did not change; the model check (13.0
+minutes against 6.3) and its planted fault are what this change added.
+The table below sums the run time of each bench's runs, taken from the
+run folders (a command bench's folder from its first to its last file),
+with up to eight runs at a time on the 8 cores, so each figure includes
+the sharing.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim (command) | 30 | 24.8 |
-| system | 3 | 19.7 |
-| idd | 31 | 18.1 |
-| brownout | 18 | 15.0 |
-| trim_range | 3 | 14.6 |
-| settle | 16 | 10.3 |
-| tc (command) | 3 | 9.0 |
-| startup | 9 | 6.9 |
-| model (command) | 3 | 6.3 |
-| psrr | 3 | 5.8 |
-| bias | 3 | 5.8 |
-| supply_step | 9 | 4.9 |
-| dip | 12 | 4.7 |
-| line | 3 | 2.6 |
-| loop | 3 | 2.3 |
+| trim (command) | 30 | 30.1 |
+| system | 3 | 28.8 |
+| idd | 31 | 27.5 |
+| trim_range | 3 | 25.8 |
+| brownout | 18 | 25.1 |
+| settle | 16 | 13.3 |
+| model (command) | 3 | 13.0 |
+| tc (command) | 3 | 11.5 |
+| startup | 9 | 8.8 |
+| bias | 3 | 8.5 |
+| psrr | 3 | 8.4 |
+| dip | 12 | 6.8 |
+| supply_step | 9 | 5.8 |
+| line | 3 | 3.5 |
+| loop | 3 | 2.1 |
 | flow (command) | 1 | 1.3 |
 | logic (command) | 1 | 0.4 |
-| buffer | 3 | under 0.1 |
-| psrr of vref_core | 3 | 7.5 |
+| buffer | 3 | 0.1 |
+| psrr of vref_core | 3 | 9.0 |
 
 ## 5. Open items
 
@@ -288,6 +293,8 @@ is not built yet, each with its reason and figure.
   within the 200 us limit; not probed yet.
 - `make mismatch` and `make trim-model` have not been run on the
   centred core and the new model (section 2.1).
+- CI took 34.5 minutes in the run of feed5f7, over the 30 minutes aimed
+  at (section 4.1); listed in signoff/pending.
 - The mux, the buffer and a top cell are not drawn (the next issue).
 - The layout script is about 1,100 lines, more than the one short script
   that the plan asks for.

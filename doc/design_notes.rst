@@ -825,6 +825,9 @@ and 0.03 to 0.41 mV at the picked codes 16, 12 and 20. The check's
 sweeps run on a 10 C grid and side by side, since on the 5 C grid they
 took four of its eight minutes a corner.
 
+36. CI time after the model check
+=================================
+
 The centring change (notes 34 and 35) added a model check that fits 15
 operating points and sweeps the core at four codes, and a planted fault
 that runs it again at every corner. Run one step after another, the

@@ -839,3 +839,37 @@ corner alone), but the clean-clone CI run of feed5f7 took 34.5 minutes,
 with every bench, trim_range and the whole-macro run among them, about
 40 % slower than in the run of 3a0b321. CI time stands open in
 signoff/pending.
+
+37. Where CI's time goes, and runs that parse once
+=================================================
+
+CI's sign-off runs every deck with the kit's HSPICE compatibility
+(ngbehavior hsa). Timed on this machine under it, one ngspice run of the
+extracted core, mux and buffer spends 12 s parsing the netlist when a
+mismatch sample is drawn (2 s at a corner without mismatch), about 2.5 s
+on each operating point from zero (gmin stepping, about a thousand
+iterations), and about 0.1 s on each transient step.
+
+- The trim procedure ran one ngspice run a reading, 6 to 7 runs a part,
+  so 30 mismatch parts spent most of their 36 CPU-minutes parsing. A
+  part's readings now go to one interactive ngspice session, set by
+  alter with no reset (vref_trim.Session): about 50 s a part against
+  75 s. The tc command sweeps in the same session.
+- The model check ran its fit, its points, its pole, its trim and four
+  sweeps as eight runs, four side by side, each sweep point a full
+  operating point. Its points now run in one block run set by alter,
+  with the sweeps' temperatures that the fit uses (0 and 70 C) left out
+  since the check does not compare them, and the check runs on one core:
+  5.5 minutes a corner alone, against about 13 CPU-minutes.
+- trim_range took 32 operating points with the test logic on
+  transistors, each about 14 s, since the logic adds about as many
+  transistors as the extracted core. It now drives the core's
+  thermometer lines, 262 s at tt against 516 s, and a new decoder bench
+  runs the logic alone on transistors through all 32 codes in a 64 us
+  transient and counts the thermometer lines that read wrong (rows
+  decoder_lines and decoder_mode), 30 s a corner.
+- As in note 33, a DC sweep of the code (under the HSPICE compatibility
+  ngspice takes a full operating point at every sweep point) and
+  nodesets from the code-16 solution (gmin stepping still ran) did not
+  shorten the operating points, and gminsteps 10 or 20 in place of the
+  dynamic stepping landed code 7 on a dead state.

@@ -4,11 +4,12 @@
 # ----------------------------------------------------------------------
 """Fit the Verilog-A model of suwa-vref to block runs, and use it.
 
-The parameters of model/vref.va come from short runs of the core's
-leaves at the corner: operating points at codes 0, 8, 16, 24 and 31,
-each at 0, 35 and 70 C (vptat and vref_raw), and three more at 27 C
-(both ends of the supply range, and the buffered reading in test mode).
-The filter pole comes from an .ac run of the core.
+The parameters of model/vref.va come from one block run of the core at
+the corner (BlockRun), a series of operating points in one ngspice run:
+vptat and vref_raw at codes 0, 8, 16, 24 and 31, each at 0, 35 and
+70 C, and code 16 at both ends of the supply range and in test mode
+(the buffered reading) at 27 C. The filter pole comes from an .ac run
+in the same run.
 
 The fit follows the model's equations. At each fit temperature,
 vptat / UT against x = ln(S_upper / S_upper16) is the stack's law
@@ -19,17 +20,16 @@ vptat from code 16. Each coefficient's drift is the parabola in
 T - 27 C through its values at the three fit temperatures.
 
 Modes, run as sign-off command benches from the project's root:
-  check  fits the model, runs the trim procedure on the core, sweeps
-         model and core over 0 to 70 C at codes 0, 16, 31 and the
-         picked code, and prints the gap at each code over the
-         temperatures that the fit did not use, and vref_error_mv, the
-         largest of them
+  check  runs the trim procedure on the core, fits the model, and
+         compares model and core at codes 0, 16, 31 and the picked
+         code, every tenth degree from 0 to 70 C that the fit does not
+         use (the core's points from the same block run); it prints
+         the gap at each code, and vref_error_mv, the largest of them
   trim   fits the model of one mismatch part, runs the trim procedure
          of vref_trim.py on the model and prints the code it picks, the
          errors against the target and the model's TC after trim
 """
 
-import concurrent.futures
 import math
 import os
 import re
@@ -196,52 +196,87 @@ def read_columns(path, columns):
     return rows
 
 
-def run_grid(header, netlist, workdir):
-    """vptat and vref_raw at every fit code and fit temperature.
+class BlockRun:
+    """Everything the model takes from the core of one part, in one run.
 
-    One ngspice run steps through the codes with alterparam and reset;
-    fit_parameters rejects a vptat that does not rise with the code.
+    One ngspice run of the core, mux and buffer (vref_trim.bench_circuit)
+    takes operating points, each set by alter with no reset: at 27 C,
+    code 16 in normal mode at both ends of the supply range and in test
+    mode (the buffered reading); then vptat, vref_raw and vref in normal
+    mode at each fit code and fit temperature, and at each check code
+    at the temperatures of the check that the fit does not use; then,
+    with pole, the filter's .ac run at code 16 and the corner's
+    temperature. fit_parameters rejects a vptat that does not rise with
+    the code.
     """
-    lines = ["set num_threads=1"]
-    count = 0
-    for index, code in enumerate(FIT_CODES):
-        if index:
-            lines += [f"alterparam code={code}", "reset"]
-        for temp in FIT_TEMPS:
-            lines += [f"option temp={temp:g}", "op",
-                      f'echo "point c{code}t{temp:g} $&v(vptat) $&v(vref_raw)"']
-            count += 1
-    deck = (vref_trim.deck_head(header, netlist, "suwa-vref model fit grid")
-            + vref_trim.bench_circuit(FIT_CODES[0], 0)
-            + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-    log = vref_trim.run_ngspice(deck, "fit_grid", workdir)
-    temps = [float(t) for t in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
-    wanted = [temp for _ in FIT_CODES for temp in FIT_TEMPS]
-    if len(temps) != count or any(abs(a - b) > 1e-6 for a, b in zip(temps, wanted)):
-        raise TrimError(f"fit grid ran at {temps} C instead of {wanted}")
-    tags = [f"c{code}t{temp:g}" for code in FIT_CODES for temp in FIT_TEMPS]
-    points = parse_points(log, tags)
-    return {(code, temp): points[f"c{code}t{temp:g}"] for code in FIT_CODES for temp in FIT_TEMPS}
+
+    POINTS = (("vdd_low", VDD_LOW), ("vdd_high", VDD_HIGH))
+
+    def __init__(self, header, netlist, workdir, vdd, check_codes=(), pole=True):
+        self.header, self.netlist, self.workdir, self.vdd = header, netlist, workdir, vdd
+        self.pole_temp = vref_trim.signoff_temperature() if pole else None
+        self.plan = [(temp, code) for temp in FIT_TEMPS for code in FIT_CODES]
+        if check_codes:
+            self.plan += [(temp, code) for temp in check_temperatures() for code in check_codes]
+        self.plan.sort()
+
+    def control(self):
+        lines = ["set num_threads=1", "option temp=27"]
+        for tag, vdd in self.POINTS:
+            lines += [f"alter vsup dc={vdd:g}", f"alter vlog dc={vdd:g}", "op",
+                      f'echo "point {tag} $&v(vref_raw)"']
+        lines += [f"alter vsup dc={self.vdd:g}", f"alter vlog dc={self.vdd:g}", "alter vm dc=1",
+                  "op", 'echo "point test16 $&v(test_out) $&v(vref_raw)"', "alter vm dc=0"]
+        temp_now = None
+        for temp, code in self.plan:
+            if temp != temp_now:
+                lines.append(f"option temp={temp:g}")
+                temp_now = temp
+            lines += [f"alter vc dc={code}", "op",
+                      f'echo "point {tag_of(code, temp)} $&v(vptat) $&v(vref_raw) $&v(vref)"']
+        if self.pole_temp is not None:
+            lines += [f"option temp={self.pole_temp:g}", "alter vc dc=16", "ac dec 5 1e-4 1e4",
+                      "let gain = abs(v(vref) / v(vref_raw))", "wrdata fit_pole.txt gain"]
+        return "\n".join(lines)
+
+    def analyses(self):
+        """Temperature of every analysis that the run must report, in order."""
+        temps = [27.0] * (len(self.POINTS) + 1) + [temp for temp, _ in self.plan]
+        return temps + ([self.pole_temp] if self.pole_temp is not None else [])
+
+    def run(self):
+        deck = (vref_trim.deck_head(self.header, self.netlist, "suwa-vref model block run")
+                + vref_trim.bench_circuit(self.vdd)
+                + ".control\n" + self.control() + "\n.endc\n.end\n")
+        log = vref_trim.run_ngspice(deck, "block_run", self.workdir)
+        found = [float(t) for t in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
+        wanted = self.analyses()
+        if len(found) != len(wanted) or any(abs(a - b) > 1e-6 for a, b in zip(found, wanted)):
+            raise TrimError(f"the block run's analyses ran at {found} C instead of {wanted}")
+        tags = [tag for tag, _ in self.POINTS] + ["test16"]
+        values = parse_points(log, tags + [tag_of(code, temp) for temp, code in self.plan])
+        self.points = {tag: values[tag] for tag in tags}
+        self.normal = {(code, temp): values[tag_of(code, temp)] for temp, code in self.plan}
+        vref_trim.check_alive({key: value[:2] for key, value in self.normal.items()})
+        if self.pole_temp is not None:
+            rows = read_columns(os.path.join(self.workdir, "fit_pole.txt"), 1)
+            self.pole = pole_frequency([r[0] for r in rows], [r[1] for r in rows])
+        return self
+
+    def grid(self):
+        """{(code, temp): (vptat, vref_raw)} over the fit's codes and temperatures."""
+        return {(code, temp): self.normal[(code, temp)][:2]
+                for code in FIT_CODES for temp in FIT_TEMPS}
 
 
-def run_points(header, netlist, workdir, vdd_nom):
-    steps = [
-        ("vdd_low", {"code": 16, "mode": 0, "vdd": VDD_LOW}, None),
-        ("vdd_high", {"vdd": VDD_HIGH}, None),
-        ("test16", {"vdd": vdd_nom, "mode": 1}, "test_out"),
-    ]
-    lines = ["set num_threads=1"]
-    for index, (tag, changes, probe) in enumerate(steps):
-        lines += [f"alterparam {name}={value}" for name, value in changes.items()]
-        lines += ["reset", "option temp=27"]
-        values = "$&v(vref_raw)" if probe is None else f"$&v({probe}) $&v(vref_raw)"
-        lines += ["op", f'echo "point {tag} {values}"']
-    deck = (vref_trim.deck_head(header, netlist, "suwa-vref model fit points")
-            + vref_trim.bench_circuit(16, 0)
-            + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-    log = vref_trim.run_ngspice(deck, "fit_points", workdir)
-    vref_trim.check_temperatures(log, len(steps))
-    return parse_points(log, [tag for tag, _, _ in steps])
+def tag_of(code, temp):
+    return f"c{code}t{temp:g}"
+
+
+def check_temperatures():
+    """Temperatures of the check, every CHECK_STEP from 0 to 70 C, that the fit does not use."""
+    return [float(t) for t in range(0, 71, CHECK_STEP)
+            if all(abs(t - f) > 1e-6 for f in FIT_TEMPS)]
 
 
 def parse_points(text, tags):
@@ -263,49 +298,33 @@ def parse_points(text, tags):
     return points
 
 
-def run_pole(header, netlist, workdir):
-    circuit = vref_trim.bench_circuit(16, 0).replace(
-        "vsup   vs  0 {vdd}", "vsup   vs  0 {vdd} ac 1")
-    deck = (vref_trim.deck_head(header, netlist, "suwa-vref model filter pole")
-            + circuit + """
-.control
-set num_threads=1
-ac dec 5 1e-4 1e4
-let gain = abs(v(vref) / v(vref_raw))
-wrdata fit_pole.txt gain
-.endc
-.end
-""")
-    vref_trim.run_ngspice(deck, "fit_pole", workdir)
-    rows = read_columns(os.path.join(workdir, "fit_pole.txt"), 1)
-    return pole_frequency([r[0] for r in rows], [r[1] for r in rows])
-
-
-def fit_part(header, netlist, workdir, vdd_nom, with_pole=True):
-    """Fit one part; its block runs go side by side, one ngspice run each."""
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        grid = pool.submit(run_grid, header, netlist, workdir)
-        points = pool.submit(run_points, header, netlist, workdir, vdd_nom)
-        pole = pool.submit(run_pole, header, netlist, workdir) if with_pole else None
-        params = fit_parameters(grid.result(), points.result(), vdd_nom)
-        if pole is not None:
-            params["f_lpf"] = pole.result()
-    return params
+def fit_part(header, netlist, workdir, vdd, check_codes=(), with_pole=True):
+    """Fit one part from its block run; returns the parameters and the run."""
+    block = BlockRun(header, netlist, workdir, vdd, check_codes, with_pole).run()
+    params = fit_parameters(block.grid(), block.points, vdd)
+    params["f_lpf"] = block.pole if with_pole else 1.0
+    return params, block
 
 
 # ----------------------------------------------------------------------
 # Runs of the compiled model
 # ----------------------------------------------------------------------
 
-def model_circuit(params, code, mode, vdd):
+def model_circuit(params, vdd, code=16, mode=0):
+    """The compiled model with its pins set as in vref_trim.bench_circuit.
+
+    vc holds the trim code and vm the mode; each trim pin is its bit of
+    vc at the rails, so that an alter of vc sets another code.
+    """
     model = " ".join(f"{name}={value:.9g}" for name, value in sorted(params.items()))
-    trims = "\n".join(f"vtrim{bit} trim{bit} 0 "
-                      f"{{floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}) > 0 ? vdd : 0}}"
+    trims = "\n".join(f"btrim{bit} trim{bit} 0 v = {vdd:g} * (floor((v(nc) + 0.5) / {2 ** bit})"
+                      f" - 2 * floor((v(nc) + 0.5) / {2 ** (bit + 1)}))"
                       for bit in range(5))
     return f"""
-.param vdd={vdd} code={code} mode={mode}
-vsup    vdd       0 {{vdd}}
-vtm     test_mode 0 {{mode * vdd}}
+vsup    vdd 0 {vdd:g}
+vc      nc  0 {code}
+vm      nm  0 {mode}
+btm     test_mode 0 v = {vdd:g} * v(nm)
 {trims}
 nref    vdd 0 vref test_out test_mode trim4 trim3 trim2 trim1 trim0 vref_fit
 .model  vref_fit vref_model {model}
@@ -313,33 +332,36 @@ cload   test_out 0 10p
 """
 
 
-def model_deck(title, params, code, mode, vdd, control):
+def model_deck(title, params, vdd, control, code=16, mode=0):
     osdi = os.path.abspath(OSDI)
     if not os.path.isfile(osdi):
         raise TrimError(f"no compiled model at {OSDI}; run make model")
-    return (f"* {title}\n" + model_circuit(params, code, mode, vdd)
+    return (f"* {title}\n" + model_circuit(params, vdd, code, mode)
             + f".control\npre_osdi {osdi}\n" + control
             + "\n.endc\n.end\n")
 
 
 def model_sweep(params, code, vdd, workdir, name, step=5):
-    deck = model_deck("suwa-vref model sweep", params, code, 0, vdd,
-                      f"set num_threads=1\ndc temp 0 70 {step}\nwrdata {name}.txt v(vref)")
-    vref_trim.run_ngspice(deck, name, workdir)
+    control = f"set num_threads=1\ndc temp 0 70 {step}\nwrdata {name}.txt v(vref)"
+    vref_trim.run_ngspice(model_deck("suwa-vref model sweep", params, vdd, control, code), name, workdir)
     return vref_trim.read_sweep(os.path.join(workdir, name + ".txt"), 70 // step + 1)
 
 
 class ModelPart(vref_trim.Part):
-    """A part whose readings come from the model with its own parameters."""
+    """A part whose readings come from the model with its own parameters.
+
+    The model has no vref_raw pin, so the second value of each reading
+    is vref.
+    """
+
+    SECOND = "vref"
 
     def __init__(self, params, vdd, workdir):
-        super().__init__(None, None, workdir)
-        self.params, self.vdd = params, vdd
+        super().__init__(None, None, workdir, vdd)
+        self.params = params
 
-    def deck(self, reads):
-        control, code, mode = vref_trim.reading_control(reads, second="vref")
-        return model_deck("suwa-vref model readings", self.params, code, mode,
-                          self.vdd, control)
+    def deck(self):
+        return model_deck("suwa-vref model readings", self.params, self.vdd, "set num_threads=1")
 
 
 # ----------------------------------------------------------------------
@@ -347,31 +369,27 @@ class ModelPart(vref_trim.Part):
 # ----------------------------------------------------------------------
 
 def check(header, netlist, workdir, vdd):
-    part = vref_trim.Part(header, netlist, workdir)
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        fitted = pool.submit(fit_part, header, netlist, workdir, vdd)
-        trimmed = pool.submit(vref_trim.trim, part, vref_trim.read_target())
-        params, picked = fitted.result(), trimmed.result()
+    """Trim the core, fit the model and compare them at each check code.
+
+    The trim procedure runs first, on its own readings, so that the
+    block run takes the core's points at the picked code as well.
+    """
+    part = vref_trim.Part(header, netlist, workdir, vdd)
+    try:
+        picked = vref_trim.trim(part, vref_trim.read_target())
+    finally:
+        part.close()
     codes = list(CHECK_CODES) + ([picked] if picked not in CHECK_CODES else [])
-    # the core's sweeps run side by side, one ngspice run a code
-    def compare(code):
-        name = f"sweep_{code}"
-        vref_trim.run_ngspice(vref_trim.sweep_deck(header, netlist, code, CHECK_STEP, name),
-                              name, workdir)
-        temps, core = vref_trim.read_sweep(os.path.join(workdir, name + ".txt"),
-                                           70 // CHECK_STEP + 1)
+    params, block = fit_part(header, netlist, workdir, vdd, codes)
+    temps = check_temperatures()
+    gaps = {}
+    for code in codes:
         model_temps, model = model_sweep(params, code, vdd, workdir,
                                          f"model_sweep_{code}", CHECK_STEP)
-        if [round(t, 6) for t in temps] != [round(t, 6) for t in model_temps]:
-            raise TrimError("the model and core sweeps have different temperatures")
-        unused = [(m, c) for t, m, c in zip(temps, model, core)
-                  if all(abs(t - f) > 1e-6 for f in FIT_TEMPS)]
-        if not unused:
-            raise TrimError("no sweep temperature lies outside the fit's")
-        return max(abs(m - c) for m, c in unused)
-
-    with concurrent.futures.ThreadPoolExecutor(len(codes)) as pool:
-        gaps = dict(zip(codes, pool.map(compare, codes)))
+        at = {round(t, 6): m for t, m in zip(model_temps, model)}
+        if any(round(t, 6) not in at for t in temps):
+            raise TrimError(f"the model sweep at code {code} misses the check's temperatures {temps}")
+        gaps[code] = max(abs(at[round(t, 6)] - block.normal[(code, t)][2]) for t in temps)
     for name in ("n_eff", "ln_k16", "k2", "k3", "eta", "eta2", "f_lpf"):
         print(f"{name} = {params[name]:.6g}")
     print(f"vgs_ct_mv = {params['vgs_ct'] * 1e3:.3f}")
@@ -384,11 +402,13 @@ def check(header, netlist, workdir, vdd):
 
 
 def trim_on_model(header, netlist, workdir, vdd):
-    params = fit_part(header, netlist, workdir, vdd, with_pole=False)
-    params["f_lpf"] = 1.0
+    params, _ = fit_part(header, netlist, workdir, vdd, with_pole=False)
     target = vref_trim.read_target()
     part = ModelPart(params, vdd, workdir)
-    code = vref_trim.trim(part, target)
+    try:
+        code = vref_trim.trim(part, target)
+    finally:
+        part.close()
     temps, volts = model_sweep(params, code, vdd, workdir, "model_trimmed")
     print(f"trim_code = {code}")
     print(f"trim_error_pct = {vref_trim.error_pct(part.normal[code][0], target):.4f}")

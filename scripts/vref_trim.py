@@ -14,14 +14,17 @@ code 16 (untrimmed), in the same mismatch draw, because every reading of
 one part runs from the same header.
 
 Each reading is one ngspice operating point of the core, mux and
-buffer. The procedure needs at most seven test readings and two normal
-ones, against 64 for a scan of every code: on the extracted core one
-operating point takes several seconds.
+buffer, and all the readings of one part go to one interactive ngspice
+session (Session), since the procedure decides each reading from the
+one before. The procedure needs at most seven test readings and two
+normal ones, against 64 for a scan of every code: on the extracted core
+one operating point takes seconds.
 
 Modes, run as a sign-off command bench from the project's root:
   trim   figures trim_code, trim_error_pct, untrimmed_error_pct,
          read_error_mv, test_reads
-  tc     trims at 27 C, then sweeps 0 to 70 C at that code: tc_ppm
+  tc     trims at 27 C, then sweeps 0 to 70 C at that code in the same
+         session: tc_ppm
 """
 
 import math
@@ -164,28 +167,30 @@ def read_sweep(path, points=15):
 # Decks
 # ----------------------------------------------------------------------
 
-def therm_sources():
-    """Thermometer lines from the parameter code, at the supply rails."""
-    return "\n".join(f"vth{k} therm{k} 0 {{code > {k} ? vdd : 0}}"
-                     for k in range(31))
+def bench_circuit(vdd, code=16, mode=0):
+    """Core, mux and buffer, buffer into 10 pF, its pins set by sources.
 
-
-def bench_circuit(code=16, mode=1):
-    """Core, mux and buffer with the test path on, buffer into 10 pF.
-
-    mode = 1 is test mode reading vref_raw; mode = 0 is normal operation
-    (settle open, buffer and test legs off).
+    vsup feeds the core through 10 Ohm and carries the .ac drive; vlog
+    is the logic's rail. vc holds the trim code and vm the mode (1: test
+    mode reading vref_raw; 0: normal operation, settle open, buffer and
+    test legs off). The thermometer and mode lines are B-sources at
+    vlog's rails that follow vc and vm, as the decoder drives them, so
+    that a later reading in the same run changes them with alter and
+    needs no reset (design notes, note 37).
     """
     therm = " ".join(f"therm{k}" for k in range(31))
+    lines = "\n".join(f"bth{k} therm{k} 0 v = v(nc) > {k}.5 ? v(nlog) : 0" for k in range(31))
     return f"""
-.param code={code} mode={mode}
-vsup   vs  0 {{vdd}}
-rsup   vs  vdd 10
-vsettle settle      0 {{mode*vdd}}
-vtm     test_mode   0 {{mode*vdd}}
-vtmn    test_mode_n 0 {{(1-mode)*vdd}}
-vselr   sel_raw     0 {{mode*vdd}}
-{therm_sources()}
+vsup   vs   0 {vdd:g} ac 1
+rsup   vs   vdd 10
+vlog   nlog 0 {vdd:g}
+vc     nc   0 {code}
+vm     nm   0 {mode}
+bsettle settle      0 v = v(nm) * v(nlog)
+btm     test_mode   0 v = v(nm) * v(nlog)
+btmn    test_mode_n 0 v = (1 - v(nm)) * v(nlog)
+bselr   sel_raw     0 v = v(nm) * v(nlog)
+{lines}
 xcore  vdd 0 vref vref_raw vptat settle test_mode_n lbuf lrep {therm} vref_core
 xmux   0 vref_raw vptat lrep sel_raw 0 0 test_mode_n tmux vref_mux
 xbuf   vdd 0 tmux test_out lbuf test_mode test_mode_n vref_buffer
@@ -208,31 +213,80 @@ def deck_head(header, netlist, title):
 READ_MODES = {"testread": (1, "test_out"), "normread": (0, "vref")}
 
 
-def reading_control(reads, second="vref_raw"):
-    """Control lines of one operating point at 27 C for each (tag, code).
+def reading_lines(tag, code, second="vref_raw"):
+    """Commands of one operating point at code in the mode of tag.
 
     Tag testread is test mode (test_out), normread normal mode (vref);
-    each line also prints the node second. The first point's code and
-    mode are the deck's parameters, so they are returned too; each later
-    point re-loads the circuit with its own and sets 27 C again, because
-    the reset brings back the header's corner temperature.
+    the line also prints the node second. The code and mode are set with
+    alter, with no reset, which would parse the netlist again and bring
+    back the corner's temperature.
     """
-    lines = ["set num_threads=1", "option temp=27"]
-    for index, (tag, code) in enumerate(reads):
-        mode, node = READ_MODES[tag]
-        if index:
-            lines += [f"alterparam code={code}", f"alterparam mode={mode}", "reset",
-                      "option temp=27"]
-        lines += ["op", f'echo "{tag} {code} $&v({node}) $&v({second})"']
-    return "\n".join(lines), reads[0][1], READ_MODES[reads[0][0]][0]
+    mode, node = READ_MODES[tag]
+    return [f"alter vc dc={code}", f"alter vm dc={mode}", "op",
+            f'echo "{tag} {code} $&v({node}) $&v({second})"']
 
 
-def reading_deck(header, netlist, reads):
-    """Readings of the core, mux and buffer; vref_raw is the second value."""
-    control, code, mode = reading_control(reads)
-    return (deck_head(header, netlist, "suwa-vref trim readings")
-            + bench_circuit(code, mode)
-            + ".control\n" + control + "\n.endc\n.end\n")
+class Session:
+    """One interactive ngspice process on one deck, driven line by line.
+
+    The trim procedure decides each reading from the one before, so a
+    part's readings go to one live ngspice: with mismatch on, parsing
+    the extracted netlist takes several operating points' time, and a
+    run for each reading repeated it (design notes, note 37). Every
+    batch of commands ends with an echo of a marker, and its output is
+    read up to that marker; the whole session is kept in NAME.log.
+    """
+
+    def __init__(self, deck, name, workdir):
+        path = os.path.join(workdir, name + ".sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        self.log = open(os.path.join(workdir, name + ".log"), "w")
+        self.name, self.batches = name, 0
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-i", path], cwd=workdir, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command(["set noaskquit"])
+
+    def command(self, lines):
+        """Send lines, return their output; fail on any ngspice error."""
+        self.batches += 1
+        marker = f"batch_{self.batches}_done"
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise TrimError(f"ngspice ended early, see {self.name}.log") from None
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                text = "".join(output)
+                if re.search(r"^\s*(Error|ERROR|Fatal)", text, re.MULTILINE):
+                    raise TrimError(f"ngspice failed in {self.name}, see {self.name}.log")
+                return text
+            output.append(line)
+        raise TrimError(f"ngspice ended early, see {self.name}.log")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+            self.process.wait()
+        self.log.close()
+
+
+def signoff_temperature():
+    """The corner's temperature from sign-off's environment."""
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as missing:
+        raise TrimError(f"{missing} is not set") from None
 
 
 def signoff_environment():
@@ -242,18 +296,6 @@ def signoff_environment():
                 os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
     except (KeyError, ValueError) as missing:
         raise TrimError(f"{missing} is not set") from None
-
-
-def sweep_deck(header, netlist, code, step=5, name="sweep"):
-    """VREF in normal mode at one code, from 0 to 70 C, into NAME.txt."""
-    return deck_head(header, netlist, "suwa-vref temperature sweep") + bench_circuit(code, 0) + f"""
-.control
-set num_threads=1
-dc temp 0 70 {step}
-wrdata {name}.txt v(vref)
-.endc
-.end
-"""
 
 
 def run_ngspice(deck, name, workdir):
@@ -295,21 +337,30 @@ def check_temperatures(log, count, temperature=27.0):
 class Part:
     """One mismatch draw of the macro, read through ngspice.
 
-    Every reading of a part runs from the same header, so it is the same
-    draw; each call of read() is one ngspice run, numbered in its deck's
-    name.
+    Every reading of a part goes to one ngspice session on one header,
+    so it is the same draw; the session starts at the first reading and
+    ends with close().
     """
 
-    def __init__(self, header, netlist, workdir):
-        self.header, self.netlist, self.workdir = header, netlist, workdir
-        self.runs = 0
+    SECOND = "vref_raw"
+
+    def __init__(self, header, netlist, workdir, vdd):
+        self.header, self.netlist, self.workdir, self.vdd = header, netlist, workdir, vdd
+        self.session = None
         self.test, self.normal = {}, {}
+
+    def deck(self):
+        return (deck_head(self.header, self.netlist, "suwa-vref trim readings")
+                + bench_circuit(self.vdd) + ".end\n")
 
     def read(self, test_codes=(), normal_codes=()):
         reads = ([("testread", c) for c in test_codes]
                  + [("normread", c) for c in normal_codes])
-        self.runs += 1
-        log = run_ngspice(self.deck(reads), f"trim_{self.runs}", self.workdir)
+        if self.session is None:
+            self.session = Session(self.deck(), "readings", self.workdir)
+            self.session.command(["set num_threads=1", "option temp=27"])
+        lines = [line for tag, code in reads for line in reading_lines(tag, code, self.SECOND)]
+        log = self.session.command(lines)
         check_temperatures(log, len(reads))
         test = parse_readings(log, "testread", list(test_codes))
         normal = parse_readings(log, "normread", list(normal_codes))
@@ -318,19 +369,21 @@ class Part:
         self.test.update(test)
         self.normal.update(normal)
 
-    def deck(self, reads):
-        return reading_deck(self.header, self.netlist, reads)
-
     def test_reading(self, code):
         if code not in self.test:
             self.read(test_codes=[code])
         return self.test[code][0]
 
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+
 
 def trim(part, target):
     """Run the procedure on a part; return the picked code.
 
-    The first run reads code 16 in both modes, since code 16 is the
+    The first batch reads code 16 in both modes, since code 16 is the
     first bit decision and the untrimmed figure.
     """
     part.read(test_codes=[16], normal_codes=[16])
@@ -345,13 +398,13 @@ def main(argv):
         print("usage: vref_trim.py trim|tc", file=sys.stderr)
         return 2
     try:
-        header, netlist, workdir, _ = signoff_environment()
+        header, netlist, workdir, vdd = signoff_environment()
     except TrimError as failure:
         print(f"vref_trim.py: {failure}", file=sys.stderr)
         return 2
+    part = Part(header, netlist, workdir, vdd)
     try:
         target = read_target()
-        part = Part(header, netlist, workdir)
         code = trim(part, target)
         vref = part.normal[code][0]
         print(f"trim_code = {code}")
@@ -361,13 +414,16 @@ def main(argv):
             print(f"read_error_mv = {(part.test[code][0] - vref) * 1e3:.4f}")
             print(f"test_reads = {len(part.test)}")
         else:
-            run_ngspice(sweep_deck(header, netlist, code), "sweep", workdir)
+            part.session.command([f"alter vc dc={code}", "alter vm dc=0", "dc temp 0 70 5",
+                                  "wrdata sweep.txt v(vref)"])
             temperatures, volts = read_sweep(os.path.join(workdir, "sweep.txt"))
             print(f"tc_ppm = {box_tc_ppm(temperatures, volts):.3f}")
             print(f"vref_27_mv = {vref * 1e3:.3f}")
     except (TrimError, OSError) as failure:
         print(f"vref_trim.py: {failure}", file=sys.stderr)
         return 1
+    finally:
+        part.close()
     return 0
 
 

@@ -183,3 +183,36 @@ def test_missing_environment_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert vref_trim.main(["vref_trim.py", "trim"]) == 2
     assert vref_trim.main(["vref_trim.py", "nomode"]) == 2
+
+
+# ----------------------------------------------------------------------
+# The interactive ngspice session
+# ----------------------------------------------------------------------
+
+DIVIDER = """* divider
+vin in 0 1.0
+r1 in out 3k
+r2 out 0 1k
+.end
+"""
+
+
+def test_session_reads_operating_points_in_turn(tmp_path):
+    session = vref_trim.Session(DIVIDER, "divider", str(tmp_path))
+    try:
+        first = session.command(["op", 'echo "point $&v(out)"'])
+        second = session.command(["alter vin dc=2.0", "op", 'echo "point $&v(out)"'])
+    finally:
+        session.close()
+    assert float(first.split("point ")[-1].split()[0]) == pytest.approx(0.25)
+    assert float(second.split("point ")[-1].split()[0]) == pytest.approx(0.5)
+    assert "batch_3_done" in (tmp_path / "divider.log").read_text()
+
+
+def test_session_error_fails(tmp_path):
+    session = vref_trim.Session(DIVIDER, "divider", str(tmp_path))
+    try:
+        with pytest.raises(TrimError):
+            session.command(["alter nosuchsource dc=1", "op"])
+    finally:
+        session.close()

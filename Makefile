@@ -34,7 +34,8 @@ build/model/vref.osdi: model/vref.va
 	openvaf model/vref.va -o $@
 
 # ---------------------------------------------------------------------
-# Core layout: one Magic script draws every leaf and the core
+# Layout: one Magic script a cell, on the procedures of common.tcl; the
+# core's script sources its leaves' scripts and draws them all
 # ---------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -42,7 +43,9 @@ LAYOUT  := vref_ctat vref_ptat vref_lpf vref_mirror vref_startup vref_core
 
 layout: $(LAYOUT:%=build/layout/%.gds)
 
-$(LAYOUT:%=build/layout/%.gds) &: layout/vref_core.tcl
+CORE_TCL := layout/common.tcl $(LAYOUT:%=layout/%.tcl)
+
+$(LAYOUT:%=build/layout/%.gds) &: $(CORE_TCL)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_core.tcl
 
 # the committed picture of the drawn core, with the kit's layer colours

@@ -41,12 +41,19 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LAYOUT  := vref_ctat vref_ptat vref_lpf vref_mirror vref_startup vref_core
 
-layout: $(LAYOUT:%=build/layout/%.gds)
+BLOCKS  := vref_mux vref_buffer
+
+layout: $(LAYOUT:%=build/layout/%.gds) $(BLOCKS:%=build/layout/%.gds)
 
 CORE_TCL := layout/common.tcl $(LAYOUT:%=layout/%.tcl)
 
 $(LAYOUT:%=build/layout/%.gds) &: $(CORE_TCL)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_core.tcl
+
+# a block's own script, which ends in finish and leaves Magic open
+$(BLOCKS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/layout
+	printf 'source layout/$*.tcl\nquit -noprompt\n' | magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # the committed picture of the drawn core, with the kit's layer colours
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)

@@ -78,15 +78,4 @@ xbias_pulldown    ibias       test_mode_n vss         vss  sky130_fd_pr__nfet_01
 xstage1_pulldown  stage1      test_mode_n vss         vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xout_pulldown     out         test_mode_n vss         vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5   nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ discharges 10 pF within a microsecond
 
-* ------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------
-
-cw_stage1         stage1      vss         3f
-cw_mirror         mirror      vss         3f
-cw_tail           tail        vss         3f
-cw_pgate          pgate       vss         5f
-cw_ibias          ibias       vss         5f
-cw_out            out         vss         5f
-
 .ends vref_buffer

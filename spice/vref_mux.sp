@@ -27,11 +27,4 @@ xctat_rep7        rep6        irep        rep7        vss  sky130_fd_pr__nfet_01
 xctat_rep8        rep7        irep        rep8        vss  sky130_fd_pr__nfet_01v8     w=0.8   l=2.2   nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
 xctat_rep9        rep8        irep        vss         vss  sky130_fd_pr__nfet_01v8     w=0.8   l=2.2   nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18
 
-* ------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------
-
-cw_out            out         vss         5f
-cw_irep           irep        vss         3f
-
 .ends vref_mux

@@ -41,6 +41,9 @@ export DIE_AREA      = 0 0 80 80
 export CORE_AREA     = 10 10 70 70
 export PLACE_DENSITY = 0.50
 
+# Pins stand where vref_top wires them, over the core's ports
+export IO_CONSTRAINTS = $(FLOW_DIR)/vref_logic_io.tcl
+
 # ----------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------

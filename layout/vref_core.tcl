@@ -81,6 +81,66 @@ dict for {net xs} $ends {
     }
 }
 
+# ---------------------------------------------------------------------
+# Ports out to the edges
+# ---------------------------------------------------------------------
+# The macro reaches the core at its edges only. The thermometer lines
+# rise on m4 from their m3 ends over the free area right of the stack.
+# The ports below the channel cross it on m3, and the two that sit on
+# channel tracks are tapped there; all of them climb on m4 through the
+# gaps in the stack's m4, turning right where its capacitor plates or
+# the therm lines stand in the way. vref leaves through the right edge
+# below the channel, and the supplies rise along the left edge.
+select top cell
+lassign [lmap value [box values] {magic::i2u $value}] xleft ybottom xright ytop
+
+proc rise {x y1 y2} {
+    rect m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+for {set k 0} {$k < 31} {incr k} {
+    set x [expr {144.19 + 1.4 * $k}]
+    via via3 $x -31.6
+    rise $x -31.6 $ytop
+    pin therm$k m4 $x [expr {$ytop - 0.2}]
+}
+
+# port, its x, the via to m4, the jog and the x above it; the rightmost
+# of the three close ports jogs lowest so that no two lines cross
+foreach {net x yvia yjog xup} {
+    lbuf        97.8   -30.6 -28.0  99.2
+    lrep        98.5   -31.3 -28.8 100.6
+    test_mode_n 99.2   -32.0 -29.6 102.0
+    settle      136.68 -30.5   2.0 142.39
+} {
+    vwire m3 $x -42.0 $yvia 0.3
+    via via3 $x $yvia
+    vwire m4 $x $yvia $yjog 0.3
+    hwire m4 $yjog $x $xup 0.3
+    rise $xup $yjog $ytop
+    pin $net m4 $xup [expr {$ytop - 0.2}]
+}
+
+foreach {net x ytrack} {vref_raw 120.0 -36.8 vptat 121.4 -36.0} {
+    via via3 $x $ytrack
+    vwire m3 $x $ytrack -31.0 0.3
+    via via3 $x -31.0
+    rise $x -31.0 $ytop
+    pin $net m4 $x [expr {$ytop - 0.2}]
+}
+
+via via3 137.58 -42.3
+rect m4 137.4 -42.5 $xright -42.1
+pin vref m4 [expr {$xright - 0.2}] -42.3
+
+# supplies: vss from the left, vdd inside it
+hwire m4 -33.6 -6.0 2.4 0.4
+rect m4 -6.5 -33.8 -5.5 $ytop
+pin vss m4 -6.0 [expr {$ytop - 0.2}]
+hwire m4 -32.8 -4.0 4.5 0.4
+rect m4 -4.5 -33.0 -3.5 $ytop
+pin vdd m4 -4.0 [expr {$ytop - 0.2}]
+
 finish vref_core
 
 quit -noprompt

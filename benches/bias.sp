@@ -12,7 +12,9 @@
 * step over one less the current setter's loop gain, and leg A by the
 * same amount. relax_us is the time leg A takes for 63.2 % of its move.
 
-.option gmin=1e-15 method=gear
+* klu: about 40 % faster than the default sparse solver on the extracted
+* core, same figures within the tolerances (design notes, note 37)
+.option gmin=1e-15 method=gear klu
 vsup  vs  0 {vdd}
 rsup  vs  vdd 10
 

@@ -12,7 +12,9 @@
 * parameters ramp and pause for each case.
 
 .include spice/vref_core.sp
-.option gmin=1e-15 reltol=1e-4 method=gear
+* klu: about 40 % faster than the default sparse solver on the extracted
+* core, same figures within the tolerances (design notes, note 37)
+.option gmin=1e-15 reltol=1e-4 method=gear klu
 .param pause=0
 .param tp={pause+1n}
 .param t1={ramp/1.8}

@@ -10,7 +10,9 @@
 * every line that reads wrong, over the 32 codes; settle_bad counts the
 * codes at which settle or test_mode_n leaves normal mode.
 
-.option gmin=1e-15 method=gear
+* klu: about 40 % faster than the default sparse solver on the extracted
+* core, same figures within the tolerances (design notes, note 37)
+.option gmin=1e-15 method=gear klu
 
 * ---------------------------------------------------------------------
 * Supply, pins and circuit

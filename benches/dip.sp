@@ -13,7 +13,9 @@
 * run sets depth and width for each case.
 
 .include spice/vref_core.sp
-.option gmin=1e-15 reltol=1e-4 method=gear
+* klu: about 40 % faster than the default sparse solver on the extracted
+* core, same figures within the tolerances (design notes, note 37)
+.option gmin=1e-15 reltol=1e-4 method=gear klu
 .param depth=0.6 width=50u
 .param tdip=600u
 

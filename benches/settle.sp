@@ -9,7 +9,9 @@
 * The sign-off run sets the parameter ramp for each case.
 
 .include spice/vref_core.sp
-.option gmin=1e-15 reltol=1e-4 method=gear
+* klu: about 40 % faster than the default sparse solver on the extracted
+* core, same figures within the tolerances (design notes, note 37)
+.option gmin=1e-15 reltol=1e-4 method=gear klu
 
 * ---------------------------------------------------------------------
 * Supply with brown-out, core at code 16 with settle held

@@ -17,7 +17,9 @@
 * slow ramp. The sign-off run sets the parameter ramp for each case.
 
 .param ramp=10u
-.option gmin=1e-15 method=gear
+* klu: about 40 % faster than the default sparse solver on the extracted
+* core, same figures within the tolerances (design notes, note 37)
+.option gmin=1e-15 method=gear klu
 
 * ---------------------------------------------------------------------
 * Supply with dip and brown-out

@@ -13,7 +13,9 @@
 * start-up's hold or long after it.
 
 .include spice/vref_core.sp
-.option gmin=1e-15 reltol=1e-4 method=gear
+* klu: about 40 % faster than the default sparse solver on the extracted
+* core, same figures within the tolerances (design notes, note 37)
+.option gmin=1e-15 reltol=1e-4 method=gear klu
 .param ts=300u
 .param vfar={vdd < 1.79 ? 1.98 : 1.6}
 .param vnear={vdd < 1.79 ? 1.6 : 1.98}

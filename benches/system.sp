@@ -19,7 +19,9 @@
 
 .include spice/vref_core.sp
 .include spice/vref_top.sp
-.option gmin=1e-15 method=gear reltol=3e-4
+* klu: about 40 % faster than the default sparse solver on the extracted
+* core, same figures within the tolerances (design notes, note 37)
+.option gmin=1e-15 method=gear reltol=3e-4 klu
 
 * ---------------------------------------------------------------------
 * Supply and pins

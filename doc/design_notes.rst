@@ -858,8 +858,8 @@ iterations), and about 0.1 s on each transient step.
 - The model check ran its fit, its points, its pole, its trim and four
   sweeps as eight runs, four side by side, each sweep point a full
   operating point. Its points now run in one block run set by alter,
-  with the sweeps' temperatures that the fit uses (0 and 70 C) left out
-  since the check does not compare them, and the check runs on one core:
+  without the picked code's points at 0 and 70 C, which the check does
+  not compare, and the check runs on one core:
   5.5 minutes a corner alone, against about 13 CPU-minutes.
 - trim_range took 32 operating points with the test logic on
   transistors, each about 14 s, since the logic adds about as many
@@ -868,6 +868,11 @@ iterations), and about 0.1 s on each transient step.
   runs the logic alone on transistors through all 32 codes in a 64 us
   transient and counts the thermometer lines that read wrong (rows
   decoder_lines and decoder_mode), 30 s a corner.
+- ngspice's KLU solver in place of the default sparse solver: the idd
+  run at tt took 37 s against 61 s, and an operating point of the trim
+  deck 1.5 s against 2.4 s, with idd 223.29 nA against 223.17 nA. Every
+  deck takes it now, the decks of the trim, tc and model commands too,
+  except the noise bench, since KLU breaks .noise.
 - As in note 33, a DC sweep of the code (under the HSPICE compatibility
   ngspice takes a full operating point at every sweep point) and
   nodesets from the code-16 solution (gmin stepping still ran) did not

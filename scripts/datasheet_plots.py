@@ -86,11 +86,10 @@ def save(figure, out_dir, name):
 
 
 def plot_sweeps(curves, title, name, run, out_dir):
-    """VREF against temperature: one (wrdata file, colour, label) a curve."""
+    """VREF against temperature: one ([(temp, volts)], colour, label) a curve."""
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for path, colour, label in curves:
-        rows = read_table(path, 1)
-        axes.plot([r[0] for r in rows], [r[1] * 1e3 for r in rows], "o-", ms=3,
+    for points, colour, label in curves:
+        axes.plot([t for t, _ in points], [v * 1e3 for _, v in points], "o-", ms=3,
                   color=colour, label=label)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("VREF (mV)")
@@ -103,7 +102,8 @@ def plot_sweeps(curves, title, name, run, out_dir):
 
 def plot_temperature(spec, run, out_dir):
     """VREF against temperature at the code that the trim picks, each corner."""
-    curves = [(os.path.join(spec, "tc", corner, "sweep.txt"), COLOURS[corner], corner)
+    curves = [([(r[0], r[1]) for r in read_table(os.path.join(spec, "tc", corner, "sweep.txt"), 1)],
+               COLOURS[corner], corner)
               for corner in CORNERS]
     plot_sweeps(curves, "VREF against temperature, trimmed at 27 C",
                 "vref_temperature.png", run, out_dir)
@@ -162,13 +162,37 @@ def plot_startup(spec, run, out_dir):
     save(figure, out_dir, "startup.png")
 
 
+def read_block_points(path, code):
+    """[(temp, vref)] of one code from the model check's block run log.
+
+    The block run prints 'point cCODEtTEMP vptat vref_raw vref' for each
+    operating point of the core; the fit's codes 0, 16 and 31 have
+    points at every tenth degree from 0 to 70 C and at 35 C.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError:
+        raise PlotError(f"{path} is missing")
+    points = []
+    for temp, vref in re.findall(rf"^point c{code}t(\S+) \S+ \S+ (\S+)\s*$", text, re.MULTILINE):
+        try:
+            points.append((float(temp), float(vref)))
+        except ValueError:
+            raise PlotError(f"unparsed point of code {code} in {path}")
+    if len(points) < 2:
+        raise PlotError(f"{path} holds fewer than two points of code {code}")
+    return sorted(points)
+
+
 def plot_codes(spec, run, out_dir):
     """VREF against temperature at fixed codes 0, 16 and 31 at tt.
 
-    The model check sweeps the extracted core at those codes, one file a
-    code, written by ngspice's wrdata.
+    The model check's block run takes the extracted core's points at
+    those codes.
     """
-    curves = [(os.path.join(spec, "model", "tt", f"sweep_{code}.txt"), colour, f"code {code}")
+    path = os.path.join(spec, "model", "tt", "block_run.log")
+    curves = [(read_block_points(path, code), colour, f"code {code}")
               for code, colour in ((0, "tab:purple"), (16, "tab:blue"), (31, "tab:orange"))]
     plot_sweeps(curves, "VREF at fixed trim codes, tt, 1.8 V", "vref_codes.png", run, out_dir)
 

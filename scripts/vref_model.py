@@ -397,6 +397,11 @@ def check(header, netlist, workdir, vdd):
     print(f"trim_code = {picked}")
     for code in CHECK_CODES:
         print(f"vref_error_code{code}_mv = {gaps[code] * 1e3:.4f}")
+    # the fit's codes 0, 16 and 31 have the core's points at every tenth degree
+    grid = [float(t) for t in range(0, 71, CHECK_STEP)]
+    for code in CHECK_CODES:
+        volts = [block.normal[(code, t)][2] for t in grid]
+        print(f"core_tc_code{code}_ppm = {vref_trim.box_tc_ppm(grid, volts):.3f}")
     print(f"vref_error_picked_mv = {gaps[picked] * 1e3:.4f}")
     print(f"vref_error_mv = {max(gaps.values()) * 1e3:.4f}")
 

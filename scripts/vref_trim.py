@@ -203,11 +203,13 @@ def deck_head(header, netlist, title):
     """Title, corner header, netlists and options of every reading deck.
 
     noopiter skips ngspice's direct Newton attempt, which never converged
-    on this circuit from zero before gmin stepping (design notes, note 33).
+    on this circuit from zero before gmin stepping (design notes, note 33),
+    and KLU solves the extracted core's matrix about 40 % faster than the
+    default sparse solver (note 37).
     """
     core = os.path.abspath("spice/vref_core.sp")
     return (f"* {title}\n.include {header}\n.include {netlist}\n"
-            f".include {core}\n.option gmin=1e-15 reltol=1e-4 noopiter\n")
+            f".include {core}\n.option gmin=1e-15 reltol=1e-4 noopiter klu\n")
 
 
 READ_MODES = {"testread": (1, "test_out"), "normread": (0, "vref")}

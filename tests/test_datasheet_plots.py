@@ -34,3 +34,11 @@ def test_trim_points_are_read_and_a_missing_code_fails():
     assert points[31] == pytest.approx(0.783)
     with pytest.raises(PlotError):
         datasheet_plots.read_trim_points(os.path.join(CASES, "trim_missing.log"))
+
+
+def test_block_points_of_one_code_in_temperature_order():
+    path = os.path.join(CASES, "block_run.log")
+    assert datasheet_plots.read_block_points(path, 0) == [
+        (0.0, 0.7301), (10.0, 0.7311), (70.0, 0.7401)]
+    with pytest.raises(PlotError):
+        datasheet_plots.read_block_points(path, 31)

@@ -43,7 +43,8 @@ LAYOUT  := vref_ctat vref_ptat vref_lpf vref_mirror vref_startup vref_core
 
 BLOCKS  := vref_mux vref_buffer
 
-layout: $(LAYOUT:%=build/layout/%.gds) $(BLOCKS:%=build/layout/%.gds)
+layout: $(LAYOUT:%=build/layout/%.gds) $(BLOCKS:%=build/layout/%.gds) build/layout/vref_top.gds \
+        build/logic/vref_logic_routed.sp
 
 CORE_TCL := layout/common.tcl $(LAYOUT:%=layout/%.tcl)
 
@@ -55,11 +56,26 @@ $(BLOCKS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/common.t
 	mkdir -p build/layout
 	printf 'source layout/$*.tcl\nquit -noprompt\n' | magic -dnull -noconsole -rcfile $(MAGICRC)
 
-# the committed picture of the drawn core, with the kit's layer colours
+# the macro: the blocks, and the test logic routed by the stock flow
+LOGIC_GDS := build/flow/orfs/results/sky130hd/vref_logic/base/6_final.gds
+
+build/layout/vref_top.gds build/layout/vref_top.lef &: layout/vref_top.tcl \
+        $(LAYOUT:%=build/layout/%.gds) $(BLOCKS:%=build/layout/%.gds) $(LOGIC_GDS)
+	printf 'source layout/vref_top.tcl\nquit -noprompt\n' | magic -dnull -noconsole -rcfile $(MAGICRC)
+
+# the routed logic as the macro's schematic of vref_logic, for LVS
+build/logic/vref_logic_routed.sp: $(LOGIC_GDS) scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py routed $(dir $(LOGIC_GDS))6_final.v $@
+
+$(LOGIC_GDS): rtl/vref_testctl.sv rtl/vref_trimdec.sv rtl/vref_logic.sv \
+              flow/config.mk flow/vref_logic.sdc flow/vref_logic_io.tcl
+	SIGNOFF_DIR=$(abspath build/flow) $(PYTHON) scripts/logic_flow.py
+
+# the committed picture of the macro, with the kit's layer colours
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-pictures: build/layout/vref_core.gds scripts/layout_png.py
-	$(PYTHON_KLAYOUT) scripts/layout_png.py build/layout/vref_core.gds doc/layout.png 900
+pictures: build/layout/vref_top.gds scripts/layout_png.py
+	$(PYTHON_KLAYOUT) scripts/layout_png.py build/layout/vref_top.gds doc/layout.png 900
 
 # the datasheet's curves, from the run folders of a sign-off run
 PLOT_SPEC ?= build/signoff/vref/spec

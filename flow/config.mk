@@ -41,6 +41,13 @@ export DIE_AREA      = 0 0 80 80
 export CORE_AREA     = 10 10 70 70
 export PLACE_DENSITY = 0.50
 
+# Magic's full rules find licon.8a inside clkdlybuf4s15_1, the hold
+# fixer's favourite delay cell, so the clkdlybuf4s family is left out.
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+                        sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
+                        sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
+                        sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
+
 # Pins stand where vref_top wires them, over the core's ports
 export IO_CONSTRAINTS = $(FLOW_DIR)/vref_logic_io.tcl
 

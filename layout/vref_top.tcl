@@ -19,7 +19,11 @@ set logic_results build/flow/orfs/results/sky130hd/vref_logic/base
 foreach block {vref_core vref_mux vref_buffer} {
     gds read $build/$block.gds
 }
+# read only, so that Magic writes the kit cells' own layers back: its
+# regenerated implants left nsdm, psdm and hvtp slivers where cells abut
+gds readonly true
 gds read $logic_results/6_final.gds
+gds readonly false
 
 set ycore   47.19
 set ytrack0 53.2

@@ -196,20 +196,20 @@ def build_spice(instances, orders, directions):
     return lines, loads
 
 
-def write_spice(path, lines, loads):
+def write_spice(path, lines, loads, source="rtl/, so edit the RTL instead"):
     rule = "* " + "-" * 76
     header = [
         rule,
-        "* vref_logic.sp  Test logic and trim decoder on hd cells",
+        "* %s  Test logic and trim decoder on hd cells" % os.path.basename(path),
         rule,
-        "* Written by scripts/logic_spice.py from rtl/, so edit the RTL instead.",
+        "* Written by scripts/logic_spice.py from %s." % source,
         "",
     ]
     ports = [".subckt vref_logic " + " ".join(PORTS[:17])]
     for start in range(17, len(PORTS), 12):
         ports.append("+ " + " ".join(PORTS[start:start + 12]))
-    body = (header + ports + ["", "* Cells"] + lines
-            + ["", "* Estimated wire loads"] + loads + ["", ".ends vref_logic", ""])
+    wires = ["", "* Estimated wire loads"] + loads if loads else []
+    body = header + ports + ["", "* Cells"] + lines + wires + ["", ".ends vref_logic", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(body))
 
@@ -218,7 +218,32 @@ def write_spice(path, lines, loads):
 # Main
 # ----------------------------------------------------------------------------
 
+def routed(netlist, path):
+    """The routed netlist of the stock flow as vref_logic, for LVS.
+
+    The cells' supply and well pins go to vdd and vss, the port order is
+    the schematic's, and no wire loads are added, since the layout has
+    its own wires.
+    """
+    instances, aliases = read_gate_netlist(netlist)
+    if not instances:
+        fail("no cells in " + netlist)
+    instances = merge_aliases(instances, aliases)
+    liberty = kit_path("lib", LIBERTY_NAME)
+    directions = liberty_directions(liberty, set(cell for cell, _, _ in instances))
+    lines, _ = build_spice(instances, spice_pin_orders(kit_path("spice", "sky130_fd_sc_hd.spice")),
+                           directions)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    write_spice(path, lines, [], "the routed netlist " + netlist)
+    print("logic_spice: %d cells in %s" % (len(lines), path))
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "routed":
+        routed(sys.argv[2], sys.argv[3])
+        return
+    if len(sys.argv) != 1:
+        fail("usage: logic_spice.py [routed NETLIST.v OUT.sp]")
     os.makedirs(BUILD, exist_ok=True)
 
     liberty = kit_path("lib", LIBERTY_NAME)

@@ -18,12 +18,4 @@ xlogic   vdd vss rst_n test_clk test_data fast_settle trim0 trim1 trim2 trim3 tr
 +        therm26 therm27 therm28 therm29 therm30 vref_logic
 xmux     vss vref_raw vptat lrep sel_raw sel_ptat sel_ctat test_mode_n tmux vref_mux
 xbuffer  vdd vss tmux test_out lbuf test_mode test_mode_n vref_buffer
-
-* ---------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------
-cw_top_tmux   tmux   vss 5f
-cw_top_settle settle vss 10f
-cw_top_lbuf   lbuf   vss 5f
-cw_top_lrep   lrep   vss 5f
 .ends vref_top

@@ -203,13 +203,14 @@ def deck_head(header, netlist, title):
     """Title, corner header, netlists and options of every reading deck.
 
     noopiter skips ngspice's direct Newton attempt, which never converged
-    on this circuit from zero before gmin stepping (design notes, note 33),
-    and KLU solves the extracted core's matrix about 40 % faster than the
-    default sparse solver (note 37).
+    on this circuit from zero before gmin stepping (design notes, note 33).
+    The default sparse solver stays: with KLU, the session's temperature
+    sweep and the block run's points at 0 to 70 C ran for over 15
+    minutes without an end (note 37).
     """
     core = os.path.abspath("spice/vref_core.sp")
     return (f"* {title}\n.include {header}\n.include {netlist}\n"
-            f".include {core}\n.option gmin=1e-15 reltol=1e-4 noopiter klu\n")
+            f".include {core}\n.option gmin=1e-15 reltol=1e-4 noopiter\n")
 
 
 READ_MODES = {"testread": (1, "test_out"), "normread": (0, "vref")}

@@ -881,3 +881,39 @@ iterations), and about 0.1 s on each transient step.
   nodesets from the code-16 solution (gmin stepping still ran) did not
   shorten the operating points, and gminsteps 10 or 20 in place of the
   dynamic stepping landed code 7 on a dead state.
+
+38. The whole macro drawn
+=========================
+
+The layout script was split into one script a cell on the procedures of
+layout/common.tcl. Built before and after the split, every cell's GDS
+(the five leaves and vref_core) gave an empty XOR on every layer
+(scripts/gds_xor.py, at e42d3f7).
+
+- vref_mux and vref_buffer are drawn with the rows procedure of the
+  core. The buffer's input pair is four 15/20 um units a side in two
+  rows, ABBA over BAAB, its load mirror one ABBAABBA row of 3.5/16 um
+  units, each row closed by shorted dummies, and its Miller capacitor
+  stands below the rows, over 9 um from the nearest supply wire. Their
+  schematics lost the estimated wire loads, which sign-off's LVS
+  refuses as ideal elements. On the extracted buffer and mux the
+  buffer's phase margin is 64.4 to 70.2 deg over the corners.
+- The core's ports stood inside its wiring channel. They now leave at
+  its edges: the thermometer lines rise on m4 over the free area right
+  of the stack, the other ports climb through gaps in the stack's m4,
+  and vref leaves on the right.
+- The stock flow places the logic's pins over the core's thermometer
+  lines (flow/vref_logic_io.tcl), so that vref_top joins each with a
+  straight line.
+- The first DRC of vref_top found nsdm.2, psdm.2 and hvtp.2 slivers in
+  the kit's cells, where none is in the flow's own GDS: Magic had
+  regenerated the implants of the cells that it read. The logic's GDS
+  is now read with gds readonly, which writes the cells back as they
+  were. Magic's full rules still found licon.8a 92 times inside
+  clkdlybuf4s15_1, the hold fixer's delay cell, so the clkdlybuf4s
+  family is on the flow's don't-use list; the hold slack stays at
+  0.18 ns.
+- The macro's LVS compares the extracted vref_top with spice/vref_top.sp
+  and the routed netlist of the logic (build/logic/vref_logic_routed.sp,
+  written from the flow's 6_final.v), since the netlist that the
+  benches simulate comes from Yosys alone and has no hold buffers.

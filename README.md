@@ -21,13 +21,16 @@ clamp pulls vptat down whenever vref_raw stands an lvt threshold above
 vref, so a dip's return cannot pump the filter. A test buffer, entered by
 a serial key, reads the core's nodes for production trim.
 
-The core (start-up, mirror, PTAT stack, CTAT device and filter) is drawn
-in Magic (doc/layout.png, made from the built GDS by `make pictures`),
-and every bench simulates its extracted leaves. The mux, buffer and test
-logic stay schematic. A Verilog-A model of the output (model/vref.va)
-takes its parameters from block runs at each corner, and the trim
-procedure runs on it as on transistors. doc/datasheet.rst is the
-macro's datasheet.
+The whole macro is drawn in Magic, one short script a cell on shared
+procedures (layout/), and assembled in vref_top with the test logic
+routed by the stock OpenROAD flow (doc/layout.png, made from the built
+GDS by `make pictures`). Every bench simulates the extracted core
+leaves, mux and buffer; the test logic and the wiring between the
+blocks stay schematic there, and the whole extracted macro, logic cells
+included, is checked by its own configuration. A Verilog-A model of the
+output (model/vref.va) takes its parameters from block runs at each
+corner, and the trim procedure runs on it as on transistors.
+doc/datasheet.rst is the macro's datasheet.
 
 ## 1. Block diagram
 
@@ -220,8 +223,9 @@ python3 -m pip install -r requirements.txt
 make all
 ```
 
-`make all` builds the test logic's netlist and the drawn core's GDS
-(build/layout). The targets below run the checks and the records that
+`make all` builds the test logic's netlist, runs the stock flow on it,
+draws every cell and the macro (GDS and LEF in build/layout) and
+compiles the model. The targets below run the checks and the records that
 are too long for CI.
 
 | Target | What it runs |
@@ -239,8 +243,8 @@ are too long for CI.
 | `make flow` | the test logic through the stock OpenROAD flow on sky130hd (build/flow), printing the route violations and the worst setup and hold slack over the slow and fast Liberty corners |
 
 `.ci/run` installs the Python packages, builds, runs `make test` and
-`signoff run` on signoff/vref.toml and signoff/vref_core.toml, and
-prints signoff/pending.
+`signoff run` on every configuration in signoff/ (vref, vref_core,
+vref_mux, vref_buffer and vref_top), and prints signoff/pending.
 
 ### 4.1 Benches and CPU time
 
@@ -311,4 +315,4 @@ is not built yet, each with its reason and figure.
 - doc/design_notes.rst: design failures met so far, with cause and fix.
 - doc/crossings.rst: every figure of the last `make crossings` run.
 - doc/dips.rst: every figure of the last `make dips` run.
-- doc/layout.png: the drawn core (`make pictures`).
+- doc/layout.png: the drawn macro (`make pictures`).

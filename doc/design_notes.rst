@@ -881,3 +881,18 @@ iterations), and about 0.1 s on each transient step.
   nodesets from the code-16 solution (gmin stepping still ran) did not
   shorten the operating points, and gminsteps 10 or 20 in place of the
   dynamic stepping landed code 7 on a dead state.
+
+39. A dead operating point in the TC sweep
+==========================================
+
+`make mismatch` at 4a3e3a4 (30 samples at tt, extracted leaves) gave
+13718 and 13574 ppm/C for samples 18 and 28: at 5 C and at 15 C
+respectively one point of the sweep stood at 78 and 85 mV. Under the
+kit's HSPICE compatibility every point of a DC temperature sweep is an
+operating point from zero, and gmin stepping can end on the core's
+zero-current state, which the start-up leaves at once in a transient
+but which is a DC solution. The tc command now fails a sweep with any
+point under 0.3 V instead of reporting its box TC. The two samples are
+listed as misses of that run; the other 28 stay within 37.3 to
+62.9 ppm/C. Not fixed yet: a sweep that reaches each temperature from
+the running state.

@@ -326,6 +326,18 @@ def check_alive(readings):
         raise TrimError(f"vref_raw below 0.3 V at codes {dead}: core not running")
 
 
+def check_sweep_alive(temperatures, volts):
+    """A sweep point near zero is the core's zero-current state.
+
+    Each point of a temperature sweep is an operating point from zero,
+    which can land on that state (design notes, note 39); its VREF is no
+    reading of the running core, so the sweep fails.
+    """
+    dead = [t for t, v in zip(temperatures, volts) if v < 0.3]
+    if dead:
+        raise TrimError(f"VREF below 0.3 V at {dead} C: the operating point is the core's zero-current state")
+
+
 def check_temperatures(log, count, temperature=27.0):
     """Every operating point of a reading deck must run at 27 C."""
     found = [float(t) for t in
@@ -420,6 +432,7 @@ def main(argv):
             part.session.command([f"alter vc dc={code}", "alter vm dc=0", "dc temp 0 70 5",
                                   "wrdata sweep.txt v(vref)"])
             temperatures, volts = read_sweep(os.path.join(workdir, "sweep.txt"))
+            check_sweep_alive(temperatures, volts)
             print(f"tc_ppm = {box_tc_ppm(temperatures, volts):.3f}")
             print(f"vref_27_mv = {vref * 1e3:.3f}")
     except (TrimError, OSError) as failure:

@@ -216,3 +216,10 @@ def test_session_error_fails(tmp_path):
             session.command(["alter nosuchsource dc=1", "op"])
     finally:
         session.close()
+
+
+def test_sweep_with_a_dead_point_fails():
+    temperatures = [0.0, 5.0, 10.0]
+    vref_trim.check_sweep_alive(temperatures, [0.783, 0.782, 0.782])
+    with pytest.raises(TrimError):
+        vref_trim.check_sweep_alive(temperatures, [0.783, 0.078, 0.782])

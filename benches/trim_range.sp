@@ -12,9 +12,7 @@
 * noopiter: from zero, the direct Newton attempt never converged on this
 * circuit before gmin stepping; skipping it saves about a fifth of
 * each operating point (design notes, note 33)
-* klu: about 40 % faster than the default sparse solver on the extracted
-* core, same figures within the tolerances (design notes, note 37)
-.option gmin=1e-15 noopiter klu
+.option gmin=1e-15 noopiter
 
 * ---------------------------------------------------------------------
 * Supply, pins and circuit

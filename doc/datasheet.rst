@@ -21,9 +21,9 @@ the mirror until the loop conducts and then draws under 1 nA. A test
 buffer, powered only in test mode and entered by a serial key, reads
 vref_raw, vptat or a CTAT replica for production trim.
 
-The core (start-up, mirror, PTAT stack, CTAT device and filter) is drawn
-in Magic. The mux, buffer and test logic are delivered as schematics and
-RTL.
+The whole macro is drawn in Magic and delivered as a hard macro with
+its GDS and LEF abstract. The test logic inside it is routed by the
+stock OpenROAD flow.
 
 Unless a figure names another run, every figure in this datasheet comes
 from one run of the project's CI in a fresh clone of commit 2906fc8, and
@@ -495,35 +495,89 @@ below gives the fitted terms at 27 C and the gaps of the same CI run.
 8. Layout and views
 ===================
 
-The core is drawn by one Magic Tcl script on the kit's device
-generators (layout/vref_core.tcl, ``make layout``). The PTAT stack's
-units are interleaved common-centroid with dummy columns at both ends,
-in one p-well in deep n-well, and the trim fingers are spread
-symmetrically about the array's centre. The mirror legs and the current
-setter are common-centroid rows with dummies. The MIM capacitor sits
-over a vss shield away from vdd wiring. The core passes DRC (the kit's
-KLayout deck and Magic's rules) and LVS for every leaf and for
-vref_core, and measures 47,183 um^2.
+The macro measures 219.9 x 415.4 um (91,351 um^2). Each cell is drawn
+by a short Magic Tcl script on the kit's device generators, on
+procedures that the scripts share (layout/), with placement and wiring
+by coordinates. The PTAT stack's units are interleaved common-centroid
+with dummy columns at both ends, in one p-well in deep n-well, and the
+mirror legs and the current setter are common-centroid rows with
+dummies. The buffer's input pair (four 15/20 um units a side, ABBA over
+BAAB) and its load mirror (ABBAABBA) are common-centroid with dummies,
+and its Miller capacitor stands over 9 um from any supply wire. The
+filter's MIM capacitor sits over a vss shield away from vdd wiring.
+vref_top places the core, the mux, the buffer and the routed test
+logic, whose pins the flow places over the core's thermometer lines.
+Every cell and the macro pass DRC (the kit's KLayout deck and Magic's
+full rules) and LVS; the macro's LVS takes the routed netlist of the
+logic.
 
 .. figure:: layout.png
 
-   The drawn core (``make pictures``, from the built GDS).
+   The drawn macro, with the buffer at the top left, the mux beside it,
+   the routed test logic at the top right and the core below
+   (``make pictures``, from the built GDS).
 
-The views below are built from the sources by ``make all``; none of them
-is committed.
+The pins lie on the macro's edges as listed below, in um from its
+lower-left corner (the LEF's origin).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 52
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position
+   * - vss
+     - met4
+     - left
+     - y 242.34 to 243.94
+   * - vdd
+     - met4
+     - left
+     - y 244.54 to 246.14
+   * - test_out
+     - met4
+     - left
+     - y 252.34 to 252.74
+   * - vref
+     - met4
+     - right
+     - y 151.24 to 151.64
+   * - rst_n, test_clk, test_data, fast_settle
+     - met3
+     - right
+     - y 287.03, 289.07, 291.11, 293.15 (0.3 um tall, from the lower edge)
+   * - trim4, trim3, trim2, trim1, trim0
+     - met3
+     - right
+     - y 295.19, 297.23, 299.27, 301.31, 303.35 (0.3 um tall)
+
+The views below are built from the sources by ``make all``, except the
+extracted netlist (``signoff extract signoff/vref_top.toml``); none of
+them is committed.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 60
 
    * - View
-     - Built file
-   * - Layout of the core and its leaves
-     - build/layout/vref_*.gds
-   * - Test logic as kit cells, for simulation
-     - build/logic/vref_logic.sp
-   * - Compiled behavioural model
-     - build/model/vref.osdi
+     - File
+   * - SPICE schematic of the macro and its blocks
+     - spice/vref_top.sp and spice/vref_*.sp
+   * - Extracted netlist of the macro
+     - build/extracted/vref_top.spice
+   * - Layout
+     - build/layout/vref_top.gds (and each cell's GDS)
+   * - LEF abstract
+     - build/layout/vref_top.lef
+   * - Verilog-A model and its compiled form
+     - model/vref.va, build/model/vref.osdi
+   * - RTL of the test logic
+     - rtl/vref_logic.sv, rtl/vref_testctl.sv, rtl/vref_trimdec.sv
+   * - Routed netlist of the test logic
+     - build/flow/orfs/results/sky130hd/vref_logic/base/6_final.v, and in
+       SPICE build/logic/vref_logic_routed.sp
 
 9. Rows not met
 ===============

@@ -870,12 +870,15 @@ iterations), and about 0.1 s on each transient step.
   decoder_lines and decoder_mode), 30 s a corner.
 - ngspice's KLU solver in place of the default sparse solver: the idd
   run at tt took 37 s against 61 s, and an operating point of the trim
-  deck 1.5 s against 2.4 s, with idd 223.29 nA against 223.17 nA. The
-  benches take it, except the noise bench, since KLU breaks .noise. The
-  decks of the trim, tc and model commands keep the default solver:
-  with KLU, the tc command's temperature sweep and the model check's
-  block run (operating points from 0 to 70 C) each ran for over 15
-  minutes without an end, where they take 2 and 4 minutes.
+  deck 1.5 s against 2.4 s, with idd 223.29 nA against 223.17 nA. Only
+  the transient benches take it (idd, system, brownout, settle, dip,
+  supply_step, startup, bias and decoder). With KLU, the tc command's
+  temperature sweep and the model check's block run (operating points
+  from 0 to 70 C) each ran for over 15 minutes without an end, where
+  they take 2 and 4 minutes, and in the clean-clone CI run of 47be0b8
+  trim_range's operating points from zero landed on the core's
+  zero-current state (VREF near 0.1 V) at 18 of 32 codes at tt, so the
+  operating-point decks keep the default solver. KLU breaks .noise too.
 - As in note 33, a DC sweep of the code (under the HSPICE compatibility
   ngspice takes a full operating point at every sweep point) and
   nodesets from the code-16 solution (gmin stepping still ran) did not

@@ -26,7 +26,7 @@ its GDS and LEF abstract. The test logic inside it is routed by the
 stock OpenROAD flow.
 
 Unless a figure names another run, every figure in this datasheet comes
-from one run of the project's CI in a fresh clone of commit 2906fc8, and
+from one run of the project's CI in a fresh clone of commit 3511838, and
 every curve is drawn from that run's folders by scripts/datasheet_plots.py
 (``make plots``). The noise figures come from ``signoff sim`` of the
 noise bench at the same commit, since no row judges them and a sign-off
@@ -105,7 +105,7 @@ corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C) and fast_hot
 =============================
 
 The table below gives every figure at the three corners. Figures come
-from one run of the project's CI in a fresh clone of commit 2906fc8
+from one run of the project's CI in a fresh clone of commit 3511838
 (``signoff run`` on both configurations; both ended SIGNOFF PASS), except
 the noise figures (``signoff sim`` of the noise bench at the same
 commit). The drawn leaves are simulated from their extracted layouts;

@@ -64,7 +64,9 @@ doc/datasheet.rst is the macro's datasheet.
 ## 2. Results at the corners
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of
-commit 2906fc8 with an empty HOME (both sign-off configurations). The
+commit 3511838 with an empty HOME, which ended SIGNOFF PASS on all five
+configurations (vref, vref_core, vref_mux, vref_buffer, vref_top) in
+33.6 minutes. The
 drawn core's leaves (start-up, mirror, PTAT stack, CTAT device, filter)
 are simulated from their extracted layouts, and the core's wiring, the
 mux, the buffer and the test logic from their schematics. The last column
@@ -75,51 +77,53 @@ doc/datasheet.rst gives the same run's figures with its curves.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 39.67 | 73.46 | 38.19 | extracted leaves, schematic buffer |
-| line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.008474 | 0.0101 | 0.004153 | extracted leaves |
-| vref_min | VREF at code 16, corner supply | at least 400 mV | 782.6 | 800 | 766.7 | extracted leaves |
-| psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 69.54 | 69.29 | 69.56 | extracted leaves |
-| psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 73.76 | 71.58 | 74.9 | extracted leaves |
-| idd | supply current, whole macro, normal mode | at most 300 nA | 223.2 |  |  | extracted leaves, schematic logic |
-| settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 61.4 | 131 | 22.89 | extracted leaves |
-| trim | VREF error after trim, 30 samples | within 1 % | -0.4199 to 0.3881 |  |  | extracted leaves, schematic buffer |
-| trim_span_low | VREF at code 0 against code 16 | -7.5 % | -8.872 | -8.013 | -9.289 | extracted leaves, schematic logic |
-| trim_span_high | VREF at code 31 against code 16 | +7.5 % | 8.424 | 7.526 | 9.585 | extracted leaves, schematic logic |
-| trim_step_max | largest step | 0.75 % | 0.635 | 0.5795 | 0.6607 | as above |
-| trim_step_min | smallest step | 0.25 % | 0.4533 | 0.412 | 0.4533 | as above |
-| function_typical | errors in the whole-macro run at tt | 0 | 0 |  |  | extracted leaves, schematic rest |
-| function | errors in the whole-macro run | 0 | 0 | 0 | 0 | extracted leaves, schematic rest |
-| startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 26.47 | 38.16 | 23.17 | extracted leaves |
-| startup_static | start-up current once running | at most 1 nA | 0.1214 | 0.2623 | 0.4178 | extracted leaves |
-| model | worst gap between the model's VREF and the extracted core's, codes 0, 16, 31 and the picked code, 10 to 60 C | at most 1.5 mV | 0.7939 | 0.8508 | 0.6154 | model against extracted leaves |
-| logic_bench | failed checks of the logic's self-checking bench | 0 | 0 |  |  | RTL in Icarus |
-| logic_reset | outputs unknown after reset | 0 | 0 |  |  | RTL in Icarus |
-| flow_route | route violations, stock OpenROAD flow | 0 | 0 |  |  | routed logic |
-| flow_setup | worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 15.46 |  |  | routed logic |
-| flow_hold | worst hold slack, same | at least 0 ns | 0.184 |  |  | routed logic |
-| buffer_stability | buffer phase margin into 10 pF | at least 60 deg | 67.26 | 69.92 | 63.77 | schematic |
-| flow_slew (own) | max-transition violations of the routed logic, 1 ns input edges | 0 | 0 |  |  | routed logic |
-| flow_cap (own) | max-capacitance violations | 0 | 0 |  |  | routed logic |
-| flow_fanout (own) | max-fanout violations (SDC limit 10) | 0 | 0 |  |  | routed logic |
-| setter_relax (own) | time constant of leg A after a 0.2 nA step into gp | at most 25 us | 10.76 | 11.29 | 10.71 | extracted leaves |
-| startup_overshoot (own) | VREF's largest excess after the supply passes 1.6 V, fast_settle held | at most 5 % | 2.494 | 2.644 | 3.012 | extracted leaves |
-| settle_mismatch (own) | settle, 10 us ramp, 10 mismatch samples | at most 200 us |  | 120.1 to 139 |  | extracted leaves |
-| overshoot_mismatch (own) | startup_overshoot over the same samples | at most 5 % |  | 1.803 to 3.608 |  | extracted leaves |
-| brownout_overshoot (own) | the same with fast_settle low, ramps of 10 us, 1 ms, 5 ms, plain or paused at 1.0 V | at most 5 % | 0.5089 | 2.401 | 0.6117 | extracted leaves |
-| brownout_settle (own) | fast_settle low, settling to 1 %, the same ramps | at most 200 us | 92.81 | 134.8 | 165.4 | extracted leaves |
-| supply_step (own) | VREF's move within 500 us of steps across 1.6 to 1.98 V in 1 us, 300 us, 700 us and 1.5 ms after a power-up | at most 0.38 % | 0.01143 | 0.01052 | 0.01226 | extracted leaves |
-| dip_settle (own) | settling after a dip to 0.6 or 0.9 V of 50 or 500 us, fast_settle low | at most 200 us | 0 | 0 | 0 | extracted leaves |
-| dip_excess (own) | VREF's largest rise after the same dips | at most 5 % | 0.1412 | 0.8122 | 0.03681 | extracted leaves |
-| startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 21.16 | 18.16 | 20.7 | extracted leaves |
-| bias_ratio (own) | leg A current, 70 C against 0 C | 1.0 to 1.2 | 1.084 | 1.099 | 1.074 | extracted leaves |
-| bias_current (own) | leg A current | 9.69 to 14.53 nA at tt | 11.21 |  |  | extracted leaves |
-| bias_unique (own) | gap between two start states | at most 1 % | 0.0005352 | 0.004509 | 0.001031 | extracted leaves |
-| follower_stability (own) | follower loop phase margin, codes 0 and 31 | at least 45 deg | 49.18 | 46.56 | 51.61 | extracted leaves |
-| idd_mismatch (own) | supply current, worst of 30 samples | at most 300 nA | 198.4 to 261.8 |  |  | extracted leaves, schematic logic |
-| buffer_follow_low (own) | follower error at 0.1 V | within 2 mV | 0.3976 | 0.4528 | 0.3514 | schematic |
-| buffer_follow_high (own) | follower error at 0.9 V | within 2 mV | 0.2561 | 0.3196 | 0.1926 | schematic |
-| buffer_settle (own) | buffer settling to 0.05 % | at most 200 us | 67.63 | 80.92 | 65.7 | schematic |
-| buffer_off (own) | buffer and mux current, test mode off | at most 1 nA | 0.01247 | 0.01251 | 0.02153 | schematic |
+ | tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 39.67 | 73.46 | 38.19 | extracted leaves, mux and buffer | 
+ | line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.008474 | 0.0101 | 0.004153 | extracted leaves | 
+ | vref_min | VREF at code 16, corner supply | at least 400 mV | 782.6 | 800 | 766.7 | extracted leaves | 
+ | psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 69.54 | 69.29 | 69.56 | extracted leaves | 
+ | psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 73.76 | 71.58 | 74.9 | extracted leaves | 
+ | idd | supply current, whole macro, normal mode | at most 300 nA | 223.4 | | | extracted leaves, mux and buffer, schematic logic | 
+ | settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 61.55 | 131 | 22.2 | extracted leaves | 
+ | trim | VREF error after trim, 30 samples | within 1 % | -0.41 to 0.2665 | | | extracted leaves, mux and buffer | 
+ | trim_span_low | VREF at code 0 against code 16 | -7.5 % | -8.872 | -8.013 | -9.289 | extracted leaves, schematic logic | 
+ | trim_span_high | VREF at code 31 against code 16 | +7.5 % | 8.424 | 7.526 | 9.585 | extracted leaves, schematic logic | 
+ | trim_step_max | largest step | 0.75 % | 0.635 | 0.5795 | 0.6607 | as above | 
+ | trim_step_min | smallest step | 0.25 % | 0.4533 | 0.412 | 0.4533 | as above | 
+ | function_typical | errors in the whole-macro run at tt | 0 | 0 | | | extracted leaves, schematic rest | 
+ | function | errors in the whole-macro run | 0 | 0 | 0 | 0 | extracted leaves, schematic rest | 
+ | startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 26.47 | 37.75 | 23 | extracted leaves | 
+ | startup_static | start-up current once running | at most 1 nA | 0.1203 | 0.2466 | 0.4077 | extracted leaves | 
+ | model | worst gap between the model's VREF and the extracted core's, codes 0, 16, 31 and the picked code, 10 to 60 C | at most 1.5 mV | 0.7936 | 0.8512 | 0.6158 | model against extracted leaves | 
+ | logic_bench | failed checks of the logic's self-checking bench | 0 | 0 | | | RTL in Icarus | 
+ | logic_reset | outputs unknown after reset | 0 | 0 | | | RTL in Icarus | 
+ | flow_route | route violations, stock OpenROAD flow | 0 | 0 | | | routed logic | 
+ | flow_setup | worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 15.69 | | | routed logic | 
+ | flow_hold | worst hold slack, same | at least 0 ns | 0.182 | | | routed logic | 
+ | buffer_stability | buffer phase margin into 10 pF | at least 60 deg | 67.73 | 70.24 | 64.43 | extracted mux and buffer | 
+ | flow_slew (own) | max-transition violations of the routed logic, 1 ns input edges | 0 | 0 | | | routed logic | 
+ | flow_cap (own) | max-capacitance violations | 0 | 0 | | | routed logic | 
+ | flow_fanout (own) | max-fanout violations (SDC limit 10) | 0 | 0 | | | routed logic | 
+ | setter_relax (own) | time constant of leg A after a 0.2 nA step into gp | at most 25 us | 10.76 | 11.29 | 10.71 | extracted leaves | 
+ | startup_overshoot (own) | VREF's largest excess after the supply passes 1.6 V, fast_settle held | at most 5 % | 2.491 | 2.644 | 3.011 | extracted leaves | 
+ | settle_mismatch (own) | settle, 10 us ramp, 10 mismatch samples | at most 200 us | | 120.1 to 139 | | extracted leaves | 
+ | overshoot_mismatch (own) | startup_overshoot over the same samples | at most 5 % | | 1.802 to 3.608 | | extracted leaves | 
+ | brownout_overshoot (own) | the same with fast_settle low, ramps of 10 us, 1 ms, 5 ms, plain or paused at 1.0 V | at most 5 % | 0.4755 | 2.401 | 0.6115 | extracted leaves | 
+ | brownout_settle (own) | fast_settle low, settling to 1 %, the same ramps | at most 200 us | 92.73 | 134.8 | 165.6 | extracted leaves | 
+ | supply_step (own) | VREF's move within 500 us of steps across 1.6 to 1.98 V in 1 us, 300 us, 700 us and 1.5 ms after a power-up | at most 0.38 % | 0.01145 | 0.01052 | 0.01227 | extracted leaves | 
+ | dip_settle (own) | settling after a dip to 0.6 or 0.9 V of 50 or 500 us, fast_settle low | at most 200 us | 0 | 0 | 0 | extracted leaves | 
+ | dip_excess (own) | VREF's largest rise after the same dips | at most 5 % | 0.1413 | 0.8122 | 0.03681 | extracted leaves | 
+ | startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 21.16 | 18.16 | 20.7 | extracted leaves | 
+ | bias_ratio (own) | leg A current, 70 C against 0 C | 1.0 to 1.2 | 1.084 | 1.099 | 1.074 | extracted leaves | 
+ | bias_current (own) | leg A current | 9.69 to 14.53 nA at tt | 11.21 | | | extracted leaves | 
+ | bias_unique (own) | gap between two start states | at most 1 % | 0.0005352 | 0.00479 | 0.001031 | extracted leaves | 
+ | follower_stability (own) | follower loop phase margin, codes 0 and 31 | at least 45 deg | 49.18 | 46.56 | 51.61 | extracted leaves | 
+ | idd_mismatch (own) | supply current, worst of 30 samples | at most 300 nA | 198.2 to 261.8 | | | extracted leaves, mux and buffer, schematic logic | 
+ | buffer_follow_low (own) | follower error at 0.1 V | within 2 mV | 0.3659 | 0.4285 | 0.3026 | extracted mux and buffer | 
+ | buffer_follow_high (own) | follower error at 0.9 V | within 2 mV | 0.1972 | 0.2679 | 0.1206 | extracted mux and buffer | 
+ | buffer_settle (own) | buffer settling to 0.05 % | at most 200 us | 70.94 | 84.32 | 60.07 | extracted mux and buffer | 
+ | buffer_off (own) | buffer and mux current, test mode off | at most 1 nA | 0.02291 | 0.02154 | 0.03759 | extracted mux and buffer | 
+ | decoder_lines (own) | thermometer lines of the decoder that read wrong, 32 codes | 0 | 0 | 0 | 0 | logic on transistors (schematic) | 
+ | decoder_mode (own) | codes at which the decoder leaves normal mode | 0 | 0 | 0 | 0 | logic on transistors (schematic) | 
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules)
 and LVS for every leaf and for vref_core, and its area is 47,183 um^2.
@@ -295,11 +299,15 @@ is not built yet, each with its reason and figure.
   70 C, 1.98 V (RV7) and the overshoot over mismatch at ff, 0 C (RV8).
 - brownout_settle at fast_hot (165.4 us) is over the 150 us aimed at,
   within the 200 us limit; not probed yet.
-- `make mismatch` and `make trim-model` have not been run on the
-  centred core and the new model (section 2.1).
-- CI took 34.5 minutes in the run of feed5f7, over the 30 minutes aimed
-  at (section 4.1); listed in signoff/pending.
-- The mux, the buffer and a top cell are not drawn (the next issue).
+- `make mismatch` at 4a3e3a4: TC after trim 37.3 to 62.9 ppm/C over 28
+  of 30 samples; samples 18 and 28 are listed misses, a sweep point on
+  the zero-current state (design notes, note 39). `make trim-model` has
+  not been run on the new model (about 7 CPU-hours).
+- CI took 33.6 minutes in the run of 3511838, over the 30 minutes aimed
+  at (spec check 1350 s, fault check 555 s); listed in signoff/pending.
+- The block configurations give mux_leak 0.029, 0.0024 and 0.88 pA,
+  buffer_margin 67.7, 70.2 and 64.4 deg (tt, slow_cold, fast_hot), and
+  macro_idd 223.5 nA on the whole extracted macro at tt.
 - The layout script is about 1,100 lines, more than the one short script
   that the plan asks for.
 - Leg P's cascode keeps 90 mV over its VDSsat at slow_cold, code 31,

@@ -7,7 +7,7 @@
 * ramp, long after the hold's count has ended, and the supply check's
 * state is read at the same time: latched = 1 when s is above and sb
 * below half the supply. A check that never latches keeps the hold open
-* and xoks's unit flowing through xok2.
+* and xoks's current flowing through xok2.
 
 .param ramp=10u
 .option gmin=1e-15 method=gear klu

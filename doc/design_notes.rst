@@ -935,3 +935,54 @@ point under 0.3 V instead of reporting its box TC. The two samples are
 listed as misses of that run; the other 28 stay within 37.3 to
 62.9 ppm/C. Not fixed yet: a sweep that reaches each temperature from
 the running state.
+
+40. Supply check that did not latch at the fast corner
+======================================================
+
+In 2 of 8 mismatch samples at ff, 1.98 V (0 and 70 C) the start-up drew
+13.0 to 23.5 nA long after the count, against 1 nA (startup_check bench,
+extracted leaves, at dc9eacc). s stood at 0.65 to 1.50 V with sb high,
+so the hold never closed and xoks's unit flowed through xok2 for good.
+With fast_settle low, VREF would then charge only through the
+pseudo-resistor.
+
+Cause: s was charged by one mirror unit (xoks) and discharged by xok2, a
+0.42/5 um nfet on n1. Replicas of both beside the running core (no
+mismatch, drains held at 0.65 V from their rails) gave xok2 0.55, 0.67
+and 0.80 of xoks's current at slow_cold, tt and fast_hot: the narrow
+device gains on m1's width at the fast corner, and the margin of 1.25
+left there was within the samples' spread (sigma about 8 % of the
+ratio). Where the two saturated currents meet, s stops between the
+rails, where the starved sb inverter does not switch. The same small
+net current made the check slow at ff even where it latched: 115 to
+130 us after the ramp (nominal), up to 362 us over mismatch.
+
+Attempts, with the start-up as a schematic among the extracted leaves:
+
+- xok2 drawn at m1's width (1.5/18 um, two thirds of a unit, or three
+  1/8 um nfets in series, a third): its share of the unit held within
+  0.70 to 0.73 (0.33 to 0.36) over the corners and every sample
+  latched, but the check's pass voltage on a 5 ms ramp rose from 1.555
+  to 1.586 V at slow_cold, close to the 1.6 V supply. The narrow xok2's
+  drift had partly offset that of the long lvt pair on vref_raw, which
+  sets the pass voltage against it. Dropped.
+- xoks as two mirror units, with xok2 unchanged (adopted): the latch at
+  full supply is xoks against xok2, now with a margin of 2.5 or more,
+  while the pass voltage is still set by xok2 against the lvt pair. The
+  net current that charges s is four times larger at tt, so xokc grows
+  from 4/3 to 6/8 um to keep the check's delay.
+
+Extracted leaves, this design: every one of the 16 samples latches, and
+the start-up draws 0.009 to 0.35 nA 1.3 to 1.5 ms after the ramp. The
+check passes 30 to 53 us after a 10 us ramp at fast_hot. On a 5 ms ramp
+sb falls at a supply of 1.436, 1.563 and 1.296 V at tt, slow_cold and
+fast_hot (1.458, 1.568 and 1.356 V before), and with a 1 ms pause at
+1.0 V at fast_hot the check passes only after the pause. Because the
+check no longer passes late at ff, brownout_settle at fast_hot (10 us
+ramp) falls from 165.6 to 70.4 us.
+
+At ss, 70 C, 1.98 V (ss_hot_passives_low, a crossing) the startup bench
+still reads 3.1 nA from 500 to 600 us after the ramp, while in 8
+mismatch samples there the check latches and the start-up draws 0.02 nA
+1.3 to 1.5 ms after the ramp; what decays in between was not probed
+(design review, RV7).

@@ -459,6 +459,13 @@ of 3a0b321 named in the README (extracted leaves) unless marked schematic.
        and its planted fault were added, the run of feed5f7 took 34.5
        minutes (README's CPU table), with every bench about 40 % slower
        than in the run of 3a0b321; open again in signoff/pending.
+   * - DR30
+     - ff, 1.98 V: the supply check never latched in 2 of 8 mismatch
+       samples; 13 to 24 nA once running.
+     - medium, binding
+     - xoks doubled against xok2 (note 40).
+     - startup_static_mismatch, startup_latch_mismatch (8 samples, 0 and
+       70 C).
 
 8. Review of the new follower, slow pbias and count
 ===================================================

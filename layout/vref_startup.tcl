@@ -43,7 +43,7 @@ foreach column [chain $plvt 0.42 16 {dpr dp1 dp2 dp3 hc}] {
     lappend delay [lreplace $column 5 5 ^gp]
 }
 lappend delay [dev $plvt 0.42 8 hl vdd gp] [dev $pmos 0.42 4 hl hdn hd] \
-    [dev $plvt 1 8 vdd xs1 gp] [dev $pmos 0.42 1 xs2 xs1 vss] \
+    [dev $plvt 1 8 vdd xs1 gp] [dev $plvt 1 8 vdd xs1 gp] [dev $pmos 0.42 1 xs2 xs1 vss] \
     [dev $plvt 0.42 12 xs2 xs3 vref_raw] [dev $plvt 0.42 12 s xs3 vref_raw]
 set drive [list \
     [dev $nmos 0.42 1 vss ok2 sb]  [dev $nmos 0.42 1 sb sbl s] \
@@ -61,7 +61,7 @@ set drive [list \
 set sense [list \
     [dev $nmos 0.42 5 ok2 s]     [dev $nmos 0.42 8 sbl vss] \
     [dev $nmos 0.42 8 hel vss]   [dev $nmos 3 3 t vss] \
-    [dev $nmos 4 3 vss vss s]    [dev $nmos 4 5 vss vss hd]]
+    [dev $nmos 6 8 vss vss s]    [dev $nmos 4 5 vss vss hd]]
 
 lassign [rows vref_startup [list $rail $logic $rail $pull $rail $delay $rail $sub $drive $sense $sub] \
     {{} {} {} n1 {} {} {} {} {} n1 {}} {vdd vss gp vcas n1 a vref_raw hold} \

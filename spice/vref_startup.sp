@@ -25,7 +25,7 @@
 * core settles, so that vref follows vref_raw. Three conditions order it.
 * While injecting, s and hd are cleared and the hold is open, so vref
 * keeps its charge through a brown-out. Once the loop runs, s charges
-* through one mirror unit only while vdd clears vref_raw by two long lvt
+* through two mirror units only while vdd clears vref_raw by two long lvt
 * devices' threshold, the headroom that the cascodes need, and xokc
 * delays it by tens of microseconds. s's capacitor is on vss, so s
 * starts low on the slowest ramp, and once s passes, sb ends its
@@ -116,14 +116,20 @@ xhn2   hold  sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0
 * s charges once vdd clears vref_raw by an lvt threshold with loop current
 * flowing. Its capacitor delays the hold by tens of microseconds, so that
 * vref_raw has recovered from a low supply before vref is tied to it.
-xoks   xs1   gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=8   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ one mirror unit charges s
+* The pass voltage is set where the long lvt pair's current meets xok2's,
+* and the latch at full supply by xoks against xok2. The narrow xok2
+* carries 0.55 to 0.80 of a unit from ss to ff, so xoks carries two
+* units and leaves at least 2.5 times xok2's current to charge s. Where
+* the two currents meet, s stops between the rails and never latches.
+xoksa  xs1   gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=8   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ two mirror units charge s
+xoksb  xs1   gp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=8   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xokp   xs2   vss   xs1   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ not lvt: s cannot leak up below about 0.7 V
-xok1   xs3   vref_raw xs2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two long lvt: pass at 1.35 V at slow_cold, not at a 1.0 V pause at fast_hot
+xok1   xs3   vref_raw xs2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two long lvt: on a 5 ms ramp the check passes at 1.56 V at slow_cold and 1.30 V at fast_hot, never in a 1.0 V pause
 xok1b  s     vref_raw xs3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xok2   s     n1    ok2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=5   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two thirds of a unit against it
+xok2   s     n1    ok2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=5   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about two thirds of a unit: sets the pass voltage against xok1
 xok3   ok2   sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ draws only until the check passes, which then latches
 xok4   s     ti    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cleared while injecting
-xokc   vss   s     vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=3   nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ to vss, so that s starts low however slowly the supply rises
+xokc   vss   s     vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8   nf=1 ad=1.74   as=1.74   pd=12.58 ps=12.58  $ to vss, so that s starts low however slowly the supply rises; four times the area for four times the net charging current
 xsbp   sb    s     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: holds the count at zero from a supply of 0.5 V
 xsbn   sb    s     sbl   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsbl   sbl   n1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ s moves slowly, so both inverters are starved

@@ -986,3 +986,23 @@ still reads 3.1 nA from 500 to 600 us after the ramp, while in 8
 mismatch samples there the check latches and the start-up draws 0.02 nA
 1.3 to 1.5 ms after the ramp; what decays in between was not probed
 (design review, RV7).
+
+41. Dead points of the TC sweep solved again
+============================================
+
+In the clean-clone CI run of 66f0940 the planted fault ptat_lower_units
+was not caught: at slow_cold the faulted core's sweep point at 15 C
+stood at 21 mV, so the tc command failed (note 39) and gave the row no
+value, where the other corners kept within 150 ppm/C. That point was not
+the zero-current state: the loop ran at 682 nA with the start-up still
+injecting and the filtered node off, a second DC solution that gmin
+stepping reached from zero. Source stepping and other gmin step counts
+landed on the same state.
+
+Fix: a dead sweep point is solved again in a second deck whose
+nodesets are the whole solution at the nearest live point, so that the
+solver starts on the running state. On the faulted copy the point at
+15 C then reads 810.35 mV between 810.18 mV at 10 C and 810.71 mV at
+20 C, and the tc row reads 465.3 ppm/C at slow_cold (`signoff sim`). A
+point that stays dead still fails the sweep. Sweeps that need no second
+deck are unchanged.

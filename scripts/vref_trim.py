@@ -326,16 +326,53 @@ def check_alive(readings):
         raise TrimError(f"vref_raw below 0.3 V at codes {dead}: core not running")
 
 
+def dead_points(temperatures, volts):
+    """Temperatures whose VREF is near zero, off the running state."""
+    return [t for t, v in zip(temperatures, volts) if v < 0.3]
+
+
 def check_sweep_alive(temperatures, volts):
-    """A sweep point near zero is the core's zero-current state.
+    """A sweep point near zero is no reading of the running core.
 
     Each point of a temperature sweep is an operating point from zero,
-    which can land on that state (design notes, note 39); its VREF is no
-    reading of the running core, so the sweep fails.
+    which can land on a state where the core is dead or the start-up
+    still injects (design notes, notes 39 and 41), so such a sweep fails.
     """
-    dead = [t for t, v in zip(temperatures, volts) if v < 0.3]
+    dead = dead_points(temperatures, volts)
     if dead:
-        raise TrimError(f"VREF below 0.3 V at {dead} C: the operating point is the core's zero-current state")
+        raise TrimError(f"VREF below 0.3 V at {dead} C: the operating point is off the running state")
+
+
+def parse_nodes(text):
+    """Node voltages from ngspice's print all, as nodeset lines.
+
+    Branch currents and device-internal nodes (names with #) are left
+    out; every other line must read NAME = VALUE.
+    """
+    lines = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+) = ([-+0-9.eE]+)\s*", line)
+        if not match:
+            raise TrimError(f"unparsed node line: {line.strip()!r}")
+        name, value = match.groups()
+        if "#" in name:
+            continue
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        lines.append(f".nodeset v({name})={float(value):.10e}")
+    if not lines:
+        raise TrimError("no node voltages to start from")
+    return lines
+
+
+def nearest_alive(temperatures, volts, temperature):
+    """The live sweep point nearest a dead one, lower first on a tie."""
+    alive = [t for t, v in zip(temperatures, volts) if v >= 0.3]
+    if not alive:
+        raise TrimError("no sweep point is on the running state")
+    return min(alive, key=lambda t: (abs(t - temperature), t))
 
 
 def check_temperatures(log, count, temperature=27.0):
@@ -389,6 +426,45 @@ class Part:
             self.read(test_codes=[code])
         return self.test[code][0]
 
+    def restart_dead_points(self, code, temperatures, volts):
+        """Solve dead sweep points again from the running state.
+
+        A dead point's operating point is taken again in a second deck
+        whose nodesets are the solution at the nearest live point, so
+        that the solver starts on the running state. Its VREF replaces
+        the dead one; a point that stays dead still fails the sweep.
+        """
+        volts = list(volts)
+        dead = dead_points(temperatures, volts)
+        if not dead:
+            return volts
+        start = nearest_alive(temperatures, volts, dead[0])
+        log = self.session.command([f"option temp={start:g}", "op",
+                                    'echo "start $&v(vref)"', "print all > nodes.txt"])
+        match = re.search(r"^start (\S+)\s*$", log, re.MULTILINE)
+        if not match or float(match.group(1)) < 0.3:
+            raise TrimError(f"the operating point at {start:g} C is off the running state")
+        with open(os.path.join(self.workdir, "nodes.txt")) as handle:
+            nodesets = parse_nodes(handle.read())
+        deck = self.deck().replace(".end\n", "\n".join(nodesets) + "\n.end\n")
+        rescue = Session(deck, "restart", self.workdir)
+        try:
+            lines = ["set num_threads=1", f"alter vc dc={code}", "alter vm dc=0"]
+            for temperature in dead:
+                lines += [f"option temp={temperature:g}", "op",
+                          f'echo "restart {temperature:g} $&v(vref)"']
+            log = rescue.command(lines)
+        finally:
+            rescue.close()
+        found = {float(t): float(v) for t, v in
+                 re.findall(r"^restart (\S+) (\S+)\s*$", log, re.MULTILINE)}
+        for k, temperature in enumerate(temperatures):
+            if temperature in dead:
+                if temperature not in found:
+                    raise TrimError(f"no restarted reading at {temperature:g} C")
+                volts[k] = found[temperature]
+        return volts
+
     def close(self):
         if self.session is not None:
             self.session.close()
@@ -432,6 +508,7 @@ def main(argv):
             part.session.command([f"alter vc dc={code}", "alter vm dc=0", "dc temp 0 70 5",
                                   "wrdata sweep.txt v(vref)"])
             temperatures, volts = read_sweep(os.path.join(workdir, "sweep.txt"))
+            volts = part.restart_dead_points(code, temperatures, volts)
             check_sweep_alive(temperatures, volts)
             print(f"tc_ppm = {box_tc_ppm(temperatures, volts):.3f}")
             print(f"vref_27_mv = {vref * 1e3:.3f}")

@@ -223,3 +223,52 @@ def test_sweep_with_a_dead_point_fails():
     vref_trim.check_sweep_alive(temperatures, [0.783, 0.782, 0.782])
     with pytest.raises(TrimError):
         vref_trim.check_sweep_alive(temperatures, [0.783, 0.078, 0.782])
+
+
+NODES = """lbuf = 5.2697998805e-10
+vsup#branch = -1.8858e-07
+m.xcore.x0.msky130_fd_pr__nfet_01v8#body = 1.48e-14
+xcore.gp = 1.1939955285e+00
+v(vref) = 8.1e-01
+"""
+
+
+def test_nodes_become_nodesets_without_branches_or_device_nodes():
+    assert vref_trim.parse_nodes(NODES) == [
+        ".nodeset v(lbuf)=5.2697998805e-10",
+        ".nodeset v(xcore.gp)=1.1939955285e+00",
+        ".nodeset v(vref)=8.1000000000e-01",
+    ]
+
+
+def test_garbled_or_empty_nodes_fail():
+    with pytest.raises(TrimError):
+        vref_trim.parse_nodes("xcore.gp = 1.19\nxcore.n1 0.36\n")
+    with pytest.raises(TrimError):
+        vref_trim.parse_nodes("vsup#branch = -1.8e-07\n")
+
+
+def test_nearest_alive_point_in_both_directions():
+    temperatures = [0.0, 5.0, 10.0, 15.0, 20.0]
+    assert vref_trim.nearest_alive(temperatures, [0.8, 0.8, 0.02, 0.02, 0.8], 15.0) == 20.0
+    assert vref_trim.nearest_alive(temperatures, [0.8, 0.02, 0.02, 0.8, 0.8], 5.0) == 0.0
+    assert vref_trim.nearest_alive(temperatures, [0.8, 0.02, 0.02, 0.02, 0.8], 10.0) == 0.0
+    with pytest.raises(TrimError):
+        vref_trim.nearest_alive(temperatures, [0.02] * 5, 10.0)
+
+
+class DividerPart(vref_trim.Part):
+    def deck(self):
+        return ("* divider part\nvc nc 0 16\nvm nm 0 0\nvin in 0 1.6\n"
+                "r1 in vref 1k\nr2 vref 0 1k\n.end\n")
+
+
+def test_dead_sweep_points_are_solved_again(tmp_path):
+    part = DividerPart("", "", str(tmp_path), 1.6)
+    part.session = vref_trim.Session(part.deck(), "readings", str(tmp_path))
+    try:
+        volts = part.restart_dead_points(16, [0.0, 5.0, 10.0], [0.8, 0.01, 0.8])
+    finally:
+        part.close()
+    assert volts == pytest.approx([0.8, 0.8, 0.8])
+    assert ".nodeset v(vref)=" in (tmp_path / "restart.sp").read_text()

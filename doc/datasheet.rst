@@ -26,7 +26,7 @@ its GDS and LEF abstract. The test logic inside it is routed by the
 stock OpenROAD flow.
 
 Unless a figure names another run, every figure in this datasheet comes
-from one run of the project's CI in a fresh clone of commit 3511838, and
+from one run of the project's CI in a fresh clone of commit dea00c4, and
 every curve is drawn from that run's folders by scripts/datasheet_plots.py
 (``make plots``). The noise figures come from ``signoff sim`` of the
 noise bench at the same commit, since no row judges them and a sign-off
@@ -105,11 +105,11 @@ corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C) and fast_hot
 =============================
 
 The table below gives every figure at the three corners. Figures come
-from one run of the project's CI in a fresh clone of commit 3511838
-(``signoff run`` on both configurations; both ended SIGNOFF PASS), except
-the noise figures (``signoff sim`` of the noise bench at the same
-commit). The drawn leaves are simulated from their extracted layouts;
-the mux, buffer and test logic from their schematics. Every limit is
+from one run of the project's CI in a fresh clone of commit dea00c4
+(``signoff run`` on all five configurations; each ended SIGNOFF PASS),
+except the noise figures (``signoff sim`` of the noise bench at the
+same commit). The drawn leaves, the mux and the buffer are simulated
+from their extracted layouts, and the test logic from its schematic. Every limit is
 met; no row judges the noise figures.
 
 .. list-table::
@@ -148,50 +148,50 @@ met; no row judges the noise figures.
      - extracted leaves
    * - Least supply rejection, 10 kHz to 10 MHz, codes 0, 16, 31 (dB)
      - at least 50
-     - 69.5
+     - 69.7
      - 69.3
-     - 69.6
+     - 70.0
      - extracted leaves
    * - Supply rejection at 10 kHz (dB)
      - stretch, 70
      - 73.8
      - 71.6
-     - 74.9
+     - 75.0
      - extracted leaves
    * - Supply current, normal mode (nA)
      - at most 300 at tt
-     - 223.2
+     - 223.1
      -
      -
      - extracted leaves, schematic rest
    * - Settling to 1 %, fast_settle held, 10 us and 1 ms ramps (us)
      - at most 200
-     - 61.4
-     - 131.0
-     - 22.9
+     - 59.8
+     - 131.2
+     - 22.3
      - extracted leaves
    * - Settling to 1 %, fast_settle low, ramps of 10 us to 5 ms, plain or paused (us)
      - at most 200
-     - 92.8
-     - 134.8
-     - 165.4
+     - 79.0
+     - 134.9
+     - 70.4
      - extracted leaves
    * - Overshoot after the supply passes 1.6 V, fast_settle held / low (%)
      - at most 5
-     - 2.49 / 0.51
-     - 2.64 / 2.40
-     - 3.01 / 0.61
+     - 2.44 / 0.47
+     - 2.66 / 2.49
+     - 2.87 / 0.49
      - extracted leaves
    * - Core current within 10 % after power-up (us)
      - at most 100
-     - 26.5
-     - 38.2
-     - 23.2
+     - 27.4
+     - 38.1
+     - 23.1
      - extracted leaves
    * - Restart after a dip to 0.6 V (us)
      - at most 100
-     - 21.2
-     - 18.2
+     - 19.4
+     - 19.2
      - 20.7
      - extracted leaves
    * - Settling after dips to 0.6 or 0.9 V of 50 or 500 us (us)
@@ -203,20 +203,26 @@ met; no row judges the noise figures.
    * - Largest rise of VREF after those dips (%)
      - at most 5
      - 0.14
-     - 0.81
+     - 0.80
      - 0.037
      - extracted leaves
    * - Move of VREF after a 1.6 to 1.98 V step in 1 us (%)
      - at most 0.38
-     - 0.0114
+     - 0.0115
      - 0.0105
      - 0.0123
      - extracted leaves
    * - Start-up current once running (nA)
      - at most 1
-     - 0.12
-     - 0.26
-     - 0.42
+     - 0.10
+     - 0.22
+     - 0.35
+     - extracted leaves
+   * - Start-up current once running, 8 mismatch samples at ff, 1.98 V, 0 and 70 C (nA)
+     - at most 1
+     -
+     -
+     - 0.009 to 0.35
      - extracted leaves
    * - Trim span at code 0 and 31 (%)
      - beyond -7.5 and +7.5
@@ -238,28 +244,28 @@ met; no row judges the noise figures.
      - extracted leaves
    * - Buffer phase margin into 10 pF (deg)
      - at least 60
-     - 67.3
-     - 69.9
-     - 63.8
-     - schematic
+     - 67.7
+     - 70.2
+     - 64.4
+     - extracted mux and buffer
    * - Buffer and mux current, test mode off (nA)
      - at most 1
-     - 0.012
-     - 0.013
+     - 0.023
      - 0.022
-     - schematic
+     - 0.038
+     - extracted mux and buffer
    * - Buffer follower error at 0.1 V and 0.9 V (mV)
      - within 2
-     - 0.40, 0.26
-     - 0.45, 0.32
-     - 0.35, 0.19
-     - schematic
+     - 0.37, 0.20
+     - 0.43, 0.27
+     - 0.30, 0.12
+     - extracted mux and buffer
    * - Buffer settling to 0.05 % into 10 pF (us)
      - at most 200
-     - 67.6
-     - 80.9
-     - 65.7
-     - schematic
+     - 70.9
+     - 84.3
+     - 60.1
+     - extracted mux and buffer
    * - Leg A current (nA)
      - 9.69 to 14.53 at tt
      - 11.21
@@ -286,8 +292,8 @@ met; no row judges the noise figures.
      - model against extracted leaves
    * - Output noise density at 10 Hz, 1 kHz, 100 kHz (nV/sqrt(Hz))
      - none
-     - 6228, 75.3, 1.35
-     - 5691, 59.0, 1.21
+     - 6228, 75.3, 1.36
+     - 5691, 59.0, 1.19
      - 6763, 97.3, 1.80
      - extracted leaves, noise bench
    * - Integrated output noise, 0.1 to 10 Hz and 10 Hz to 10 MHz (uV rms)
@@ -300,12 +306,13 @@ met; no row judges the noise figures.
 The settling and start-up figures with a 1 ms ramp are 0 at every
 corner, because VREF and the core current are already within their
 bands when the supply passes 1.6 V. Over 30 mismatch samples at tt the
-supply current lies from 198.4 to 261.8 nA (every sample within
-300 nA) and the VREF error after trim from -0.42 % to +0.39 % (sigma
+supply current lies from 197.4 to 261.7 nA (every sample within
+300 nA) and the VREF error after trim from -0.36 % to +0.37 % (sigma
 0.20 %, every sample within 1 %). Over 10 mismatch samples at slow_cold
-with a 10 us ramp, settling takes 120.1 to 139.0 us and the overshoot
-is 1.80 to 3.61 %. Rows marked tt alone are judged at tt. ``make dips``
-(doc/dips.rst) and ``make crossings`` (doc/crossings.rst) record the
+with a 10 us ramp, settling takes 121.6 to 145.3 us and the overshoot
+is 1.79 to 3.63 %. In 8 mismatch samples at ff, 1.98 V, 0 and 70 C the
+start-up's supply check latches in every sample. Rows marked tt alone
+are judged at tt. ``make dips`` (doc/dips.rst) and ``make crossings`` (doc/crossings.rst) record the
 wider cases; the crossings miss four rows, listed in section 9.
 
 Below 13.6 Hz, the filter's pole at tt, the pseudo-resistor's own
@@ -371,7 +378,7 @@ reference model in the bench: 0 failures. Its reset test finds no
 unknown output after reset. The stock OpenROAD flow on sky130hd routes
 it with no violation, and its worst slacks with a 5 % derate over the
 slow (ss, 100 C, 1.6 V) and fast (ff, -40 C, 1.95 V) Liberty corners are
-15.81 ns setup and 0.195 ns hold.
+15.69 ns setup and 0.182 ns hold.
 
 5.2 Trim procedure
 ------------------
@@ -387,8 +394,8 @@ five or six readings a part.
 
 Over the CI run's 30 mismatch samples at tt (trim bench, transistors)
 the error before trim lies from -0.94 % to +1.53 % (sigma 0.60 %), the
-codes picked from 13 to 18, and the error after trim from -0.42 % to
-+0.39 % (sigma 0.20 %). The TC after trim over 30 samples (``make
+codes picked from 13 to 17, and the error after trim from -0.36 % to
++0.37 % (sigma 0.20 %). The TC after trim over 30 samples (``make
 mismatch``) and the trim of 300 parts on the model (``make trim-model``,
 doc/trim_model.rst) were not run again on this design; the record in
 doc/trim_model.rst describes the design of commit 84d98dc.
@@ -404,10 +411,11 @@ A current-sensing start-up injects into the mirror through bounded
 injectors until the loop conducts. While the core settles, a hold
 switch ties VREF to vref_raw across the pseudo-resistor; it closes once
 a supply check has latched and opens after a count on a fraction of the
-loop current, 100 to 200 us after a 10 us ramp, and the start-up then
-draws nothing but leakage. With fast_settle held, VREF is within 1 % of
-its final value 61, 131 and 23 us after the supply passes 1.6 V at tt,
-slow_cold and fast_hot; with fast_settle low, 93, 135 and 165 us over
+loop current, 175, 248 and 108 us after a 10 us ramp at tt, slow_cold
+and fast_hot, and the start-up then draws nothing but leakage. With
+fast_settle held, VREF is within 1 % of its final value 60, 131 and
+22 us after the supply passes 1.6 V at tt, slow_cold and fast_hot;
+with fast_settle low, 79, 135 and 70 us over
 ramps of 10 us to 5 ms, plain or paused at 1.0 V. The core current is
 within 10 % 23 to 38 us after the supply passes 1.6 V.
 

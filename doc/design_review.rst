@@ -461,11 +461,11 @@ of 3a0b321 named in the README (extracted leaves) unless marked schematic.
        than in the run of 3a0b321; open again in signoff/pending.
    * - DR30
      - ff, 1.98 V: the supply check never latched in 2 of 8 mismatch
-       samples; 13 to 24 nA once running.
+       samples, drawing 13 to 24 nA.
      - medium, binding
      - xoks doubled against xok2 (note 40).
-     - startup_static_mismatch, startup_latch_mismatch (8 samples, 0 and
-       70 C).
+     - startup_static_mismatch: 0.009 to 0.35 nA; startup_latch_mismatch:
+       every sample latched (CI run of dea00c4).
 
 8. Review of the new follower, slow pbias and count
 ===================================================

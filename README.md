@@ -64,9 +64,9 @@ doc/datasheet.rst is the macro's datasheet.
 ## 2. Results at the corners
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of
-commit 3511838 with an empty HOME, which ended SIGNOFF PASS on all five
+commit dea00c4 with an empty HOME, which ended SIGNOFF PASS on all five
 configurations (vref, vref_core, vref_mux, vref_buffer, vref_top) in
-33.6 minutes. The
+37.2 minutes. The
 drawn core's leaves (start-up, mirror, PTAT stack, CTAT device, filter)
 are simulated from their extracted layouts, and the core's wiring, the
 mux, the buffer and the test logic from their schematics. The last column
@@ -80,19 +80,19 @@ doc/datasheet.rst gives the same run's figures with its curves.
  | tc | TC after trim at the corner, box 0 to 70 C | at most 150 ppm/C | 39.67 | 73.46 | 38.19 | extracted leaves, mux and buffer | 
  | line | line sensitivity, 1.6 to 1.98 V | at most 1 %/V | 0.008474 | 0.0101 | 0.004153 | extracted leaves | 
  | vref_min | VREF at code 16, corner supply | at least 400 mV | 782.6 | 800 | 766.7 | extracted leaves | 
- | psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 69.54 | 69.29 | 69.56 | extracted leaves | 
- | psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 73.76 | 71.58 | 74.9 | extracted leaves | 
- | idd | supply current, whole macro, normal mode | at most 300 nA | 223.4 | | | extracted leaves, mux and buffer, schematic logic | 
- | settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 61.55 | 131 | 22.2 | extracted leaves | 
- | trim | VREF error after trim, 30 samples | within 1 % | -0.41 to 0.2665 | | | extracted leaves, mux and buffer | 
+ | psrr | least rejection, 10 kHz to 10 MHz, codes 0, 16, 31 | at least 50 dB | 69.7 | 69.27 | 70 | extracted leaves | 
+ | psrr_10k_stretch | rejection at 10 kHz | stretch, 70 dB | 73.78 | 71.57 | 75 | extracted leaves | 
+ | idd | supply current, whole macro, normal mode | at most 300 nA | 223.1 | | | extracted leaves, mux and buffer, schematic logic | 
+ | settle | fast_settle held, worse of power-up and brown-out, 10 us and 1 ms ramps | at most 200 us | 59.79 | 131.2 | 22.33 | extracted leaves | 
+ | trim | VREF error after trim, 30 samples | within 1 % | -0.3551 to 0.37 | | | extracted leaves, mux and buffer | 
  | trim_span_low | VREF at code 0 against code 16 | -7.5 % | -8.872 | -8.013 | -9.289 | extracted leaves, schematic logic | 
  | trim_span_high | VREF at code 31 against code 16 | +7.5 % | 8.424 | 7.526 | 9.585 | extracted leaves, schematic logic | 
  | trim_step_max | largest step | 0.75 % | 0.635 | 0.5795 | 0.6607 | as above | 
  | trim_step_min | smallest step | 0.25 % | 0.4533 | 0.412 | 0.4533 | as above | 
  | function_typical | errors in the whole-macro run at tt | 0 | 0 | | | extracted leaves, schematic rest | 
  | function | errors in the whole-macro run | 0 | 0 | 0 | 0 | extracted leaves, schematic rest | 
- | startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 26.47 | 37.75 | 23 | extracted leaves | 
- | startup_static | start-up current once running | at most 1 nA | 0.1203 | 0.2466 | 0.4077 | extracted leaves | 
+ | startup | core current within 10 %, 10 us and 1 ms ramps | at most 100 us | 27.39 | 38.1 | 23.06 | extracted leaves | 
+ | startup_static | start-up current once running | at most 1 nA | 0.09559 | 0.2199 | 0.3478 | extracted leaves | 
  | model | worst gap between the model's VREF and the extracted core's, codes 0, 16, 31 and the picked code, 10 to 60 C | at most 1.5 mV | 0.7936 | 0.8512 | 0.6158 | model against extracted leaves | 
  | logic_bench | failed checks of the logic's self-checking bench | 0 | 0 | | | RTL in Icarus | 
  | logic_reset | outputs unknown after reset | 0 | 0 | | | RTL in Icarus | 
@@ -103,21 +103,23 @@ doc/datasheet.rst gives the same run's figures with its curves.
  | flow_slew (own) | max-transition violations of the routed logic, 1 ns input edges | 0 | 0 | | | routed logic | 
  | flow_cap (own) | max-capacitance violations | 0 | 0 | | | routed logic | 
  | flow_fanout (own) | max-fanout violations (SDC limit 10) | 0 | 0 | | | routed logic | 
- | setter_relax (own) | time constant of leg A after a 0.2 nA step into gp | at most 25 us | 10.76 | 11.29 | 10.71 | extracted leaves | 
- | startup_overshoot (own) | VREF's largest excess after the supply passes 1.6 V, fast_settle held | at most 5 % | 2.491 | 2.644 | 3.011 | extracted leaves | 
- | settle_mismatch (own) | settle, 10 us ramp, 10 mismatch samples | at most 200 us | | 120.1 to 139 | | extracted leaves | 
- | overshoot_mismatch (own) | startup_overshoot over the same samples | at most 5 % | | 1.802 to 3.608 | | extracted leaves | 
- | brownout_overshoot (own) | the same with fast_settle low, ramps of 10 us, 1 ms, 5 ms, plain or paused at 1.0 V | at most 5 % | 0.4755 | 2.401 | 0.6115 | extracted leaves | 
- | brownout_settle (own) | fast_settle low, settling to 1 %, the same ramps | at most 200 us | 92.73 | 134.8 | 165.6 | extracted leaves | 
- | supply_step (own) | VREF's move within 500 us of steps across 1.6 to 1.98 V in 1 us, 300 us, 700 us and 1.5 ms after a power-up | at most 0.38 % | 0.01145 | 0.01052 | 0.01227 | extracted leaves | 
+ | setter_relax (own) | time constant of leg A after a 0.2 nA step into gp | at most 25 us | 11 | 11.53 | 10.93 | extracted leaves | 
+ | startup_overshoot (own) | VREF's largest excess after the supply passes 1.6 V, fast_settle held | at most 5 % | 2.44 | 2.661 | 2.865 | extracted leaves | 
+ | settle_mismatch (own) | settle, 10 us ramp, 10 mismatch samples | at most 200 us | | 121.6 to 145.3 | | extracted leaves | 
+ | overshoot_mismatch (own) | startup_overshoot over the same samples | at most 5 % | | 1.789 to 3.628 | | extracted leaves | 
+ | brownout_overshoot (own) | the same with fast_settle low, ramps of 10 us, 1 ms, 5 ms, plain or paused at 1.0 V | at most 5 % | 0.4746 | 2.489 | 0.4852 | extracted leaves | 
+ | brownout_settle (own) | fast_settle low, settling to 1 %, the same ramps | at most 200 us | 79.03 | 134.9 | 70.38 | extracted leaves | 
+ | supply_step (own) | VREF's move within 500 us of steps across 1.6 to 1.98 V in 1 us, 300 us, 700 us and 1.5 ms after a power-up | at most 0.38 % | 0.01148 | 0.01054 | 0.0123 | extracted leaves | 
  | dip_settle (own) | settling after a dip to 0.6 or 0.9 V of 50 or 500 us, fast_settle low | at most 200 us | 0 | 0 | 0 | extracted leaves | 
- | dip_excess (own) | VREF's largest rise after the same dips | at most 5 % | 0.1413 | 0.8122 | 0.03681 | extracted leaves | 
- | startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 21.16 | 18.16 | 20.7 | extracted leaves | 
+ | dip_excess (own) | VREF's largest rise after the same dips | at most 5 % | 0.1394 | 0.8012 | 0.0365 | extracted leaves | 
+ | startup_dip (own) | restart after a dip to 0.6 V | at most 100 us | 19.41 | 19.16 | 20.72 | extracted leaves | 
+ | startup_static_mismatch (own) | start-up current 1.3 to 1.5 ms after a 10 us ramp, 8 mismatch samples at ff, 1.98 V, 0 and 70 C | at most 1 nA | | | 0.009128 to 0.353 | extracted leaves | 
+ | startup_latch_mismatch (own) | supply check latched in the same samples (1 latched) | 1 | | | 1 in every sample | extracted leaves | 
  | bias_ratio (own) | leg A current, 70 C against 0 C | 1.0 to 1.2 | 1.084 | 1.099 | 1.074 | extracted leaves | 
  | bias_current (own) | leg A current | 9.69 to 14.53 nA at tt | 11.21 | | | extracted leaves | 
- | bias_unique (own) | gap between two start states | at most 1 % | 0.0005352 | 0.00479 | 0.001031 | extracted leaves | 
+ | bias_unique (own) | gap between two start states | at most 1 % | 0.000446 | 0.004563 | 0.001325 | extracted leaves | 
  | follower_stability (own) | follower loop phase margin, codes 0 and 31 | at least 45 deg | 49.18 | 46.56 | 51.61 | extracted leaves | 
- | idd_mismatch (own) | supply current, worst of 30 samples | at most 300 nA | 198.2 to 261.8 | | | extracted leaves, mux and buffer, schematic logic | 
+ | idd_mismatch (own) | supply current, worst of 30 samples | at most 300 nA | 197.4 to 261.7 | | | extracted leaves, mux and buffer, schematic logic | 
  | buffer_follow_low (own) | follower error at 0.1 V | within 2 mV | 0.3659 | 0.4285 | 0.3026 | extracted mux and buffer | 
  | buffer_follow_high (own) | follower error at 0.9 V | within 2 mV | 0.1972 | 0.2679 | 0.1206 | extracted mux and buffer | 
  | buffer_settle (own) | buffer settling to 0.05 % | at most 200 us | 70.94 | 84.32 | 60.07 | extracted mux and buffer | 
@@ -153,11 +155,10 @@ SIGNOFF PASS for signoff/vref_core.toml (DRC, LVS, extraction, the
 psrr bench on the extracted core and its layout fault). The parts not
 built yet stand in signoff/pending (section 5).
 
-The change that closed the supply dips, the settling and the CI time
-aimed settle and brownout_settle at 150 us or less at every corner.
-settle now stays at 131.0 us or less, but brownout_settle (fast_settle
-low) reaches 165.4 us at fast_hot after a 10 us ramp; its cause is not
-probed yet (section 5).
+settle and brownout_settle are aimed at 150 us or less at every
+corner, and both stay at 134.9 us or less. The start-up's supply check
+latches in every one of 8 mismatch samples at ff, 1.98 V, 0 and 70 C,
+and the start-up then draws at most 0.35 nA (design notes, note 40).
 
 `make dips` at a9758bf (doc/dips.rst) ran dips to 0.3, 0.6, 0.9 and
 1.2 V for 10, 50 and 500 us at the three corners on the extracted
@@ -170,7 +171,7 @@ mismatch (8.0 % at ff, 0 C, 1.98 V) and bias_current at ss, 0 C, 1.5 V
 
 The noise bench (benches/noise.sp, a plain .noise deck of the core at
 code 16 with fast_settle low; no row judges it, so `signoff run` leaves
-it out) ran by `signoff sim` at 2906fc8 on the extracted leaves: the
+it out) ran by `signoff sim` at dea00c4 on the extracted leaves: the
 output noise is 35.4, 35.4 and 36.2 uV rms from 0.1 to 10 Hz and 23.5,
 19.7 and 28.1 uV rms from 10 Hz to 10 MHz at tt, slow_cold and
 fast_hot, with 75.3 nV/sqrt(Hz) at 1 kHz at tt (datasheet, section 4).
@@ -179,9 +180,9 @@ fast_hot, with 75.3 nV/sqrt(Hz) at 1 kHz at tt (datasheet, section 4).
 
 The same run drew 30 mismatch samples at tt. Before trim VREF lies from
 -0.94 % to +1.53 % of the target (sigma 0.60 %); the procedure picks
-codes 13 to 18, and every sample then ends from -0.42 % to +0.39 % of
+codes 13 to 17, and every sample then ends from -0.36 % to +0.37 % of
 the target (sigma 0.20 %). The supply current of the 30 samples lies
-from 198.4 to 261.8 nA.
+from 197.4 to 261.7 nA.
 
 `make mismatch` (TC after trim over 30 samples) and `make trim-model`
 (300 parts on the model, doc/trim_model.rst) were not run on this
@@ -252,41 +253,38 @@ vref_mux, vref_buffer and vref_top), and prints signoff/pending.
 
 ### 4.1 Benches and CPU time
 
-The clean-clone CI run of feed5f7 (the design of 2906fc8, with the model
-check's runs side by side) took 34.5 minutes (2069 s) on 8 cores, over
-the 30 minutes aimed at; its figures equal those of the run of 2906fc8
-above. The two sign-off runs start together: signoff/vref.toml's spec
-check took 1699 s and its fault check 348 s, and signoff/vref_core.toml
-ran beside it. The same benches took about 40 % longer in this run than
-in the run of 3a0b321 (22.5 minutes, spec check 1173 s), trim_range and
-system among them, whose decks did not change; the model check (13.0
-minutes against 6.3) and its planted fault are what this change added.
-The table below sums the run time of each bench's runs, taken from the
-run folders (a command bench's folder from its first to its last file),
+The clean-clone CI run of dea00c4 took 37.2 minutes (2230 s) on 8
+cores, over the 30 minutes aimed at. The five sign-off runs start
+together: signoff/vref.toml's spec check took 1382 s and its fault
+check 739 s, and the other configurations ran beside it. The table
+below sums the run time of each bench's runs, taken from the run
+folders (a command bench's folder from its first to its last file),
 with up to eight runs at a time on the 8 cores, so each figure includes
 the sharing.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim (command) | 30 | 30.1 |
-| system | 3 | 28.8 |
-| idd | 31 | 27.5 |
-| trim_range | 3 | 25.8 |
-| brownout | 18 | 25.1 |
-| settle | 16 | 13.3 |
-| model (command) | 3 | 13.0 |
-| tc (command) | 3 | 11.5 |
-| startup | 9 | 8.8 |
-| bias | 3 | 8.5 |
-| psrr | 3 | 8.4 |
-| dip | 12 | 6.8 |
-| supply_step | 9 | 5.8 |
-| line | 3 | 3.5 |
-| loop | 3 | 2.1 |
-| flow (command) | 1 | 1.3 |
-| logic (command) | 1 | 0.4 |
-| buffer | 3 | 0.1 |
-| psrr of vref_core | 3 | 9.0 |
+| trim (command) | 30 | 30.3 |
+| brownout | 18 | 18.4 |
+| model (command) | 3 | 16.9 |
+| idd | 31 | 16.3 |
+| system | 3 | 15.3 |
+| tc (command) | 3 | 12.7 |
+| settle | 16 | 10.4 |
+| trim_range | 3 | 9.6 |
+| startup | 9 | 8.7 |
+| psrr | 3 | 7.7 |
+| dip | 12 | 6.3 |
+| startup_check | 16 | 6.2 |
+| bias | 3 | 6.0 |
+| supply_step | 9 | 4.9 |
+| line | 3 | 4.7 |
+| loop | 3 | 2.9 |
+| flow (command) | 1 | 1.9 |
+| decoder | 3 | 1.3 |
+| logic (command) | 1 | 0.6 |
+| buffer | 3 | 0.2 |
+| psrr of vref_core | 3 | 8.7 |
 
 ## 5. Open items
 
@@ -297,17 +295,17 @@ is not built yet, each with its reason and figure.
   step inside a slow ramp at fast_hot (RV4), the follower loop's margin
   at ff, 0 C (RV5, 43.2 deg extracted), the start-up's 3.6 nA at ss,
   70 C, 1.98 V (RV7) and the overshoot over mismatch at ff, 0 C (RV8).
-- brownout_settle at fast_hot (165.4 us) is over the 150 us aimed at,
-  within the 200 us limit; not probed yet.
 - `make mismatch` at 4a3e3a4: TC after trim 37.3 to 62.9 ppm/C over 28
   of 30 samples; samples 18 and 28 are listed misses, a sweep point on
-  the zero-current state (design notes, note 39). `make trim-model` has
-  not been run on the new model (about 7 CPU-hours).
-- CI took 33.6 minutes in the run of 3511838, over the 30 minutes aimed
-  at (spec check 1350 s, fault check 555 s); listed in signoff/pending.
+  the zero-current state (design notes, note 39); the tc command now
+  solves such a point again from its live neighbour (note 41), and
+  `make mismatch` has not been run since. `make trim-model` has not
+  been run on the new model (about 7 CPU-hours).
+- CI took 37.2 minutes in the run of dea00c4, over the 30 minutes aimed
+  at (spec check 1382 s, fault check 739 s); listed in signoff/pending.
 - The block configurations give mux_leak 0.029, 0.0024 and 0.88 pA,
   buffer_margin 67.7, 70.2 and 64.4 deg (tt, slow_cold, fast_hot), and
-  macro_idd 223.5 nA on the whole extracted macro at tt.
+  macro_idd 223.3 nA on the whole extracted macro at tt.
 - The layout script is about 1,100 lines, more than the one short script
   that the plan asks for.
 - Leg P's cascode keeps 90 mV over its VDSsat at slow_cold, code 31,

@@ -7,8 +7,8 @@ suwa-vref: sub-microamp voltage reference for SKY130
 
 suwa-vref is an all-MOSFET voltage reference hard macro on SKY130
 (sky130A) for the power-management chip of a wireless sensor node. It
-stays on beside the node's logic and draws under 300 nA, and its output
-rejects supply noise by at least 50 dB from 10 kHz to 10 MHz.
+stays on beside the node's logic and draws under 300 nA at tt, and its
+output rejects supply noise by at least 50 dB from 10 kHz to 10 MHz.
 
 A cascode PMOS mirror, biased by a resistor-less current setter, feeds a
 PTAT stack of two unequal nfet_01v8 in one isolated p-well in deep
@@ -52,7 +52,10 @@ The pins are listed below. Digital inputs swing between vss and vdd.
      -
    * - vref
      - output
-     - filtered reference, for CMOS gate loads only
+     - filtered reference for an nfet gate of about 10 um^2 with its
+       source and body on vss. Capacitance from vref to vdd, such as a
+       pfet gate whose channel sits on vdd, couples the supply into vref,
+       and the supply rejection figures do not cover it.
    * - trim4 to trim0
      - input
      - trim code, static; code 16 is untrimmed and VREF rises with the code
@@ -61,7 +64,8 @@ The pins are listed below. Digital inputs swing between vss and vdd.
      - active high, closes the switch across the pseudo-resistor
    * - rst_n
      - input
-     - asynchronous reset of the test logic, active low
+     - asynchronous reset of the test logic, active low; held low while
+       the supply comes up (the chip's power-on reset)
    * - test_clk, test_data
      - input
      - serial test interface, data sampled on the rising edge, 10 MHz at most
@@ -93,13 +97,17 @@ corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C) and fast_hot
      - 27
      - 70
    * - Load on vref
-     - gate of about 10 um^2
+     - an nfet gate of about 10 um^2 with its source and body on vss
      -
      -
    * - test_clk frequency (MHz)
      -
      -
      - 10
+
+Capacitance from vref to vdd, such as a pfet gate whose channel sits on
+vdd, couples the supply into vref, and the supply rejection figures do
+not cover it.
 
 4. Electrical characteristics
 =============================
@@ -109,8 +117,8 @@ from one run of the project's CI in a fresh clone of commit dea00c4
 (``signoff run`` on all five configurations; each ended SIGNOFF PASS),
 except the noise figures (``signoff sim`` of the noise bench at the
 same commit). The drawn leaves, the mux and the buffer are simulated
-from their extracted layouts, and the test logic from its schematic. Every limit is
-met; no row judges the noise figures.
+from their extracted layouts, and the test logic from its schematic.
+Every limit is met; no row judges the noise figures.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +310,10 @@ met; no row judges the noise figures.
      - 35.4, 19.7
      - 36.2, 28.1
      - extracted leaves, noise bench
+
+The supply current is specified at tt. At the ss corner it is far
+higher, because the kit's ss model gives the test logic's delay cells
+(sky130_fd_sc_hd__dlygate4sd3_1) a large off-state leakage.
 
 The settling and start-up figures with a 1 ms ramp are 0 at every
 corner, because VREF and the core current are already within their

@@ -3,8 +3,9 @@
 suwa-vref is a sub-microamp, all-MOSFET voltage reference hard macro on
 SKY130 (sky130A) for the power-management chip of a wireless sensor node.
 It stays on beside the node's logic, so its main figures are supply
-rejection (at least 50 dB from 10 kHz to 10 MHz) and supply current (at
-most 300 nA), held from 1.6 to 1.98 V and 0 to 70 C.
+rejection (at least 50 dB from 10 kHz to 10 MHz, held from 1.6 to
+1.98 V and 0 to 70 C) and supply current (at most 300 nA at tt, 1.8 V,
+27 C).
 
 A cascode PMOS mirror, self-biased by a resistor-less current setter,
 feeds a PTAT stack of two unequal nfet_01v8 whose bodies are tied to their
@@ -201,10 +202,10 @@ vdd.
 |---|---|---|
 | vdd | supply | 1.6 to 1.98 V |
 | vss | ground | |
-| vref | output | filtered reference, CMOS gate loads only |
+| vref | output | filtered reference for an nfet gate of about 10 um^2 with its source and body on vss. Capacitance from vref to vdd, such as a pfet gate whose channel sits on vdd, couples the supply into vref, and the supply rejection figures do not cover it. |
 | trim4 to trim0 | input | trim code, static; code 16 is untrimmed and VREF rises with the code |
 | fast_settle | input | active high, closes the switch across the pseudo-resistor |
-| rst_n | input | asynchronous reset of the test logic, active low |
+| rst_n | input | asynchronous reset of the test logic, active low; held low while the supply comes up (the chip's power-on reset) |
 | test_clk, test_data | input | serial test interface, data sampled on the rising edge, 10 MHz at most |
 | test_out | output | buffer output in test mode, pulled to vss otherwise |
 

@@ -999,9 +999,9 @@ injecting and the filtered node off, a second DC solution that gmin
 stepping reached from zero. Source stepping and other gmin step counts
 landed on the same state.
 
-Fix: a dead sweep point is solved again in a second deck whose
-nodesets are the whole solution at the nearest live point, so that the
-solver starts on the running state. On the faulted copy the point at
+Fix: the dead sweep points are solved again in a second deck whose
+nodesets are the whole solution at the live point nearest the first of
+them, so that the solver starts on the running state. On the faulted copy the point at
 15 C then reads 810.35 mV between 810.18 mV at 10 C and 810.71 mV at
 20 C, and the tc row reads 465.3 ppm/C at slow_cold (`signoff sim`). A
 point that stays dead still fails the sweep. Sweeps that need no second

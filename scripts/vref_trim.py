@@ -326,11 +326,6 @@ def check_alive(readings):
         raise TrimError(f"vref_raw below 0.3 V at codes {dead}: core not running")
 
 
-def dead_points(temperatures, volts):
-    """Temperatures whose VREF is near zero, off the running state."""
-    return [t for t, v in zip(temperatures, volts) if v < 0.3]
-
-
 def check_sweep_alive(temperatures, volts):
     """A sweep point near zero is no reading of the running core.
 
@@ -338,7 +333,7 @@ def check_sweep_alive(temperatures, volts):
     which can land on a state where the core is dead or the start-up
     still injects (design notes, notes 39 and 41), so such a sweep fails.
     """
-    dead = dead_points(temperatures, volts)
+    dead = [t for t, v in zip(temperatures, volts) if v < 0.3]
     if dead:
         raise TrimError(f"VREF below 0.3 V at {dead} C: the operating point is off the running state")
 
@@ -429,20 +424,20 @@ class Part:
     def restart_dead_points(self, code, temperatures, volts):
         """Solve dead sweep points again from the running state.
 
-        A dead point's operating point is taken again in a second deck
-        whose nodesets are the solution at the nearest live point, so
-        that the solver starts on the running state. Its VREF replaces
-        the dead one; a point that stays dead still fails the sweep.
+        Every dead point's operating point is taken again in a second
+        deck whose nodesets are the solution at the live point nearest
+        the first dead one, so that the solver starts on the running
+        state. Its VREF replaces the dead one; a point that stays dead
+        still fails the sweep.
         """
         volts = list(volts)
-        dead = dead_points(temperatures, volts)
+        dead = [k for k, v in enumerate(volts) if v < 0.3]
         if not dead:
             return volts
-        start = nearest_alive(temperatures, volts, dead[0])
+        start = nearest_alive(temperatures, volts, temperatures[dead[0]])
         log = self.session.command([f"option temp={start:g}", "op",
-                                    'echo "start $&v(vref)"', "print all > nodes.txt"])
-        match = re.search(r"^start (\S+)\s*$", log, re.MULTILINE)
-        if not match or float(match.group(1)) < 0.3:
+                                    'echo "start 0 $&v(vref)"', "print all > nodes.txt"])
+        if parse_readings(log, "start", [0])[0][0] < 0.3:
             raise TrimError(f"the operating point at {start:g} C is off the running state")
         with open(os.path.join(self.workdir, "nodes.txt")) as handle:
             nodesets = parse_nodes(handle.read())
@@ -450,19 +445,14 @@ class Part:
         rescue = Session(deck, "restart", self.workdir)
         try:
             lines = ["set num_threads=1", f"alter vc dc={code}", "alter vm dc=0"]
-            for temperature in dead:
-                lines += [f"option temp={temperature:g}", "op",
-                          f'echo "restart {temperature:g} $&v(vref)"']
+            for k in dead:
+                lines += [f"option temp={temperatures[k]:g}", "op",
+                          f'echo "restart {k} $&v(vref)"']
             log = rescue.command(lines)
         finally:
             rescue.close()
-        found = {float(t): float(v) for t, v in
-                 re.findall(r"^restart (\S+) (\S+)\s*$", log, re.MULTILINE)}
-        for k, temperature in enumerate(temperatures):
-            if temperature in dead:
-                if temperature not in found:
-                    raise TrimError(f"no restarted reading at {temperature:g} C")
-                volts[k] = found[temperature]
+        for k, values in parse_readings(log, "restart", dead).items():
+            volts[k] = values[0]
         return volts
 
     def close(self):

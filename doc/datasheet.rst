@@ -431,10 +431,21 @@ with fast_settle low, 79, 135 and 70 us over
 ramps of 10 us to 5 ms, plain or paused at 1.0 V. The core current is
 within 10 % 23 to 38 us after the supply passes 1.6 V.
 
-Supply dips while the core runs, to 0.3, 0.6, 0.9 or 1.2 V for 10, 50 or
-500 us with fast_settle low, leave VREF within 1 % of its value before
-the dip within 126 us of the supply's return, and raise it by at most
-0.84 % (``make dips`` at commit a9758bf, doc/dips.rst). A supply step
+Supply dips while the core runs, to 0.6, 0.9 or 1.2 V for 10, 50 or
+500 us or to 0.3 V for 10 or 50 us, with fast_settle low, leave VREF
+within 1 % of its value before the dip within 69 us of the supply
+passing 1.6 V again, and raise it by at most 0.801 % (``make dips`` at
+commit 9cdab9a, extracted leaves, doc/dips.rst). After a dip to 0.3 V
+for 500 us the supply check latches again while vref_raw is still
+coming down from its overshoot, and VREF follows part of it: at tt it
+rose 1.51 % and was within 1 % after 127.3 us in that run. The same
+case with vref_raw and the hold written out (a probe, not a row) shows
+vref_raw 22 % above its settled value at its peak and still 4 % above
+when the hold closes, 94 us after the supply's return. No row
+bounds this case; how far VREF rises depends on how far vref_raw has
+come down when the check latches, so with another load on vref or
+another time of the dip it can rise by several percent (such cases
+were not run here). A supply step
 from 1.6 to 1.98 V in 1 us, 300 us to 1.5 ms after a power-up, moves
 VREF by at most 0.013 %.
 

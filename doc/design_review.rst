@@ -415,8 +415,10 @@ of 3a0b321 named in the README (extracted leaves) unless marked schematic.
        dip cannot drain, so the hold never closes on a disturbed
        vref_raw (note 29).
      - rows dip_settle and dip_excess (0.6 and 0.9 V, 50 and 500 us,
-       every corner): 0 us and at most 0.84 % (slow_cold, 0.6 V for 500 us). ``make dips`` at a9758bf records 0.3 to 1.2 V by 10
-       to 500 us, all met (doc/dips.rst).
+       every corner): 0 us and at most 0.801 % (slow_cold, 0.6 V for
+       500 us; CI run of dea00c4). ``make dips`` at 9cdab9a records 0.3
+       to 1.2 V by 10 to 500 us, all within the rows' limits
+       (doc/dips.rst); DR31.
    * - DR26
      - Settling 194.6 us at slow_cold, two of 14 mismatch draws over
        200 us: the follower gate a climbed 0.45 V across the
@@ -466,6 +468,12 @@ of 3a0b321 named in the README (extracted leaves) unless marked schematic.
      - xoks doubled against xok2 (note 40).
      - startup_static_mismatch: 0.009 to 0.35 nA; startup_latch_mismatch:
        every sample latched (CI run of dea00c4).
+   * - DR31
+     - Since DR30 the check latches sooner: after 0.3 V for 500 us at tt
+       it latches while vref_raw still overshoots, and VREF rises 1.51 %.
+     - low
+     - None; the datasheet states it (section 6).
+     - ``make dips`` at 9cdab9a (doc/dips.rst).
 
 8. Review of the new follower, slow pbias and count
 ===================================================

@@ -161,9 +161,15 @@ corner, and both stay at 134.9 us or less. The start-up's supply check
 latches in every one of 8 mismatch samples at ff, 1.98 V, 0 and 70 C,
 and the start-up then draws at most 0.35 nA (design notes, note 40).
 
-`make dips` at a9758bf (doc/dips.rst) ran dips to 0.3, 0.6, 0.9 and
+`make dips` at 9cdab9a (doc/dips.rst) ran dips to 0.3, 0.6, 0.9 and
 1.2 V for 10, 50 and 500 us at the three corners on the extracted
-leaves: every case settled within 125.8 us and rose at most 0.84 %.
+leaves: every case but one settled within 68.6 us and rose at most
+0.801 %. The dip to 0.3 V for 500 us at tt rose 1.51 % and settled in
+127.3 us: after such a dip the supply check latches again while
+vref_raw is still coming down from its overshoot, so VREF follows part
+of it, and with another load on vref or another time of the dip it can
+rise by several percent (such cases were not run here; no row bounds
+this case).
 `make crossings` at a9758bf (doc/crossings.rst) missed four rows at
 crossings of the ranges: follower_stability (43.2 deg at ff, 0 C,
 1.98 V), startup_static (3.6 nA at ss, 70 C, 1.98 V), the overshoot over

@@ -165,11 +165,9 @@ and the start-up then draws at most 0.35 nA (design notes, note 40).
 1.2 V for 10, 50 and 500 us at the three corners on the extracted
 leaves: every case but one settled within 68.6 us and rose at most
 0.801 %. The dip to 0.3 V for 500 us at tt rose 1.51 % and settled in
-127.3 us: after such a dip the supply check latches again while
-vref_raw is still coming down from its overshoot, so VREF follows part
-of it, and with another load on vref or another time of the dip it can
-rise by several percent (such cases were not run here; no row bounds
-this case).
+127.3 us; no row bounds that case, and the datasheet (section 6, start-up
+and settling) gives its cause and says that other loads or dip times,
+not run here, can raise VREF by several percent.
 `make crossings` at a9758bf (doc/crossings.rst) missed four rows at
 crossings of the ranges: follower_stability (43.2 deg at ff, 0 C,
 1.98 V), startup_static (3.6 nA at ss, 70 C, 1.98 V), the overshoot over

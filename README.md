@@ -258,38 +258,41 @@ vref_mux, vref_buffer and vref_top), and prints signoff/pending.
 
 ### 4.1 Benches and CPU time
 
-The clean-clone CI run of dea00c4 took 37.2 minutes (2230 s) on 8
-cores, over the 30 minutes aimed at. The five sign-off runs start
-together: signoff/vref.toml's spec check took 1382 s and its fault
-check 739 s, and the other configurations ran beside it. The table
-below sums the run time of each bench's runs, taken from the run
+The clean-clone CI run of 8209786 took 27.4 minutes (1641 s) on 8
+cores, under the 30 minutes aimed at; the clean-clone runs of dea00c4
+and 9cdab9a, with the same benches and the same figures, took 37.2 and
+42.7 minutes, so the time varies with the machine's load by more than
+the margin. The five sign-off runs start together: in the run of
+8209786, signoff/vref.toml's spec check took 1048 s and its fault check
+498 s, and the other configurations ran beside it. The table below sums
+the run time of each bench's runs in that run, taken from the run
 folders (a command bench's folder from its first to its last file),
 with up to eight runs at a time on the 8 cores, so each figure includes
 the sharing.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim (command) | 30 | 30.3 |
-| brownout | 18 | 18.4 |
-| model (command) | 3 | 16.9 |
-| idd | 31 | 16.3 |
-| system | 3 | 15.3 |
-| tc (command) | 3 | 12.7 |
-| settle | 16 | 10.4 |
-| trim_range | 3 | 9.6 |
-| startup | 9 | 8.7 |
-| psrr | 3 | 7.7 |
-| dip | 12 | 6.3 |
-| startup_check | 16 | 6.2 |
-| bias | 3 | 6.0 |
-| supply_step | 9 | 4.9 |
-| line | 3 | 4.7 |
-| loop | 3 | 2.9 |
-| flow (command) | 1 | 1.9 |
-| decoder | 3 | 1.3 |
-| logic (command) | 1 | 0.6 |
-| buffer | 3 | 0.2 |
-| psrr of vref_core | 3 | 8.7 |
+| trim (command) | 30 | 21.1 |
+| brownout | 18 | 14.5 |
+| model (command) | 3 | 12.7 |
+| idd | 31 | 12.4 |
+| system | 3 | 12.3 |
+| tc (command) | 3 | 10.6 |
+| settle | 16 | 8.1 |
+| trim_range | 3 | 6.9 |
+| psrr | 3 | 6.8 |
+| startup | 9 | 6.4 |
+| dip | 12 | 4.8 |
+| startup_check | 16 | 4.7 |
+| supply_step | 9 | 3.9 |
+| bias | 3 | 3.9 |
+| line | 3 | 3.7 |
+| loop | 3 | 1.9 |
+| flow (command) | 1 | 1.3 |
+| decoder | 3 | 0.9 |
+| logic (command) | 1 | 0.4 |
+| buffer | 3 | 0.1 |
+| psrr of vref_core | 3 | 7.4 |
 
 ## 5. Open items
 
@@ -306,8 +309,9 @@ is not built yet, each with its reason and figure.
   solves such a point again from its live neighbour (note 41), and
   `make mismatch` has not been run since. `make trim-model` has not
   been run on the new model (about 7 CPU-hours).
-- CI took 37.2 minutes in the run of dea00c4, over the 30 minutes aimed
-  at (spec check 1382 s, fault check 739 s); listed in signoff/pending.
+- CI took 27.4 minutes in the run of 8209786 but 37.2 and 42.7 minutes
+  in the runs of dea00c4 and 9cdab9a with the same benches, so the
+  30 minutes aimed at are not yet held; listed in signoff/pending.
 - The block configurations give mux_leak 0.029, 0.0024 and 0.88 pA,
   buffer_margin 67.7, 70.2 and 64.4 deg (tt, slow_cold, fast_hot), and
   macro_idd 223.3 nA on the whole extracted macro at tt.
